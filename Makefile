@@ -1,0 +1,28 @@
+IVERILOG ?= iverilog
+PYTHON ?= python3
+
+CTRL_SOURCES = rtl/sulag_ctrl_cosim.sv rtl/sulag_ctrl.sv
+
+.PHONY: all test clean gmid
+
+all: build/sulag_ctrl.vvp
+
+build/sulag_ctrl.vvp: $(CTRL_SOURCES) | build
+	$(IVERILOG) -g2012 -Wall -s sulag_ctrl_cosim -o $@ $(CTRL_SOURCES)
+
+build:
+	mkdir -p $@
+
+GMID_CORNERS = tt ss ff
+GMID_TABLES = $(foreach corner,$(GMID_CORNERS),build/gmid/nfet_$(corner).csv build/gmid/pfet_$(corner).csv)
+
+gmid: $(GMID_TABLES)
+
+build/gmid/nfet_%.csv build/gmid/pfet_%.csv: scripts/gmid.py benches/measure.py
+	$(PYTHON) scripts/gmid.py --corner $* --out build/gmid
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

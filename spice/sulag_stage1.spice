@@ -1,0 +1,159 @@
+.subckt sulag_stage1 inp inn outp outn g0 g20 rst mute en ib vxcm vcm vdd vss
+
+* LOCAL BIAS
+* ib is sunk by sulag_bias (1 uA). Every current below is a copy of it.
+xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 14, long for matching
+xpbn vnb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 18, sink reference
+xpbc vcg ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncr vcg vcg ncr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the folding device
+xrcr ncr vss vss sky130_fd_pr__res_high_po_0p35 l=190 $ 0.2 V under the folding device at 1 uA
+xpbq vnbq ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnbq vnbq vnbq snbq vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quiet reference
+xrnbq snbq vss vss sky130_fd_pr__res_high_po_0p35 l=300 $ 0.3 V of degeneration cuts the 1/f noise 20x
+xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ voltage follower class-AB reference, 1 uA
+xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ current follower class-AB reference, 1 uA
+xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* POWER-DOWN
+xinven enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L 0.35 keeps idle leakage low
+xpdib ib en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdnq vnbq enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdnb vnb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdvc vcg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdb4c vb4c en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdb4 vb4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdop outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdon outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* RESET DRIVER
+xrs1n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs1p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrs2n rstd rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs2p rstd rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* MUTE
+* The body sits at vcm, so the shunt keeps its gate drive at the input common
+* mode. W/L of 250 gives about 50 Ohm, 26 dB against the 1 kOhm source.
+xmtan muteb mute vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtap muteb mute vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmtbn muted muteb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtbp muted muteb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmute inp muted inn vcm sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 ad=10.9 as=10.9 pd=75.58 ps=75.58
+
+* INPUT RESISTORS
+xr1p inp cfp vss sky130_fd_pr__res_high_po_0p35 l=11.09 $ R1 12 kOhm, set by noise and THD
+xr1n inn cfn vss sky130_fd_pr__res_high_po_0p35 l=11.09
+
+* CURRENT FOLLOWER
+* The input node sits one PMOS source-gate drop above ground. The replicas are
+* cross-coupled, so the stage does not invert.
+xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ own n-well, 1 uA, 16 um2 against 1/f noise
+xm1cn dcn vss cfn cfn sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The sink's noise current adds to the input current, so it is degenerated.
+xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbcp sbcp vss vss sky130_fd_pr__res_high_po_0p35 l=300
+xmbcn dcn vnbq sbcn vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbcn sbcn vss vss sky130_fd_pr__res_high_po_0p35 l=300
+xm2cp cfp dcp vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 uA idle, 35 uA peak at 0 dB
+xm2cn cfn dcn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm4cp cfp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA idle, 35 uA peak at 0 dB
+xm4cn cfn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF, 10x the gate
+xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xlkcp fcp vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
+xlkcn fcn vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2rp xn dcp vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica of m2c
+xm2rn xp dcn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm4rp xn fcp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of m4c
+xm4rn xp fcn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtp xp vcmfb stp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB trim, 1 uA, degenerated against 1/f noise
+xrtp stp vss vss sky130_fd_pr__res_high_po_0p35 l=150
+xmtn xn vcmfb stn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtn stn vss vss sky130_fd_pr__res_high_po_0p35 l=150
+cwxp xp vss 20f $ wire load
+cwxn xn vss 20f $ wire load
+
+* R2 ARRAY
+* Branches of R1 and 10 R1 per side, switched at the centre tap with their
+* body on the tap. Each switch scales with its branch to keep Ron/R2 equal.
+xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=11.09
+xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=11.09
+xs0p a0p g0d tap tap sky130_fd_pr__nfet_01v8 w=16.7 l=0.15 ad=4.84 as=4.84 pd=34.0 ps=34.0 $ Ron near 2 % of R2
+xs0n a0n g0d tap tap sky130_fd_pr__nfet_01v8 w=16.7 l=0.15 ad=4.84 as=4.84 pd=34.0 ps=34.0
+xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=119.65
+xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=119.65
+xs20p a20p g20d tap tap sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 ad=0.48 as=0.48 pd=3.92 ps=3.92
+xs20n a20n g20d tap tap sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 ad=0.48 as=0.48 pd=3.92 ps=3.92
+
+* GAIN LINE DRIVERS
+xg0an g0b g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg0ap g0b g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg0bn g0d g0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg0bp g0d g0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg20an g20b g20 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg20ap g20b g20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg20bn g20d g20b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg20bp g20d g20b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* COMMON-MODE FEEDBACK
+* The tap carries no DC, so it reads the R2 common mode directly. Both loads
+* are diodes, which leaves the tap capacitor as the loop's one slow pole.
+xcfa cma tap cmt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 20 for CM accuracy
+xcfb cmb vxcm cmt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcfla cma cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcflb cmb cmb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcflc vcmfb cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the tap side
+xcfd vcmfb vcmfb scfd vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA, trims are 2x
+xrcfd scfd vss vss sky130_fd_pr__res_high_po_0p35 l=300
+* The tap is a virtual ground for the signal, so its capacitor leaves the
+* differential path alone.
+xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF
+xcft cmt vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA tail
+xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* VOLTAGE FOLLOWER
+* The input is level-shifted onto a quasi-floating gate held at fvb, so the
+* output common mode is fvb plus one PMOS source-gate drop. fvb keeps the gate
+* above -0.2 V at full swing, where the off reset switch would start to
+* conduct and pump the gate up. The follower's drain is folded into a low
+* node, which lets the output fall to about 0.35 V.
+xpfv fvb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrfv fvb vss vss sky130_fd_pr__res_high_po_0p35 l=250 $ 0.25 V at 1 uA
+xclsp xp fvp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ level shift, 0.5 pF
+xclsn xn fvn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
+xlkvn fvn vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own n-well, short for its low threshold
+xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcvp evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding device, 1 uA
+xmcvn evn vcg dvn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpvp evp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpvn evn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2vp outp evp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA idle, 10 uA peak
+xm2vn outn evn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA idle, class AB
+xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ battery 0.5 pF
+xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xlkop fop vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
+xlkon fon vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Miller compensation, 0.25 pF with a 50 kOhm nulling resistor
+xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=49.29
+xccvn evn rcvn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xrcvn rcvn outn vss sky130_fd_pr__res_high_po_0p35 l=49.29
+cwop outp vss 20f $ wire load
+cwon outn vss 20f $ wire load
+
+.ends sulag_stage1

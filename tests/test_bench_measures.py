@@ -1,0 +1,145 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+import measure  # noqa: E402
+import post_loop  # noqa: E402
+import post_noise  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def second_order_step(zeta, t_step=1e-6, stop=3e-6, size=1.0, natural=5e6):
+    t = np.linspace(0, stop, 30001)
+    wn = 2 * math.pi * natural
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    tau = np.clip(t - t_step, 0, None)
+    y = 1 - np.exp(-zeta * wn * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))
+    return t, np.where(t > t_step, size * y, 0.0)
+
+
+# LOOP DAMPING
+
+@pytest.mark.parametrize("zeta", [0.15, 0.5, 0.7])
+def test_damping_of_known_ringing(zeta):
+    t, v = second_order_step(zeta)
+    assert measure.step_damping(t, v, 1e-6, 1.5e-6) == pytest.approx(zeta, abs=0.02)
+
+
+def test_damping_does_not_depend_on_sign_or_size():
+    t, v = second_order_step(0.3)
+    assert measure.step_damping(t, -5e-3 * v, 1e-6, 1.5e-6) == pytest.approx(0.3, abs=0.02)
+
+
+def test_no_ringing_gives_bound():
+    t = np.linspace(0, 3e-6, 3001)
+    v = np.where(t > 1e-6, 1 - np.exp(-(t - 1e-6) / 50e-9), 0.0)
+    assert measure.step_damping(t, v, 1e-6, 1.5e-6) == pytest.approx(0.69, abs=0.01)
+
+
+def test_single_overshoot_from_a_zero_is_not_ringing():
+    t = np.linspace(0, 3e-6, 30001)
+    tau = np.clip(t - 1e-6, 0, None)
+    v = np.where(t > 1e-6, 1 + 0.8 * np.exp(-tau / 150e-9) - 1.8 * np.exp(-tau / 10e-9), 0.0)
+    assert measure.step_damping(t, v, 1e-6, 1.5e-6) == pytest.approx(0.69)
+
+
+def test_growing_ringing_is_unstable():
+    t = np.linspace(0, 3e-6, 30001)
+    tau = np.clip(t - 1e-6, 0, None)
+    v = np.where(t > 1e-6, 1e-2 * np.exp(1e6 * tau) * np.sin(2 * math.pi * 10e6 * tau), 0.0)
+    assert measure.step_damping(t, v, 1e-6, 1.5e-6) == 0
+
+
+def test_phase_margin_of_known_damping():
+    assert measure.phase_margin_from_damping(0.5) == pytest.approx(51.8, abs=0.1)
+    assert measure.phase_margin_from_damping(0.2) == pytest.approx(22.6, abs=0.1)
+    with pytest.raises(ValueError):
+        measure.phase_margin_from_damping(-0.1)
+
+
+def test_damping_outside_data_fails():
+    t, v = second_order_step(0.5)
+    with pytest.raises(ValueError):
+        measure.step_damping(t, v, 2e-6, 1.5e-6)
+
+
+# SETTLING
+
+def test_settle_time_of_exponential():
+    t = np.linspace(0, 40e-6, 4001)
+    v = 0.9 - 0.5 * np.exp(-(t - 20e-6).clip(0) / 1e-6)
+    # 0.5 exp(-x/1us) falls under 20 mV after ln(25) us
+    assert measure.settle_time(t, v, 20e-6, 40e-6, 0.020) == pytest.approx(math.log(25) * 1e-6, rel=0.02)
+
+
+def test_settle_time_relative_band():
+    t = np.linspace(0, 40e-6, 4001)
+    v = 2e-6 * (1 + np.exp(-(t - 20e-6).clip(0) / 2e-6))
+    # exp(-x/2us) falls under 5 % after 2 ln(20) us
+    assert measure.settle_time(t, v, 20e-6, 40e-6, 0.05, relative=True) == pytest.approx(
+        2 * math.log(20) * 1e-6, rel=0.02)
+
+
+def test_settle_time_picks_last_excursion():
+    t = np.linspace(0, 40e-6, 4001)
+    v = np.full_like(t, 0.9)
+    v[(t > 22e-6) & (t < 23e-6)] = 1.0
+    v[(t > 30e-6) & (t < 31e-6)] = 0.8
+    assert measure.settle_time(t, v, 20e-6, 40e-6, 0.020) == pytest.approx(11e-6, abs=0.02e-6)
+
+
+def test_settle_time_ending_outside_never_settles():
+    t = np.linspace(0, 40e-6, 4001)
+    v = np.where(t > 39.99e-6, 2.0, 0.9)
+    assert measure.settle_time(t, v, 20e-6, 40e-6, 0.020) == math.inf
+
+
+def test_settle_time_against_target():
+    t = np.linspace(0, 40e-6, 4001)
+    v = np.full_like(t, 1.5)
+    assert measure.settle_time(t, v, 20e-6, 40e-6, 0.020, target=0.8) == math.inf
+    assert measure.settle_time(t, v, 20e-6, 40e-6, 0.020, target=1.49) == 0
+
+
+def test_settle_time_too_few_samples_fails():
+    with pytest.raises(ValueError):
+        measure.settle_time([0, 1e-6], [0, 0], 0, 1e-6, 0.02)
+
+
+# LOOP STAIRCASE
+
+def test_step_times_in_both_directions():
+    t = np.linspace(0, 300e-6, 30001)
+    env = np.where(t < 100e-6, 1e-3, np.where(t < 200e-6, 3.16e-3, 1e-3))
+    assert post_loop.step_times(t, env) == pytest.approx([100e-6, 200e-6], abs=0.02e-6)
+
+
+def test_step_times_ignore_flat_input():
+    t = np.linspace(0, 300e-6, 3001)
+    assert post_loop.step_times(t, np.full_like(t, 5e-3)) == []
+
+
+# NOISE SUMMARY
+
+def test_noise_contributions_rank_devices_not_parts():
+    values = post_noise.read_summary(CASES / "noise_summary.txt")
+    ranked = post_noise.contributions(values)
+    assert [name for name, _ in ranked] == ["_r.xdut.xstage1.xr1p.x0.rbody",
+                                            ".m.xdut.xstage1.xm1cp.msky130_fd_pr__pfet_01v8"]
+    assert ranked[0][1] == pytest.approx(4e-5)
+
+
+def test_noise_summary_garbled_fails():
+    with pytest.raises(ValueError):
+        post_noise.read_summary(CASES / "noise_garbled.txt")
+
+
+def test_noise_summary_missing_fails():
+    with pytest.raises(FileNotFoundError):
+        post_noise.read_summary(CASES / "no_such_summary.txt")
