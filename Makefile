@@ -3,9 +3,9 @@ PYTHON ?= python3
 
 CTRL_SOURCES = rtl/sulag_ctrl_cosim.sv rtl/sulag_ctrl.sv
 
-.PHONY: all test clean gmid
+.PHONY: all test clean gmid wake signoff
 
-all: build/sulag_ctrl.vvp
+all: build/sulag_ctrl.vvp gmid
 
 build/sulag_ctrl.vvp: $(CTRL_SOURCES) | build
 	$(IVERILOG) -g2012 -Wall -s sulag_ctrl_cosim -o $@ $(CTRL_SOURCES)
@@ -23,6 +23,14 @@ build/gmid/nfet_%.csv build/gmid/pfet_%.csv: scripts/gmid.py benches/measure.py
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# The wake-up at tt with its figures, and a plot of the output and gain code
+wake: all
+	signoff sim signoff/sulag.toml wake --corner tt
+	$(PYTHON) scripts/plot_wake.py build/signoff/sulag.sim.wake/spec/wake/tt*/wake_0.dat build/wake_tt.png
+
+signoff: all
+	signoff run signoff/sulag.toml
 
 clean:
 	rm -rf build

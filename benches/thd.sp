@@ -2,8 +2,8 @@ SULAG distortion and gain at every code, 800 mV peak differential output
 
 .include $ROOT/spice/sulag_core.spice
 
-.param code=0 scale=1
-.param amp={0.8 / (scale * pwr(10, code / 2))}
+.param code=0 expect=0.7
+.param amp={0.8 / expect}
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -39,24 +39,35 @@ cloadn outn 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+save v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 + v(xdut.xstage1.dvp) v(xdut.xstage2.dvp) v(xdut.xstage3.dvp)
-foreach code 0 1 2 3 4 5 6
+
+* The first run calibrates the drive of code 0. Each later code is driven
+* for 800 mV from the gain just measured times 10 dB, and the post script
+* rejects a THD taken more than 20 % away from that level.
+set expect = 0.7
+set calibrated = 0
+foreach code 0 0 1 2 3 4 5 6
   alterparam code = $code
+  alterparam expect = $expect
   reset
   tran 10n 24u 0 10n
   let out = v(outp) - v(outn)
-  let in = v(inp) - v(inn)
-  let mid1 = v(xdut.o1p) - v(xdut.o1n)
-  let mid2 = v(xdut.o2p) - v(xdut.o2n)
-  wrdata thd_{$code}.dat in mid1 mid2 out v(outp) v(xdut.o1p) v(xdut.o2p)
-  + v(xdut.xstage1.dvp) v(xdut.xstage2.dvp) v(xdut.xstage3.dvp)
-  * Only the drive of the later codes depends on this peak, and the post
-  * script measures every figure again from the written data.
-  if $code = 0
-    meas tran outpeak max out from=20u to=24u
-    let ratio = outpeak / 0.8
-    alterparam scale = $&ratio
+  let source = v(sp) - v(sn)
+  meas tran outpeak max out from=20u to=24u
+  meas tran sourcepeak max source from=20u to=24u
+  let gain = outpeak / sourcepeak
+  if $calibrated = 0
+    set expect = "$&gain"
+    set calibrated = 1
+  else
+    let in = v(inp) - v(inn)
+    let mid1 = v(xdut.o1p) - v(xdut.o1n)
+    let mid2 = v(xdut.o2p) - v(xdut.o2n)
+    wrdata thd_{$code}.dat in mid1 mid2 out v(outp) v(xdut.o1p) v(xdut.o2p)
+    + v(xdut.xstage1.dvp) v(xdut.xstage2.dvp) v(xdut.xstage3.dvp)
+    let next = gain * 3.1623
+    set expect = "$&next"
   end
   destroy all
 end

@@ -25,9 +25,9 @@ module sulag_ctrl (
 
   // TIMING IN CLOCK CYCLES
   localparam logic [3:0] BIAS_CYCLES    = 4'd10;
-  localparam logic [3:0] RELEASE_CYCLES = 4'd2;
+  localparam logic [3:0] RELEASE_CYCLES = 4'd1;
   localparam logic [3:0] SHORT_HOLD     = 4'd1;
-  localparam logic [3:0] LONG_HOLD      = 4'd8;
+  localparam logic [3:0] LONG_HOLD      = 4'd5;
   localparam logic [3:0] BLIND_CYCLES   = 4'd3;
   localparam logic [3:0] PERSISTENCE    = 4'd15;   // one less than the 16 samples needed
   localparam logic [1:0] QUIET_CYCLES   = 2'd3;    // one less than the 4 samples needed
@@ -76,24 +76,6 @@ module sulag_ctrl (
 
   assign run_rst_n = enable_sync[1];
 
-  // COMPARATOR SYNCHRONISERS
-  logic [1:0] high_sync;
-  logic [1:0] low_sync;
-  logic       too_high;
-  logic       too_low;
-
-  always_ff @(posedge clk or negedge run_rst_n)
-    if (!run_rst_n) begin
-      high_sync <= 2'b00;
-      low_sync  <= 2'b00;
-    end else begin
-      high_sync <= {high_sync[0], above_high};
-      low_sync  <= {low_sync[0], below_low};
-    end
-
-  assign too_high = high_sync[1];
-  assign too_low  = low_sync[1];
-
   // REGISTERS
   state_t     state;
   logic [3:0] timer;
@@ -111,6 +93,33 @@ module sulag_ctrl (
   logic       emptying;
   logic       settled;
 
+  // COMPARATOR SYNCHRONISERS
+  // They are held clear while the detector is emptied, so that no level
+  // sampled before or during a discharge is read after it.
+  logic [1:0] high_sync;
+  logic [1:0] low_sync;
+  logic       too_high;
+  logic       too_low;
+  logic       both_before;    // the previous sample had both asserted
+
+  always_ff @(posedge clk or negedge run_rst_n)
+    if (!run_rst_n) begin
+      high_sync   <= 2'b00;
+      low_sync    <= 2'b00;
+      both_before <= 1'b0;
+    end else if (emptying) begin
+      high_sync   <= 2'b00;
+      low_sync    <= 2'b00;
+      both_before <= 1'b0;
+    end else begin
+      high_sync   <= {high_sync[0], above_high};
+      low_sync    <= {low_sync[0], below_low};
+      both_before <= too_high && too_low;
+    end
+
+  assign too_high = high_sync[1];
+  assign too_low  = low_sync[1];
+
   // STEP DECISION
   logic       watching;
   logic       quiet;
@@ -120,7 +129,9 @@ module sulag_ctrl (
 
   assign watching  = (state == TRACK) || (state == WAIT && timer == 4'd0);
   assign quiet     = !too_high && !too_low;
-  assign step_down = watching && too_high && code != 3'd0;
+  // A single sample with both asserted is ignored, because a slow above_high
+  // can overlap the below_low of the emptied detector after a discharge.
+  assign step_down = watching && too_high && (!too_low || both_before) && code != 3'd0;
   assign step_up   = watching && !too_high && too_low && low_count == PERSISTENCE
                      && code != TOP_CODE;
 
@@ -272,6 +283,8 @@ module sulag_ctrl (
 
         default: state <= OFF;
       endcase
+
+      if (emptying) low_count <= 4'd0;
     end
 
   // OUTPUTS

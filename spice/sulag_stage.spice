@@ -73,19 +73,21 @@ cwxp xp vss 20f $ wire load
 cwxn xn vss 20f $ wire load
 
 * R2 ARRAY
-* Branches of R1, 3.16 R1 and 10 R1 per side. The switches sit at the centre
-* tap with their body on the tap, so the common mode does not raise their
-* threshold. Each switch scales with its branch to keep Ron/R2 equal.
-xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=49.29
-xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=49.29
+* Branches of 1.19 R1, 3.76 R1 and 11.9 R1 per side, which make up the 1.5 dB
+* that the follower loses through the output conductance of its short input
+* device. The switches sit at the centre tap with their body on the tap, so
+* the common mode does not raise their threshold. Each switch scales with its
+* branch to keep Ron/R2 equal.
+xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=58.84
+xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=58.84
 xs0p a0p g0d tap tap sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ron near 2 % of R2
 xs0n a0n g0d tap tap sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr10p xp a10p vss sky130_fd_pr__res_high_po_0p35 l=157.96
-xr10n xn a10n vss sky130_fd_pr__res_high_po_0p35 l=157.96
+xr10p xp a10p vss sky130_fd_pr__res_high_po_0p35 l=188.2
+xr10n xn a10n vss sky130_fd_pr__res_high_po_0p35 l=188.2
 xs10p a10p g10d tap tap sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
 xs10n a10n g10d tap tap sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
-xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=501.6
-xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=501.6
+xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=597.1
+xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=597.1
 xs20p a20p g20d tap tap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs20n a20n g20d tap tap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -133,18 +135,18 @@ xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xlkvn fvn vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own n-well, short for its low threshold
-xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
-xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, short for its low threshold, gm/gds only 9
+xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA, 2 uA through the follower
+xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmcvp evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding device, 1 uA
 xmcvn evn vcg dvn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpvp evp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpvn evn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2vp outp evp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA idle, 10 uA peak
 xm2vn outn evn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA idle, class AB
-xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 uA idle, class AB
+xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ battery 0.5 pF
 xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xlkop fop vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off

@@ -35,13 +35,14 @@ xrs2n rstd rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xrs2p rstd rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * MUTE
-* The body sits at vcm, so the shunt keeps its gate drive at the input common
-* mode. W/L of 250 gives about 50 Ohm, 26 dB against the 1 kOhm source.
+* The body sits at vcm, so the shunt's threshold is not raised by the 1 V
+* input common mode. W/L of 600 keeps 20 dB against the 1 kOhm source at ss,
+* 1.62 V, 0 C, where the gate drive is only 0.6 V.
 xmtan muteb mute vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtap muteb mute vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmtbn muted muteb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtbp muted muteb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmute inp muted inn vcm sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 ad=10.9 as=10.9 pd=75.58 ps=75.58
+xmute inp muted inn vcm sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * INPUT RESISTORS
 xr1p inp cfp vss sky130_fd_pr__res_high_po_0p35 l=11.09 $ R1 12 kOhm, set by noise and THD
@@ -79,14 +80,15 @@ cwxp xp vss 20f $ wire load
 cwxn xn vss 20f $ wire load
 
 * R2 ARRAY
-* Branches of R1 and 10 R1 per side, switched at the centre tap with their
-* body on the tap. Each switch scales with its branch to keep Ron/R2 equal.
-xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=11.09
-xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=11.09
+* Branches of 1.15 R1 and 11.5 R1 per side, which make up the 1.2 dB that the
+* follower and the current follower lose. They switch at the centre tap with
+* their body on the tap. Each switch scales with its branch to keep Ron/R2 equal.
+xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=12.90
+xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=12.90
 xs0p a0p g0d tap tap sky130_fd_pr__nfet_01v8 w=16.7 l=0.15 ad=4.84 as=4.84 pd=34.0 ps=34.0 $ Ron near 2 % of R2
 xs0n a0n g0d tap tap sky130_fd_pr__nfet_01v8 w=16.7 l=0.15 ad=4.84 as=4.84 pd=34.0 ps=34.0
-xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=119.65
-xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=119.65
+xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=137.7
+xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=137.7
 xs20p a20p g20d tap tap sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 ad=0.48 as=0.48 pd=3.92 ps=3.92
 xs20n a20n g20d tap tap sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 ad=0.48 as=0.48 pd=3.92 ps=3.92
 
@@ -130,18 +132,18 @@ xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xlkvn fvn vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own n-well, short for its low threshold
-xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
-xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, short for its low threshold, gm/gds only 9
+xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA, 2 uA through the follower
+xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmcvp evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding device, 1 uA
 xmcvn evn vcg dvn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpvp evp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpvn evn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2vp outp evp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA idle, 10 uA peak
 xm2vn outn evn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA idle, class AB
-xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 uA idle, class AB
+xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ battery 0.5 pF
 xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xlkop fop vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off

@@ -195,7 +195,7 @@ module ctrl_tb;
         last_to       = gain_code;
         steps_done++;
         in_step       = 1'b0;
-        hold_expected = (acquired && code_lines(last_from) >> 6 != code_lines(last_to) >> 6) ? 8 : 1;
+        hold_expected = (acquired && code_lines(last_from) >> 6 != code_lines(last_to) >> 6) ? 5 : 1;
         acquired      = 1'b1;
         hold_active   = 1'b1;
         hold_count    = 0;
@@ -279,9 +279,9 @@ module ctrl_tb;
     plan_length = 0;
     plan_add(OFF_OUTPUTS, 2);                                                    // enable release
     plan_add(pack(1, 1, 3'b111, code_lines(0), 1, 0, 0), 10);                    // bias
-    plan_add(pack(1, 1, 3'b110, code_lines(0), 1, 0, 0), 2);                     // stage 1 released
-    plan_add(pack(1, 1, 3'b100, code_lines(0), 1, 0, 0), 2);                     // stage 2 released
-    plan_add(pack(1, 1, 3'b000, code_lines(0), 1, 0, 0), 2);                     // stage 3 released
+    plan_add(pack(1, 1, 3'b110, code_lines(0), 1, 0, 0), 1);                     // stage 1 released
+    plan_add(pack(1, 1, 3'b100, code_lines(0), 1, 0, 0), 1);                     // stage 2 released
+    plan_add(pack(1, 1, 3'b000, code_lines(0), 1, 0, 0), 1);                     // stage 3 released
     plan_add(pack(1, 0, 3'b000, code_lines(0), 1, 0, 0), 1);                     // unmute
     plan_add(pack(1, 0, 3'b000, code_lines(0) | code_lines(6), 1, 0, 0), 1);     // acquire overlap
     plan_add(pack(1, 0, 3'b000, code_lines(6), 1, 0, 6), 1);                     // acquire discharge
@@ -335,6 +335,35 @@ module ctrl_tb;
     edges(count);
     below_low = 1'b0;
   endtask
+
+  // DETECTOR AND COMPARATOR MODEL
+  // The detector holds the output peak, input_peak at the gain of the lines,
+  // and the comparators read it on the input grid. A discharge empties it, and
+  // the comparator delay keeps both outputs through the discharge. above_high
+  // then stays 1 us more and below_low is asserted for 2 us from its end.
+  logic    detector_model = 1'b0;
+  real     input_peak = 0.0;          // mV
+  real     held = 0.0;                // mV
+  real     output_peak;               // mV
+  realtime discharge_end = 0;
+  realtime since_discharge;
+
+  always @(negedge discharge) discharge_end = $realtime;
+
+  always @(posedge clk)
+    if (detector_model) begin
+      #200;
+      since_discharge = $realtime - discharge_end;
+      if (discharge) held = 0.0;
+      else begin
+        if (since_discharge >= 1000) begin
+          output_peak = input_peak * 10.0 ** (gain_db(lines) / 20.0);
+          if (output_peak > held) held = output_peak;
+          above_high = held > 800.0;
+        end
+        below_low = since_discharge < 2000 || held < 200.0;
+      end
+    end
 
   // EN FALLING AT ANY CYCLE
   // The first trial runs to the end and records the trace that every later
@@ -515,6 +544,40 @@ module ctrl_tb;
     edges(10);
     if (!ready) fail("ready fell during the range checks");
 
+    // BOTH COMPARATORS
+    // One sample with both asserted is ignored, and two in a row step down.
+    above_high = 1'b1;
+    below_low  = 1'b1;
+    edges(1);
+    above_high = 1'b0;
+    below_low  = 1'b0;
+    expect_no_step(20, 3'd6, "one cycle of both comparators");
+    begin
+      int first;
+      first      = sample_count + 1;
+      above_high = 1'b1;
+      below_low  = 1'b1;
+      edges(2);
+      above_high = 1'b0;
+      below_low  = 1'b0;
+      expect_step(3'd6, 3'd5, -1);
+      if (step_start != first + 3)
+        fail($sformatf("step began %0d samples after both comparators, expected 3",
+                       step_start - first));
+    end
+
+    // Samples taken during the discharge must not count towards the two.
+    #199;
+    above_high = 1'b1;
+    below_low  = 1'b1;
+    @(hold_ended);
+    #199;
+    edges(1);
+    above_high = 1'b0;
+    below_low  = 1'b0;
+    expect_no_step(20, 3'd5, "both comparators through a discharge and one sample after");
+    edges(10);
+
     // READY STAYS LOW AT THE ENDS OF THE RANGE
     wake(1'b0, 1'b1);
     edges(80);
@@ -530,6 +593,32 @@ module ctrl_tb;
     above_high = 1'b0;
     edges(12);
     if (!ready) fail("no ready after above_high fell at code 0");
+
+    // STALE COMPARATORS AFTER A DISCHARGE
+    // The input gives 316 mV at code 3. After a 10 dB rise the loop must take
+    // exactly one step, to 316 mV at code 2, within the 20 us attack limit.
+    input_peak     = 10.0;
+    detector_model = 1'b1;
+    wake(1'b0, 1'b0);
+    expect_step(3'd0, 3'd6, -1);
+    expect_step(3'd6, 3'd5, -1);
+    expect_step(3'd5, 3'd4, -1);
+    expect_step(3'd4, 3'd3, -1);
+    expect_no_step(40, 3'd3, "316 mV at code 3");
+    if (!ready) fail("no ready at code 3");
+    begin
+      int previous;
+      previous   = steps_done;
+      input_peak = 31.623;
+      edges(20);
+      if (steps_done != previous + 1 || last_from != 3'd3 || last_to != 3'd2 || in_step)
+        fail($sformatf("10 dB rise at code 3 gave %0d steps, the last %0d to %0d",
+                       steps_done - previous, last_from, last_to));
+    end
+    expect_no_step(60, 3'd2, "316 mV at code 2");
+    detector_model = 1'b0;
+    above_high     = 1'b0;
+    below_low      = 1'b0;
 
     // EN FALLING AT EVERY CYCLE
     en = 1'b0;

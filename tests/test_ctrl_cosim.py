@@ -22,28 +22,28 @@ EVENTS = [
     # wake-up
     (5.5, "bias_en", 1),
     (15.5, "fg_reset0", 0),
-    (17.5, "fg_reset1", 0),
-    (19.5, "fg_reset2", 0),
-    (21.5, "mute", 0),
-    (22.5, "s1_g20", 1), (22.5, "s2_g20", 1), (22.5, "s3_g20", 1),
-    (23.5, "s1_g0", 0), (23.5, "s2_g0", 0), (23.5, "s3_g0", 0), (23.5, "gain_code", 6),
-    (24.5, "discharge", 0),
+    (16.5, "fg_reset1", 0),
+    (17.5, "fg_reset2", 0),
+    (18.5, "mute", 0),
+    (19.5, "s1_g20", 1), (19.5, "s2_g20", 1), (19.5, "s3_g20", 1),
+    (20.5, "s1_g0", 0), (20.5, "s2_g0", 0), (20.5, "s3_g0", 0), (20.5, "gain_code", 6),
+    (21.5, "discharge", 0),
     # above_high from 20.2 to 37.2 us
-    (27.5, "s2_g10", 1),
-    (28.5, "s2_g20", 0), (28.5, "gain_code", 5), (28.5, "discharge", 1),
-    (29.5, "discharge", 0),
-    (32.5, "s1_g0", 1),
-    (33.5, "s1_g20", 0),
-    (34.5, "s2_g20", 1),
-    (35.5, "s2_g10", 0), (35.5, "gain_code", 4), (35.5, "discharge", 1),
-    (43.5, "discharge", 0),
-    (49.5, "ready", 1),
+    (24.5, "s2_g10", 1),
+    (25.5, "s2_g20", 0), (25.5, "gain_code", 5), (25.5, "discharge", 1),
+    (26.5, "discharge", 0),
+    (29.5, "s1_g0", 1),
+    (30.5, "s1_g20", 0),
+    (31.5, "s2_g20", 1),
+    (32.5, "s2_g10", 0), (32.5, "gain_code", 4), (32.5, "discharge", 1),
+    (37.5, "discharge", 0),
+    (43.5, "ready", 1),
     # below_low from 60.2 to 85.2 us
     (77.5, "s2_g10", 1),
     (78.5, "s2_g20", 0),
     (79.5, "s1_g20", 1),
     (80.5, "s1_g0", 0), (80.5, "gain_code", 5), (80.5, "discharge", 1),
-    (88.5, "discharge", 0),
+    (85.5, "discharge", 0),
     # below_low from 95.2 us, then ignored at code 6
     (112.5, "s2_g20", 1),
     (113.5, "s2_g10", 0), (113.5, "gain_code", 6), (113.5, "discharge", 1),
@@ -155,7 +155,7 @@ def test_check_trace_catches_swapped_reset_order():
 def test_check_trace_catches_break_before_make():
     table = synthetic_table()
     time = table["time"]
-    window = (time > 27.5e-6) & (time < 28.6e-6)
+    window = (time > 24.5e-6) & (time < 25.6e-6)
     table["s2_g10"][window] = 0.0
     assert any("open" in problem for problem in check_trace(table))
 
@@ -163,7 +163,7 @@ def test_check_trace_catches_break_before_make():
 def test_check_trace_catches_short_hold():
     table = synthetic_table()
     time = table["time"]
-    table["discharge"][(time > 39.5e-6) & (time < 43.6e-6)] = 0.0
+    table["discharge"][(time > 36.5e-6) & (time < 37.6e-6)] = 0.0
     assert any("discharge" in problem for problem in check_trace(table))
 
 
