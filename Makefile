@@ -27,7 +27,7 @@ test: all
 # The wake-up at tt with its figures, and a plot of the output and gain code
 wake: all
 	signoff sim signoff/sulag.toml wake --corner tt
-	$(PYTHON) scripts/plot_wake.py build/signoff/sulag.sim.wake/spec/wake/tt*/wake_0.dat build/wake_tt.png
+	$(PYTHON) scripts/plot_wake.py build/signoff/sulag.sim.wake/spec/wake/tt*/wake.dat build/wake_tt.png
 
 signoff: all
 	signoff run signoff/sulag.toml

@@ -280,16 +280,23 @@ def phase_margin_from_damping(zeta):
 
 # SETTLING
 
-def settle_time(t, v, t_start, t_end, tolerance, relative=False, target=None):
+def settle_time(t, v, t_start, t_end, tolerance, relative=False, target=None, average=0.0):
     """Time after t_start from which v stays within tolerance of its final value.
 
     The final value is target when given, else the mean over the last 10 %
     of [t_start, t_end]. With relative set, tolerance is a share of the final
-    value. Returns 0 when v never leaves the band, and inf when it ends
-    outside it.
+    value. A nonzero average first takes the running mean of v over that many
+    seconds, ending at each sample. Returns 0 when v never leaves the band,
+    and inf when it ends outside it.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
+    if average > 0:
+        grid = np.arange(t[0], t[-1], average / 100)
+        samples = np.interp(grid, t, v)
+        running = np.convolve(samples, np.ones(100) / 100)[:grid.size]
+        running[:99] = np.cumsum(samples[:99]) / np.arange(1, 100)
+        t, v = grid, running
     span = (t >= t_start) & (t <= t_end)
     if np.count_nonzero(span) < 10:
         raise ValueError(f"fewer than 10 samples from {t_start:g} to {t_end:g} s")

@@ -1,45 +1,61 @@
-"""Wake-up figures from the three IF phases that benches/wake.sp writes."""
+"""Wake-up figures from the three wake-ups that benches/wake.sp runs in sequence."""
+import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 
 IF_HZ = 500e3
 SETTLE_S = 40e-6
-VOLTS = 1.0
+PHASES = (0, 45, 90)
+NAMES = ["out", "v(en)", "v(ready)", "v(gain_code2)", "v(gain_code1)", "v(gain_code0)"]
 
 
-def wake_figures(path, vdd):
-    """Enable-to-ready time and the settled output of one wake-up run."""
-    names = ["out", "v(en)", "v(ready)", "v(gain_code2)", "v(gain_code1)", "v(gain_code0)"]
-    time, data = measure.read_wrdata(path, names)
+def enable_spans(time, enable, threshold):
+    """(rise, fall) times of every high span of en; a span still high at the end ends there."""
+    high = enable > threshold
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    rises = [float(time[i + 1]) for i in edges if not high[i]]
+    falls = [float(time[i + 1]) for i in edges if high[i]]
+    spans = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        spans.append((rise, later[0] if later else float(time[-1])))
+    return spans
+
+
+def wake_figures(time, data, rise, fall, vdd):
+    """Enable-to-ready time and the settled output of the wake-up from rise to fall."""
     threshold = vdd / 2
-    enabled = time[data["v(en)"] > threshold]
-    ready = time[data["v(ready)"] > threshold]
-    if enabled.size == 0:
-        raise ValueError(f"{path}: en never rises")
-    t_en = enabled[0]
-    wake_s = ready[0] - t_en if ready.size and ready[0] > t_en else float("inf")
-
+    span = (time >= rise) & (time < fall)
+    ready_times = time[span][data["v(ready)"][span] > threshold]
+    wake_s = float(ready_times[0] - rise) if ready_times.size else float("inf")
     code = measure.code_from_bits(
         [data["v(gain_code2)"], data["v(gain_code1)"], data["v(gain_code0)"]], threshold)
     result = measure.plateaus(
-        time, data["out"], data["v(ready)"], code, [t_en], IF_HZ, SETTLE_S,
+        time[span], data["out"][span], data["v(ready)"][span], code[span], [rise], IF_HZ, SETTLE_S,
         window=(0.150, 1.0), threshold=threshold)[0]
     out_v = result["amplitude"] if result["settled"] else float("nan")
     return wake_s, out_v, result["dc"], result["code"]
 
 
 def main(folder, vdd):
-    for angle in (0, 45, 90):
-        wake_s, out_v, dc_v, code = wake_figures(Path(folder) / f"wake_{angle}.dat", vdd)
+    time, data = measure.read_wrdata(Path(folder) / "wake.dat", NAMES)
+    spans = enable_spans(time, data["v(en)"], vdd / 2)
+    if len(spans) != len(PHASES):
+        raise ValueError(f"expected {len(PHASES)} wake-ups, found {len(spans)}")
+    for angle, (rise, fall) in zip(PHASES, spans):
+        wake_s, out_v, dc_v, code = wake_figures(time, data, rise, fall, vdd)
         measure.print_figure("wake_us", wake_s * 1e6, "max")
         measure.print_figure("out_mv", out_v * 1e3, "min")
-        print(f"out_dc_mv = {dc_v * 1e3:.2f}")
+        print(f"wake_phase{angle}_us = {wake_s * 1e6:.2f}")
+        print(f"out_phase{angle}_mv = {out_v * 1e3:.1f}")
+        print(f"out_dc_phase{angle}_mv = {dc_v * 1e3:.2f}")
         print(f"code_phase{angle} = {code}")
 
 
 if __name__ == "__main__":
-    import os
     main(os.environ.get("SIGNOFF_DIR", "."), float(os.environ.get("SIGNOFF_VDD", "1.8")))

@@ -44,6 +44,7 @@ save i(vstage1) i(vstage2) i(vstage3) i(vdetector) i(vcomparator) i(vbias)
 + v(xdut.xstage1.xp) v(xdut.xstage1.xn) v(xdut.xstage2.xp) v(xdut.xstage2.xn)
 + v(xdut.xstage3.xp) v(xdut.xstage3.xn) v(xdut.xstage1.cfp) v(xdut.xstage2.cfp)
 + v(xdut.xstage2.acp) v(xdut.xstage3.cfp) v(xdut.xstage3.acp) v(xdut.vxcm)
++ v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.ibdet) v(xdut.ibch) v(xdut.ibcl)
 tran 10n 40u 0 20n
 let stage1 = -i(vstage1)
 let stage2 = -i(vstage2)
@@ -62,6 +63,7 @@ let r1_stage2 = (v(xdut.xstage2.acp) - v(xdut.xstage2.cfp)) / 50k
 let r1_stage3 = (v(xdut.xstage3.acp) - v(xdut.xstage3.cfp)) / 50k
 wrdata startup.dat stage1 stage2 stage3 detector comparator bias out1 out2 out3
 + r2cm1 r2cm2 r2cm3 r1_stage1 r1_stage2 r1_stage3 v(xdut.vxcm)
++ v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.ibdet) v(xdut.ibch) v(xdut.ibcl)
 .endc
 
 .end

@@ -75,7 +75,7 @@ foreach block stage1 stage2 stage3 detector comparator bias
   let at_300mv_ua = at_300mv * 1e6
   echo "{$block}_5mv_ua = $&at_5mv_ua"
   echo "{$block}_300mv_ua = $&at_300mv_ua"
-  destroy at_5mv at_300mv
+  unlet at_5mv at_300mv
 end
 meas tran ready_300mv find v(ready) at=199u
 echo "ready_at_300mv_v = $&ready_300mv"

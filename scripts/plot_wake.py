@@ -1,4 +1,4 @@
-"""Output envelope and gain code of one wake-up run, as a small PNG."""
+"""Output envelope and gain code of the first wake-up of a wake run, as a small PNG."""
 import argparse
 import sys
 from pathlib import Path
@@ -16,13 +16,16 @@ IF_HZ = 500e3
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wake_0.dat from a wake run")
+    parser.add_argument("data", help="wake.dat from a wake run")
     parser.add_argument("png")
     parser.add_argument("--vdd", type=float, default=1.8)
     args = parser.parse_args()
 
     names = ["out", "v(en)", "v(ready)", "v(gain_code2)", "v(gain_code1)", "v(gain_code0)"]
     time, data = measure.read_wrdata(args.data, names)
+    first = time < 120e-6
+    time = time[first]
+    data = {name: values[first] for name, values in data.items()}
     ends, envelope = measure.envelope(time, data["out"], IF_HZ)
     code = measure.code_from_bits(
         [data["v(gain_code2)"], data["v(gain_code1)"], data["v(gain_code0)"]], args.vdd / 2)

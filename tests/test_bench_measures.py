@@ -107,6 +107,18 @@ def test_settle_time_against_target():
     assert measure.settle_time(t, v, 20e-6, 40e-6, 0.020, target=1.49) == 0
 
 
+def test_settle_time_averages_out_short_spikes():
+    t = np.linspace(0, 40e-6, 40001)
+    v = np.full_like(t, 0.9)
+    v[(t > 30e-6) & (t < 30.05e-6)] = 1.0
+    assert measure.settle_time(t, v, 20e-6, 40e-6, 0.002) == pytest.approx(10.05e-6, abs=0.01e-6)
+    assert measure.settle_time(t, v, 20e-6, 40e-6, 0.002, average=1e-6) == pytest.approx(11.03e-6, abs=0.02e-6)
+    # a lasting step is not averaged away
+    v[t > 35e-6] = 0.95
+    # the running mean comes within 2 mV of the new level 0.96 us after the step
+    assert measure.settle_time(t, v, 20e-6, 40e-6, 0.002, average=1e-6) == pytest.approx(15.96e-6, abs=0.02e-6)
+
+
 def test_settle_time_too_few_samples_fails():
     with pytest.raises(ValueError):
         measure.settle_time([0, 1e-6], [0, 0], 0, 1e-6, 0.02)
