@@ -1,0 +1,232 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started,
+read again by a second reader, and reviewed once more after the first cut
+changed it. Each row gives the
+failing case, its severity, the fix or the reason for none, and the run that
+covers it. Runs are the benches of signoff/sulag.toml; their figures are in
+the README.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Floating-gate resets released at code 6 with the IF present store the
+       instantaneous signal, which later gain carries to a large output DC
+       that a peak reading counts as amplitude.
+     - serious
+     - Resets released at code 0 with the input muted, stage 1 first; every
+       amplitude is the 500 kHz fundamental with its DC printed beside it.
+     - wake (three IF phases), loop
+   * - 2
+     - A gain step moves an R2 node's DC by the gain change times the stage's
+       offset, and a sub-hertz coupling into the next stage holds it for
+       seconds.
+     - serious
+     - Stages 2 and 3 take their input through 32 pF in series with R1
+       (100 kHz corner); the detector input is AC-coupled.
+     - loop (output DC per plateau, 3 seeds)
+   * - 3
+     - A plain super source follower cannot swing 0.45 V per side at ss,
+       1.62 V, 0 C.
+     - serious
+     - Follower input level-shifted onto a floating gate and its drain
+       folded into a low node.
+     - thd (every code, follower headroom at code 0)
+   * - 4
+     - A level error between a follower output and the next stage's input
+       drives DC through R1 and starves the class-AB branches.
+     - serious
+     - No DC in R1 of stages 2 and 3; stage 1's input common mode comes from
+       vcm, a replica of its input device.
+     - startup (R1 currents)
+   * - 5
+     - Centre-tap switches at 0.81 V lose their gate drive at ss, 1.62 V,
+       0 C, and a 20 dB step comes out 17.6 dB.
+     - moderate
+     - Switch body tied to the tap in an isolated p-well; Ron/R2 equal in
+       every branch.
+     - thd (gain of every code)
+   * - 6
+     - Nothing bounded the threshold span, and no bench stepped the gain up
+       or saw the input noise, so the loop could hunt while every row passed.
+     - serious
+     - Span row over 12 seeds; rising then falling staircase; unsettled
+       plateaus fail; seeded 40 uVrms input noise in the loop and wake
+       benches.
+     - thresholds, loop
+   * - 7
+     - The current budget held quiescent current only; at 300 mV the
+       class-AB branches draw about three times more.
+     - serious
+     - Budget of 80 uA quiescent and 12 uA more at 300 mV, R1 of 50 kOhm in
+       stages 2 and 3.
+     - supply (each block at 5 and 300 mV)
+   * - 8
+     - Three stages at -50 dBc each, at full swing at code 0, add to
+       -40.5 dBc.
+     - serious
+     - Each stage -53 dBc at 800 mV.
+     - thd (each stage's THD at every code)
+   * - 9
+     - The CPU budget did not add up for the seeds and corners asked.
+     - serious
+     - 150 core-minutes in all, with a budget per bench.
+     - CI (README records each bench's time)
+   * - 10
+     - The noise budget was white noise at 27 C; at ff, 70 C with a 100 kHz
+       1/f corner it reached 37 uVrms.
+     - moderate
+     - Budget taken at ff, 70 C; stage 1 1/f corner at or below 20 kHz.
+     - noise (every corner, largest contributions)
+   * - 11
+     - The release timeline started at 300 mV, but a 10 dB fall leaves the
+       window from any output below 474 mV.
+     - moderate
+     - Discharge proportional to the held value, time constant near 40 us.
+     - loop (release), thresholds (droop and ripple)
+
+Cases from a second reading of the plan
+---------------------------------------
+
+These cases were found by reading the plan and the specification, before the
+first cut existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - A1
+     - At ss, 1.62 V, 0 C stage 3 may clip at 0.9 V, below a high trip that
+       the budgets allow at 0.95 V, so a strong input holds a clipped output
+       with ready high.
+     - serious
+     - Open. The rule is that stage 3's clip level exceeds the high trip by
+       5 % at every corner and seed; the bench row that compares the two is
+       not built yet.
+     - pending (clip_margin)
+   * - A2
+     - Stage 1's offset times the 0 to 20 dB change between codes 4 and 5
+       undershoots through the couplings after the 1-cycle discharge, trips
+       above_high and makes the loop hunt between codes 4 and 5.
+     - serious
+     - Fixed in the controller: after a step that changes stage 1 the
+       discharge is held 5 cycles, so the comparators are believed 8 us after
+       the change. The loop and wake runs with the largest allowed input
+       offset are not built yet.
+     - controller testbench; pending (offset_loop)
+   * - A3
+     - The staircase moves in steps equal to the gain step, so no plateau
+       tests the output near the trip levels.
+     - moderate
+     - Open. Plateaus within 1 dB of each trip at code 0 and at a high-gain
+       code need the measured gain of the same corner.
+     - pending (trip_plateaus)
+   * - A4
+     - A wake-up at 300 mV overdrives every stage through the acquire at
+       code 6, and the released floating gates can take charge.
+     - serious
+     - Open. The wake-up at 300 mV at every corner is not built yet.
+     - pending (wake_strong)
+   * - A5
+     - If the clock stops together with en, the controller never reaches
+       off and the IP keeps its active current.
+     - serious
+     - Fixed: en low clears the controller and forces off with no clock
+       edge. The supply bench stops the clock with en.
+     - supply (pd_current), controller testbench
+
+Review of the changed plan
+--------------------------
+
+The first cut changed the plan (the controller's timing and en handling, the
+stage's followers and CMFB, the R2 scaling). The changed plan was read again
+by a reviewer who had only the specification and the changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - B1
+     - Stage 1's input current noise: the follower's input device and its
+       degenerated sink alone give about 40 nV/rtHz, so the total is near
+       45 uVrms at ff, 70 C against 40.
+     - serious
+     - Open. A noise-driven resizing of stage 1's current follower is the
+       next step.
+     - noise; pending (noise)
+   * - B2
+     - Wake-up at 5 mV: 24 cycles to the first decision, then 6 to 5 and the
+       8-cycle hold from 5 to 4, so 52 us against 50.
+     - serious
+     - Fixed: resets release 1 cycle apart and the stage-1 hold is 5 cycles.
+       The wake bench gives 44.1 to 46.3 us.
+     - wake
+   * - B3
+     - A 0.1 pF Miller capacitor leaves stage 3's follower with 23 to 36
+       degrees into its 1.3 pF load.
+     - moderate
+     - Fixed: 0.25 pF with 50 kOhm.
+     - loops (vf_phase_margin)
+   * - B4
+     - After a discharge the synchronisers still hold the stale above_high
+       beside the below_low of the emptied detector, and "both asserted"
+       steps down a second time, costing the attack limit.
+     - moderate
+     - Fixed: the synchronisers are cleared during the discharge and both
+       flags must hold for two samples to step down.
+     - controller testbench (stale comparators case)
+   * - B5
+     - The follower's input floating gate (0.25 V) swings to -0.2 V at
+       800 mV and further in overload at ff, 70 C, where the off reset switch
+       leaks and pumps the gate up.
+     - moderate
+     - Open. A stage-3 run at ff, 1.98 V, 70 C across a clipped acquire is
+       not built yet.
+     - pending (gate_pumping)
+   * - B6
+     - The mute's gate drive is 0.59 V at ss, 1.62 V, 0 C, so a W/L of 250
+       gives 15 to 21 dB.
+     - moderate
+     - Fixed: W/L 600.
+     - pending (mute_attenuation), no bench prints it yet
+   * - B7
+     - The 595 kOhm branch of stages 2 and 3 meets a 1.5 to 2.7 MHz pole and
+       2.5 MOhm of output resistance, so code 6 is low and leaves little
+       margin at 0.5 mV.
+     - moderate
+     - Open. The thd bench prints every code's gain.
+     - thd, loop
+   * - B8
+     - The acquire switches stage 1 with only a 1-cycle discharge, so a
+       stage-1 offset above 2.5 mV can trip above_high at 0.5 mV input.
+     - minor
+     - Open; shown by the loop bench over the mismatch seeds.
+     - loop
+   * - B9
+     - A second-order fit of a step response cannot tell a good margin from
+       a very good one.
+     - minor
+     - The bench prints the 64.6 degree bound in that case. A broken-loop
+       measurement is listed as pending.
+     - loops; pending (loop_probe)
