@@ -180,7 +180,7 @@ by a reviewer who had only the specification and the changes.
        8-cycle hold from 5 to 4, so 52 us against 50.
      - serious
      - Fixed: resets release 1 cycle apart and the stage-1 hold is 5 cycles.
-       The wake bench gives 44.1 to 46.3 us.
+       The wake bench gives 43.1 to 45.8 us.
      - wake
    * - B3
      - A 0.1 pF Miller capacitor leaves stage 3's follower with 23 to 36

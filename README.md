@@ -29,7 +29,7 @@ specification are not met yet (see Results and signoff/pending).
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and from
-one run of `signoff run signoff/sulag.toml` on commit 718ad7a at tt (1.8 V,
+one run of `signoff run signoff/sulag.toml` on commit 0e7d59f at tt (1.8 V,
 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). Where a row has mismatch
 seeds (3 for the loop, 12 for the thresholds) the range over the seeds is
 given. A failed run prints a failing figure (for example a plateau that never
@@ -37,34 +37,34 @@ settles), and the table counts those runs.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 227 to 236 | 220, 2 of 3 runs failed | 206 to 214 |
-| settled_high | ≤ 1000 | mV | 466 to 489 | 733, 2 of 3 runs failed | 414 to 433 |
+| settled_low | ≥ 150 | mV | 226 to 235 | 223 to 260, 1 of 3 runs failed | 204 to 215 |
+| settled_high | ≤ 1000 | mV | 468 to 487 | 742 to 1024, 1 of 3 runs failed | 415 to 433 |
 | thd | ≤ -40 | dBc | -30.7 | -22.2 | -28.9 |
 | attack | ≤ 20 | us | 6 | 6, 2 of 3 runs failed | 4 to 6 |
-| wake_up | ≤ 50 | us | 44.1 to 44.8 | 45.1 to 46.3 | 44.1 to 44.8 |
-| release (stretch) | ≤ 100 | us | 42 to 48 | 38 to 82 | 36 to 40 |
+| wake_up | ≤ 50 | us | 44.1 to 44.8 | 45.1 to 45.8 | 43.1 to 43.8 |
+| release (stretch) | ≤ 100 | us | 42 to 48 | 42 to 80, 1 of 3 runs failed | 36 to 40 |
 | function_typical | ≥ 150 and ≤ 1000 | mV | 394 to 395 | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 394 to 395 | 304 to 408 | 342 to 344 |
-| active_current | ≤ 110 | uA | 86.1 to 96.9 | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 394 to 395 | 304 to 408 | 342 to 343 |
+| active_current | ≤ 110 | uA | 87.1 to 97.9 | — | — |
 | pd_current | ≤ 100 | nA | — | — | 30.3 |
 | pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 30.3 |
 | noise | ≤ 40 | uVrms | 68.4 | 66.4 | 71.3 |
 | vf_phase_margin | ≥ 45 | deg | 56.1 | 51.7 | 56.9 |
 | cf_phase_margin | ≥ 45 | deg | 64.6 | 64.6 | 64.6 |
-| cmfb_phase_margin | ≥ 45 | deg | 5.29 | 24.2 | 0 |
-| startup | ≤ 10 | us | 14.5 | 9.51 | 13.4 |
-| threshold_high | ≤ 1000 | mV | 810 to 878 | 871 to 935 | 748 to 798 |
-| threshold_low | ≥ 150 | mV | 187 to 217 | 205 to 229 | 165 to 194 |
-| threshold_span | ≥ 11 | dB | 12.2 to 12.9 | 12.2 to 12.6 | 12.3 to 13.1 |
+| cmfb_phase_margin | ≥ 45 | deg | 5.3 | 24.2 | 0 |
+| startup | ≤ 10 | us | 6.45 | 6.14 | 6.66 |
+| threshold_high | ≤ 1000 | mV | 804 to 878 | 864 to 935 | 736 to 798 |
+| threshold_low | ≥ 150 | mV | 186 to 213 | 203 to 229 | 160 to 187 |
+| threshold_span | ≥ 11 | dB | 12.3 to 13 | 12.2 to 12.7 | 12.6 to 13.4 |
 
-The main function holds at every corner: the loop wakes at 5 mV in 44 to
+The main function holds at every corner: the loop wakes at 5 mV in 43 to
 46 us with the output between 304 and 408 mV, and at tt and ff it holds the
-output in the window over the whole staircase. The rows still open are listed
+output in the window over the whole staircase. The run ended in SIGNOFF OPEN,
+and the planted fault was caught. The rows still open are listed
 with their reasons in signoff/pending, which CI prints. In short: at ss stage 3
-clips below the high trip, so two of three loop seeds hold a clipped output;
+clips below the high trip, so a loop seed can hold a clipped output;
 each stage's distortion is near -38 dBc where -53 dBc is needed; the input
-noise is 66 to 71 uVrms against 40; the CMFB rings at high-R2 codes; the
-detector's bias line settles in up to 14.5 us against 10. The phase margins
+noise is 66 to 71 uVrms against 40; the CMFB rings at high-R2 codes. The phase margins
 of the followers are estimates from a step response, and 64.6 degrees is the
 bound printed when a response does not ring (see Benches). The controller's
 flow, the loop model and the drawn stage 1 are not built yet.
@@ -73,17 +73,17 @@ flow, the loop model and the drawn stage 1 are not built yet.
 
 | budget | plan | first cut (run above, tt unless stated) |
 |---|---|---|
-| quiescent current, 5 mV input | 80 uA | 86.1 uA |
-| current at 300 mV input | 92 uA | 96.9 uA (limit 110) |
+| quiescent current, 5 mV input | 80 uA | 87.1 uA |
+| current at 300 mV input | 92 uA | 97.9 uA (limit 110) |
 | stage 1 | 26 + 8 uA | 28.7 uA, 36.7 uA at 300 mV |
 | stages 2 and 3 | 16 + 2 uA each | 23.3 and 23.4 uA, 24.8 and 24.6 uA at 300 mV |
-| detector | 7 uA | 4.7 uA |
+| detector | 7 uA | 5.7 uA |
 | two comparators | 6 uA | 2.6 uA |
 | bias, ladder and references | 9 uA | 3.4 uA |
 | input noise at code 6 | 34 uVrms | 68.4 uVrms (71.3 at ff, 70 C) |
 | THD of one stage at 800 mV | -53 dBc | -37.9 dBc for stage 1 at code 0 |
 | power-down at ff, 70 C | 20 nA | 30.3 nA (limit 100) |
-| whole run | 150 core-minutes | 98 core-minutes of benches plus 2.6 minutes of fault runs, 16 minutes of wall time on 8 cores |
+| whole run | 150 core-minutes | 98 core-minutes of benches and 9 s of fault runs, 12.7 minutes of wall time on 8 cores |
 
 ### Run time
 
@@ -92,15 +92,15 @@ runs in the run above, summed, with 8 runs side by side on 8 cores.
 
 | bench | runs | minutes |
 |---|---|---|
-| loop | 9 | 65.7 |
-| loops | 3 | 3.5 |
-| noise | 3 | 0.3 |
+| loop | 9 | 63.6 |
+| loops | 3 | 3.7 |
+| noise | 3 | 0.2 |
 | startup | 3 | 0.4 |
-| supply | 2 | 2.7 |
-| thd | 3 | 3.0 |
-| thresholds | 36 | 15.8 |
-| wake | 3 | 6.6 |
-| all benches | 65 | 97.8 |
+| supply | 2 | 3.5 |
+| thd | 3 | 3.4 |
+| thresholds | 36 | 16.3 |
+| wake | 3 | 7.3 |
+| all benches | 62 | 98.4 |
 
 ## Commands
 
