@@ -1,38 +1,40 @@
 .subckt sulag_stage inp inn outp outn g0 g10 g20 rst en ib vxcm vdd vss
 
 * LOCAL BIAS
-* ib is sunk by sulag_bias (1 uA). Every current below is a copy of it.
-xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 14, long for matching
-xpbn vnb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 18, sink reference
-xpbc vcg ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xncr vcg vcg ncr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the folding device
-xrcr ncr vss vss sky130_fd_pr__res_high_po_0p35 l=190 $ 0.2 V under the folding device at 1 uA
-xpbq vnbq ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnbq vnbq vnbq snbq vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quiet reference
-xrnbq snbq vss vss sky130_fd_pr__res_high_po_0p35 l=300 $ 0.3 V of degeneration cuts the 1/f noise 20x
-xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ voltage follower class-AB reference, 1 uA
-xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ current follower class-AB reference, 1 uA
-xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ib is sunk by sulag_bias (1 uA). Every current below is a copy of it, made
+* from repeated unit devices (PMOS 2/1 and NMOS 4/2 at 0.5 uA), because the
+* narrow devices of this kit do not scale with width.
+xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching
+xpb2 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbn vnb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink reference
+xpbk vcg ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnk vcg vcg skb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the folding device
+xrkb skb vss vss sky130_fd_pr__res_high_po_0p35 l=295.7 $ 0.15 V under the folding device and the cascodes
+xnkp vcp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpkp vcp vcp skp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrkp vdd skp vss sky130_fd_pr__res_high_po_0p35 l=492.9 $ 0.25 V over the PMOS cascodes
+xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ current follower class-AB reference
+xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ voltage follower class-AB reference
+xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * POWER-DOWN
-xinven enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L 0.35 keeps idle leakage low
-xpdib ib en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdnq vnbq enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdnb vnb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdvc vcg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdb4c vb4c en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdb4 vb4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdop outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdon outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinven enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ L 0.35 keeps idle leakage low
+xpdib ib en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpdnb vnb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpdvc vcg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpdb4c vb4c en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpdb4 vb4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpdop outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpdon outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * RESET DRIVER
-xrs1n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrs1p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrs2n rstd rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrs2p rstd rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrs1n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs1p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrs2n rstd rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs2p rstd rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * INPUT COUPLING
 * 32 pF with R1 puts the corner at 100 kHz, so an upstream DC step dies in about 10 us.
@@ -43,53 +45,74 @@ xr1n acn cfn vss sky130_fd_pr__res_high_po_0p35 l=49.29
 
 * CURRENT FOLLOWER
 * The input node sits one PMOS source-gate drop above ground. The replicas are
-* cross-coupled, so the stage does not invert.
-xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ own n-well, 1 uA, 16 um2 against 1/f noise
+* cross-coupled, so the stage does not invert. Sense and replica devices have
+* cascodes on the same gates, so their drains sit at the same voltage while
+* the R2 nodes swing.
+xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ own n-well, 1 uA
 xm1cn dcn vss cfn cfn sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* The sink's noise current adds to the input current, so it is degenerated.
-xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbcp sbcp vss vss sky130_fd_pr__res_high_po_0p35 l=300
-xmbcn dcn vnbq sbcn vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbcn sbcn vss vss sky130_fd_pr__res_high_po_0p35 l=300
-xm2cp cfp dcp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA idle, 10 uA peak
-xm2cn cfn dcn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm4cp cfp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 uA idle, class AB
-xm4cn cfn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmbcp dcp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 1 uA
+xmbcp2 dcp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbcn dcn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbcn2 dcn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2cp k2cp dcp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA idle, 9 uA peak, short for a light gate
+xm2cn k2cn dcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk2cp cfp vcg k2cp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the drain near 0.25 V, 0.1 V at the peak
+xk2cn cfn vcg k2cn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4cp k4cp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ 1.5 uA idle, class AB
+xm4cn k4cn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xk4cp cfp vcp k4cp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xk4cn cfn vcp k4cn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF, 6x the gate
 xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xlkcp fcp vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
-xlkcn fcn vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2rp xn dcp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of m2c
-xm2rn xp dcn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm4rp xn fcp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of m4c
-xm4rn xp fcn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtp xp vcmfb stp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB trim, 1 uA, degenerated against 1/f noise
-xrtp stp vss vss sky130_fd_pr__res_high_po_0p35 l=150
-xmtn xn vcmfb stn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrtn stn vss vss sky130_fd_pr__res_high_po_0p35 l=150
+xlkcp fcp vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
+xlkcn fcn vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2rp k2rp dcp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of m2c
+xm2rn k2rn dcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk2rp xn vcg k2rp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xk2rn xp vcg k2rn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4rp k4rp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ replica of m4c
+xm4rn k4rn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xk4rp xn vcp k4rp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xk4rn xp vcp k4rn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmtp ktp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CMFB trim, two units, 1 uA
+xmtp2 ktp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xktp xp vcg ktp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, so the trim does not load R2
+xmtn ktn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtn2 ktn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xktn xn vcg ktn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cwxp xp vss 20f $ wire load
 cwxn xn vss 20f $ wire load
 
 * R2 ARRAY
-* Branches of 1.19 R1, 3.76 R1 and 11.9 R1 per side, which make up the 1.5 dB
-* that the follower loses through the output conductance of its short input
-* device. The switches sit at the centre tap with their body on the tap, so
-* the common mode does not raise their threshold. Each switch scales with its
-* branch to keep Ron/R2 equal.
-xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=58.84
-xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=58.84
-xs0p a0p g0d tap tap sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ron near 2 % of R2
-xs0n a0n g0d tap tap sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr10p xp a10p vss sky130_fd_pr__res_high_po_0p35 l=188.2
-xr10n xn a10n vss sky130_fd_pr__res_high_po_0p35 l=188.2
-xs10p a10p g10d tap tap sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
-xs10n a10n g10d tap tap sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
-xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=597.1
-xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=597.1
-xs20p a20p g20d tap tap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs20n a20n g20d tap tap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Branches of 1.055 R1, 3.34 R1 and 10.55 R1 per side, which make up what
+* the follower and the R2 loading lose. Each switch scales with its branch to
+* keep Ron/R2 equal.
+* An on switch has its isolated p-well on the tap, so the common mode does not
+* raise its threshold at ss. An off switch has its well at vss, because its
+* drain follows the R2 node down to 0.45 V under the tap, and a well left on
+* the tap forward-biases that junction at 70 C (-41 dBc at ff, 20 dB).
+xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=52.16
+xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=52.16
+xs0p a0p g0d tap bw0 sky130_fd_pr__nfet_01v8 w=4.51 l=0.15 ad=1.308 as=1.308 pd=9.6 ps=9.6 $ Ron near 2 % of R2
+xs0n a0n g0d tap bw0 sky130_fd_pr__nfet_01v8 w=4.51 l=0.15 ad=1.308 as=1.308 pd=9.6 ps=9.6
+xr10p xp a10p vss sky130_fd_pr__res_high_po_0p35 l=166.8
+xr10n xn a10n vss sky130_fd_pr__res_high_po_0p35 l=166.8
+xs10p a10p g10d tap bw10 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42
+xs10n a10n g10d tap bw10 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42
+xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=529.3
+xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=529.3
+xs20p a20p g20d tap bw20 sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.136 as=0.136 pd=1.52 ps=1.52
+xs20n a20n g20d tap bw20 sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.136 as=0.136 pd=1.52 ps=1.52
+
+* SWITCH WELLS
+xw0t bw0 g0d tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xw0s bw0 g0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xw10t bw10 g10d tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xw10s bw10 g10b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xw20t bw20 g20d tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xw20s bw20 g20b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * GAIN LINE DRIVERS
 xg0an g0b g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -112,48 +135,59 @@ xcfa cma tap cmt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 xcfb cmb vxcm cmt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcfla cma cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcflb cmb cmb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcflc vcmfb cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the tap side
-xcfd vcmfb vcmfb scfd vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA, trims are 2x
-xrcfd scfd vss vss sky130_fd_pr__res_high_po_0p35 l=300
-* The tap is a virtual ground for the signal, so its capacitor leaves the
-* differential path alone.
-xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF
-xcft cmt vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA tail
-xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcflc vcmfb cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the tap side twice
+xcflc2 vcmfb cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcfd vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA, trims are 2x
+xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xcft cmt vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA tail
+xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VOLTAGE FOLLOWER
-* The input is level-shifted onto a quasi-floating gate held at fvb, so the
-* output common mode is fvb plus one PMOS source-gate drop. fvb keeps the gate
-* above -0.2 V at full swing, where the off reset switch would start to
-* conduct and pump the gate up. The follower's drain is folded into a low
-* node, which lets the output fall to about 0.35 V.
-xpfv fvb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrfv fvb vss vss sky130_fd_pr__res_high_po_0p35 l=250 $ 0.25 V at 1 uA
+* The input is level-shifted onto a quasi-floating gate held at fvb. fvb is
+* one replica source-gate drop below a point 0.75 V under the supply, so the
+* output common mode tracks vdd and not the PMOS threshold.
+xrfv vdd fvs vss sky130_fd_pr__res_high_po_0p35 l=1478.6 $ 0.75 V at 0.5 uA
+xm1x k1x fvb fvs fvs sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of m1v at its current density
+xm1xk fvb fvb k1x fvs sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnfv fvb vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclsp xp fvp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ level shift, 0.5 pF
 xclsn xn fvn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
-xlkvn fvn vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, short for its low threshold, gm/gds only 9
-xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA, 2 uA through the follower
-xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmcvp evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding device, 1 uA
+xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
+xlkvn fvn vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1vp k1p fvp outp outp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own n-well, 1.5 uA, short for its low threshold
+xm1vn k1n fvn outn outn sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm1kp dvp fvp k1p outp sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ self-cascode, holds the drain of m1v about 50 mV under the output
+xm1kn dvn fvn k1n outn sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five units, 2.5 uA
+xmsvp2 dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvp3 dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvp4 dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvp5 dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvn2 dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvn3 dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvn4 dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvn5 dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcvp evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding device, two units, 1 uA
+xmcvp2 evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcvn evn vcg dvn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpvp evp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpvn evn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2vp outp evp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA idle, 10 uA peak
-xm2vn outn evn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 uA idle, class AB
-xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ battery 0.5 pF
-xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xlkop fop vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
-xlkon fon vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Miller compensation, 0.25 pF with a 50 kOhm nulling resistor
+xmcvn2 evn vcg dvn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpvp evp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 1 uA
+xmpvp2 evp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpvn evn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpvn2 evn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2vp outp evp vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA idle, 10 uA peak
+xm2vn outn evn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 2.5 uA idle, class AB, 10 uA at 0.1 V
+xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF
+xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xlkop fop vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
+xlkon fon vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=49.29
 xccvn evn rcvn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
