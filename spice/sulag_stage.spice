@@ -48,8 +48,8 @@ xr1n acn cfn vss sky130_fd_pr__res_high_po_0p35 l=49.29
 * cross-coupled, so the stage does not invert. Sense and replica devices have
 * cascodes on the same gates, so their drains sit at the same voltage while
 * the R2 nodes swing.
-xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ own n-well, 1 uA
-xm1cn dcn vss cfn cfn sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, 1 uA
+xm1cn dcn vss cfn cfn sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbcp dcp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 1 uA
 xmbcp2 dcp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbcn dcn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -188,10 +188,10 @@ xlkop fop vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xlkon fon vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=49.29
-xccvn evn rcvn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrcvn rcvn outn vss sky130_fd_pr__res_high_po_0p35 l=49.29
+xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=98.6
+xccvn evn rcvn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xrcvn rcvn outn vss sky130_fd_pr__res_high_po_0p35 l=98.6
 cwop outp vss 20f $ wire load
 cwon outn vss 20f $ wire load
 
