@@ -156,20 +156,24 @@ xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xlkvn fvn vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1vp k1p fvp outp outp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own n-well, 1.5 uA, short for its low threshold
+xm1vp k1p fvp outp outp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own n-well, 2.5 uA, short for its low threshold
 xm1vn k1n fvn outn outn sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm1kp dvp fvp k1p outp sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ self-cascode, holds the drain of m1v about 50 mV under the output
 xm1kn dvn fvn k1n outn sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five units, 2.5 uA
+xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ seven units, 3.5 uA
 xmsvp2 dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsvp3 dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsvp4 dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsvp5 dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvp6 dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvp7 dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsvn2 dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsvn3 dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsvn4 dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsvn5 dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvn6 dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsvn7 dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcvp evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding device, two units, 1 uA
 xmcvp2 evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcvn evn vcg dvn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -180,18 +184,18 @@ xmpvn evn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xmpvn2 evn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2vp outp evp vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA idle, 10 uA peak
 xm2vn outn evn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 2.5 uA idle, class AB, 10 uA at 0.1 V
-xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 3.5 uA idle, class AB, 10 uA at 0.1 V
+xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF
 xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xlkop fop vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
 xlkon fon vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=98.6
-xccvn evn rcvn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xrcvn rcvn outn vss sky130_fd_pr__res_high_po_0p35 l=98.6
+xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=69
+xccvn evn rcvn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xrcvn rcvn outn vss sky130_fd_pr__res_high_po_0p35 l=69
 cwop outp vss 20f $ wire load
 cwon outn vss 20f $ wire load
 
