@@ -50,10 +50,16 @@ xr1n acn cfn vss sky130_fd_pr__res_high_po_0p35 l=49.29
 * the R2 nodes swing.
 xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, 1 uA
 xm1cn dcn vss cfn cfn sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbcp dcp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 1 uA
-xmbcp2 dcp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbcn dcn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbcn2 dcn vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The sink's noise current reaches the R2 node in full, so each unit copies
+* the degenerated folding replica (0.15 V) instead of the plain sink reference.
+xmbcp dcp vcg sbcp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 1 uA
+xrbcp sbcp vss vss sky130_fd_pr__res_high_po_0p35 l=295.7
+xmbcp2 dcp vcg sbcp2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbcp2 sbcp2 vss vss sky130_fd_pr__res_high_po_0p35 l=295.7
+xmbcn dcn vcg sbcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbcn sbcn vss vss sky130_fd_pr__res_high_po_0p35 l=295.7
+xmbcn2 dcn vcg sbcn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbcn2 sbcn2 vss vss sky130_fd_pr__res_high_po_0p35 l=295.7
 xm2cp k2cp dcp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA idle, 9 uA peak, short for a light gate
 xm2cn k2cn dcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk2cp cfp vcg k2cp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the drain near 0.25 V, 0.1 V at the peak
@@ -138,7 +144,7 @@ xcflb cmb cmb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xcflc vcmfb cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the tap side twice
 xcflc2 vcmfb cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcfd vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA, trims are 2x
-xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF
 xcft cmt vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA tail
 xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
