@@ -92,23 +92,23 @@ cwxp xp vss 20f $ wire load
 cwxn xn vss 20f $ wire load
 
 * R2 ARRAY
-* Branches of 1.055 R1, 3.34 R1 and 10.55 R1 per side, which make up what
+* Branches of 1.05 R1, 3.32 R1 and 10.5 R1 per side, which make up what
 * the follower and the R2 loading lose. Each switch scales with its branch to
 * keep Ron/R2 equal.
 * An on switch has its isolated p-well on the tap, so the common mode does not
 * raise its threshold at ss. An off switch has its well at vss, because its
 * drain follows the R2 node down to 0.45 V under the tap, and a well left on
 * the tap forward-biases that junction at 70 C (-41 dBc at ff, 20 dB).
-xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=52.16
-xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=52.16
+xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=51.86
+xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=51.86
 xs0p a0p g0d tap bw0 sky130_fd_pr__nfet_01v8 w=4.51 l=0.15 ad=1.308 as=1.308 pd=9.6 ps=9.6 $ Ron near 2 % of R2
 xs0n a0n g0d tap bw0 sky130_fd_pr__nfet_01v8 w=4.51 l=0.15 ad=1.308 as=1.308 pd=9.6 ps=9.6
-xr10p xp a10p vss sky130_fd_pr__res_high_po_0p35 l=166.8
-xr10n xn a10n vss sky130_fd_pr__res_high_po_0p35 l=166.8
+xr10p xp a10p vss sky130_fd_pr__res_high_po_0p35 l=165.85
+xr10n xn a10n vss sky130_fd_pr__res_high_po_0p35 l=165.85
 xs10p a10p g10d tap bw10 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42
 xs10n a10n g10d tap bw10 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42
-xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=529.3
-xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=529.3
+xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=526.3
+xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=526.3
 xs20p a20p g20d tap bw20 sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.136 as=0.136 pd=1.52 ps=1.52
 xs20n a20n g20d tap bw20 sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.136 as=0.136 pd=1.52 ps=1.52
 
