@@ -8,11 +8,11 @@ xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xpb2 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbn vnb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink reference
-xpbk vcg ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbk vcg ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 xnk vcg vcg skb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the folding device
 xrkb skb vss vss sky130_fd_pr__res_high_po_0p35 l=295.7 $ 0.15 V under the folding device and the cascodes
-xnkp vcp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpkp vcp vcp skp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnkp vcp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
+xpkp vcp vcp skp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of the PMOS cascodes at their idle density
 xrkp vdd skp vss sky130_fd_pr__res_high_po_0p35 l=492.9 $ 0.25 V over the PMOS cascodes
 xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ current follower class-AB reference
 xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,7 +48,7 @@ xr1n acn cfn vss sky130_fd_pr__res_high_po_0p35 l=49.29
 * cross-coupled, so the stage does not invert. Sense and replica devices have
 * cascodes on the same gates, so their drains sit at the same voltage while
 * the R2 nodes swing.
-xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, 1 uA
+xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, 1 uA, small to keep the input node fast
 xm1cn dcn vss cfn cfn sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The sink's noise current reaches the R2 node in full, so each unit copies
 * the degenerated folding replica (0.15 V) instead of the plain sink reference.
@@ -62,13 +62,13 @@ xmbcn2 dcn vcg sbcn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xrbcn2 sbcn2 vss vss sky130_fd_pr__res_high_po_0p35 l=295.7
 xm2cp k2cp dcp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA idle, 9 uA peak, short for a light gate
 xm2cn k2cn dcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xk2cp cfp vcg k2cp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the drain near 0.25 V, 0.1 V at the peak
+xk2cp cfp vcg k2cp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the drain of m2c near 0.2 V, lower at the peak
 xk2cn cfn vcg k2cn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm4cp k4cp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ 1.5 uA idle, class AB
 xm4cn k4cn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xk4cp cfp vcp k4cp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xk4cp cfp vcp k4cp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ holds the drain of m4c 0.25 V under the supply
 xk4cn cfn vcp k4cn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF, 6x the gate
+xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF, 30x the gate
 xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xlkcp fcp vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
 xlkcn fcn vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -76,11 +76,11 @@ xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm2rp k2rp dcp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of m2c
 xm2rn k2rn dcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xk2rp xn vcg k2rp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xk2rp xn vcg k2rp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same gate and size as the sense cascode
 xk2rn xp vcg k2rn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm4rp k4rp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ replica of m4c
 xm4rn k4rn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xk4rp xn vcp k4rp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xk4rp xn vcp k4rp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same gate and size as the sense cascode
 xk4rn xp vcp k4rn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmtp ktp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CMFB trim, two units, 1 uA
 xmtp2 ktp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -105,16 +105,16 @@ xs0p a0p g0d tap bw0 sky130_fd_pr__nfet_01v8 w=4.51 l=0.15 ad=1.308 as=1.308 pd=
 xs0n a0n g0d tap bw0 sky130_fd_pr__nfet_01v8 w=4.51 l=0.15 ad=1.308 as=1.308 pd=9.6 ps=9.6
 xr10p xp a10p vss sky130_fd_pr__res_high_po_0p35 l=165.85
 xr10n xn a10n vss sky130_fd_pr__res_high_po_0p35 l=165.85
-xs10p a10p g10d tap bw10 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42
+xs10p a10p g10d tap bw10 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42 $ scaled with its branch
 xs10n a10n g10d tap bw10 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42
 xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=526.3
 xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=526.3
-xs20p a20p g20d tap bw20 sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.136 as=0.136 pd=1.52 ps=1.52
+xs20p a20p g20d tap bw20 sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.136 as=0.136 pd=1.52 ps=1.52 $ scaled with its branch
 xs20n a20n g20d tap bw20 sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.136 as=0.136 pd=1.52 ps=1.52
 
 * SWITCH WELLS
-xw0t bw0 g0d tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xw0s bw0 g0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xw0t bw0 g0d tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ well to the tap while on, minimum size, no DC
+xw0s bw0 g0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ well to vss while off
 xw10t bw10 g10d tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xw10s bw10 g10b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xw20t bw20 g20d tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -153,9 +153,9 @@ xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * one replica source-gate drop below a point 0.75 V under the supply, so the
 * output common mode tracks vdd and not the PMOS threshold.
 xrfv vdd fvs vss sky130_fd_pr__res_high_po_0p35 l=1478.6 $ 0.75 V at 0.5 uA
-xm1x k1x fvb fvs fvs sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of m1v at its current density
-xm1xk fvb fvb k1x fvs sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnfv fvb vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1x k1x fvb fvs fvs sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of m1v at 0.5 uA
+xm1xk fvb fvb k1x fvs sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ its self-cascode, so the drop matches
+xnfv fvb vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
 xclsp xp fvp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ level shift, 0.5 pF
 xclsn xn fvn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
@@ -198,8 +198,8 @@ xlkop fop vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xlkon fon vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=69
+xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ Miller capacitor, 0.3 pF
+xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=69 $ nulling resistor, 70 kOhm
 xccvn evn rcvn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrcvn rcvn outn vss sky130_fd_pr__res_high_po_0p35 l=69
 cwop outp vss 20f $ wire load
