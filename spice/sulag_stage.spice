@@ -68,7 +68,7 @@ xm4cp k4cp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42
 xm4cn k4cn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
 xk4cp cfp vcp k4cp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ holds the drain of m4c 0.25 V under the supply
 xk4cn cfn vcp k4cn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF, 30x the gate
+xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF, 17x the two gates it drives
 xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xlkcp fcp vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
 xlkcn fcn vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
