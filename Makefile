@@ -3,9 +3,9 @@ PYTHON ?= python3
 
 CTRL_SOURCES = rtl/sulag_ctrl_cosim.sv rtl/sulag_ctrl.sv
 
-.PHONY: all test clean gmid wake signoff
+.PHONY: all test clean gmid wake signoff layout
 
-all: build/sulag_ctrl.vvp gmid
+all: build/sulag_ctrl.vvp gmid layout
 
 build/sulag_ctrl.vvp: $(CTRL_SOURCES) | build
 	$(IVERILOG) -g2012 -Wall -s sulag_ctrl_cosim -o $@ $(CTRL_SOURCES)
@@ -20,6 +20,10 @@ gmid: $(GMID_TABLES)
 
 build/gmid/nfet_%.csv build/gmid/pfet_%.csv: scripts/gmid.py benches/measure.py
 	$(PYTHON) scripts/gmid.py --corner $* --out build/gmid
+
+# Stage 1 drawn from its netlist, with the picture in doc/
+layout:
+	$(PYTHON) layout/sulag_stage1.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -76,8 +76,6 @@ xmtp xp vcmfb stp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xrtp stp vss vss sky130_fd_pr__res_high_po_0p35 l=150
 xmtn xn vcmfb stn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrtn stn vss vss sky130_fd_pr__res_high_po_0p35 l=150
-cwxp xp vss 20f $ wire load
-cwxn xn vss 20f $ wire load
 
 * R2 ARRAY
 * Branches of 1.15 R1 and 11.5 R1 per side, which make up the 1.2 dB that the
@@ -155,7 +153,5 @@ xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=49.29
 xccvn evn rcvn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xrcvn rcvn outn vss sky130_fd_pr__res_high_po_0p35 l=49.29
-cwop outp vss 20f $ wire load
-cwon outn vss 20f $ wire load
 
 .ends sulag_stage1
