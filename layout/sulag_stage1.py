@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -42,7 +43,9 @@ def snap(value):
 class Block:
     def __init__(self):
         self.rects = []
-        self.pins = []   # (net, x, y, side)
+        self.pins = []       # (net, x, y, side)
+        self.labels = []     # (net, x, y) on met3
+        self.keepouts = []   # placed blocks with their halo
         self.halo = 0.0
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -62,11 +65,14 @@ class Block:
             self.rects.append((layer, snap(x0 + dx), snap(y0 + dy), snap(x1 + dx), snap(y1 + dy)))
         for net, x, y, side in other.pins:
             self.pins.append((net, snap(x + dx), snap(y + dy), side))
+        x0, y0, x1, y1 = other.bbox()
+        self.keepouts.append((x0 + dx, y0 + dy, x1 + dx, y1 + dy))
 
     def bbox(self):
-        xs0, ys0, xs1, ys1 = zip(*[r[1:] for r in self.rects])
-        h = self.halo
-        return min(xs0) - h, min(ys0) - h, max(xs1) + h, max(ys1) + h
+        boxes = [r[1:] for r in self.rects] + self.keepouts
+        xs0, ys0, xs1, ys1 = zip(*boxes)
+        halo = self.halo
+        return min(xs0) - halo, min(ys0) - halo, max(xs1) + halo, max(ys1) + halo
 
 
 def spread(start, stop, pitch, size):
@@ -81,7 +87,8 @@ def spread(start, stop, pitch, size):
 def read_netlist(path):
     devices = {}
     ports = []
-    for line in path.read_text().splitlines():
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for line in text.splitlines():
         line = line.split("$")[0].strip()
         if line.lower().startswith(".subckt"):
             ports = line.split()[2:]
@@ -201,7 +208,6 @@ def res_chain(units, net_a, net_b):
     n = len(units)
     for i, length in enumerate(units):
         x = i * RES_PITCH
-        top = length + 2 * RES_HEAD
         res_body(block, x, length)
         if i < n - 1:
             y = RES_HEAD + length if i % 2 == 0 else 0
@@ -457,12 +463,14 @@ def route(rows, ports):
         xs = sorted(x for key in nets[net] for x, _ in pins_in[key][net])
         span = (min(position[k] for k in nets[net]), max(position[k] for k in nets[net]))
         column = round(xs[len(xs) // 2] / TRACK_PITCH)
-        for step in range(1000):
+        for step in range(2 * int(width / TRACK_PITCH) + 2):
             candidate = column + (step + 1) // 2 * (1 if step % 2 else -1)
             if candidate < 1 or candidate * TRACK_PITCH > width:
                 continue
             if all(c != candidate or s[1] < span[0] or s[0] > span[1] for c, s in taken):
                 break
+        else:
+            sys.exit(f"no free spine column for {net}")
         taken.append((candidate, span))
         spines[net] = snap(candidate * TRACK_PITCH)
 
@@ -525,7 +533,7 @@ def route(rows, ports):
             low, high = spine_y.get(net, (yt, yt))
             spine_y[net] = (min(low, yt), max(high, yt))
         if net in ports and net not in labelled:
-            top.labels = getattr(top, "labels", []) + [(net, snap(lo + 0.3), yt)]
+            top.labels.append((net, snap(lo + 0.3), yt))
             labelled.add(net)
     for net, (low, high) in spine_y.items():
         x = spines[net]
@@ -546,10 +554,9 @@ def main():
             group = build_group(spec, devices, used)
             gx0, gy0, gx1, gy1 = group.bbox()
             row.place(group, x - gx0, -gy0)
-            row.rect("halo", x, 0, x + gx1 - gx0, gy1 - gy0)
             x += gx1 - gx0 + 1.0
         rows.append(row)
-    missing = [name for name, d in devices.items() if abs(used.get(name, 0) - 1) > 1e-6]
+    missing = [name for name in devices if abs(used.get(name, 0) - 1) > 1e-6]
     if missing:
         sys.exit("not placed exactly once: " + " ".join(missing))
 
@@ -557,8 +564,6 @@ def main():
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     cell = library.new_cell(CELL)
     for layer, x0, y0, x1, y1 in top.rects:
-        if layer == "halo":
-            continue
         number, datatype = LAYER[layer]
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
     for net, x, y in top.labels:
@@ -572,12 +577,16 @@ def main():
 
 
 def picture():
-    import klayout.lay as lay
+    try:
+        import klayout.lay as lay
+    except ImportError:
+        print(f"no klayout module, {PNG.name} left as it was")
+        return
     view = lay.LayoutView()
     view.load_layout(str(GDS))
-    tech = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    if tech.exists():
-        view.load_layer_props(str(tech))
+    colours = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if colours.exists():
+        view.load_layer_props(str(colours))
     view.max_hier()
     view.zoom_fit()
     PNG.parent.mkdir(parents=True, exist_ok=True)
