@@ -365,15 +365,20 @@ def transistor(devices, token, used):
 
 
 def r_sequence(devices, pairs):
-    """Units of every pair spread evenly over one half and mirrored, p and n swapped."""
+    """Units of every resistor spread evenly over one half and mirrored about the centre.
+
+    The odd unit of a resistor with an odd count sits at the centre.
+    """
     unit = devices[pairs[0][0]]["l"] / R1_UNITS
-    counts, lengths, half = {}, {}, []
+    counts, lengths, half, centre = {}, {}, [], []
     for p_name, n_name in pairs:
         count = round(devices[p_name]["l"] / unit)
         for name in (p_name, n_name):
             counts[name] = count
             lengths[name] = snap(devices[name]["l"] / count)
-        half += [(p_name, math.ceil(count / 2)), (n_name, count // 2)]
+            half.append((name, count // 2))
+            if count % 2:
+                centre.append(name)
     slots = sum(c for _, c in half)
     placed = {name: 0 for name, _ in half}
     left = []
@@ -381,8 +386,7 @@ def r_sequence(devices, pairs):
         name = max(half, key=lambda t: t[1] * (slot + 1) / slots - placed[t[0]])[0]
         placed[name] += 1
         left.append(name)
-    swap = {a: b for pair in pairs for a, b in (pair, pair[::-1])}
-    order = left + [swap[name] for name in reversed(left)]
+    order = left + centre + left[::-1]
 
     seen = {name: 0 for name in counts}
     sequence = [("dummy", "vss", "vss")]
