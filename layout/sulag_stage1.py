@@ -34,6 +34,8 @@ RES_HEAD = 2.08
 RES_W = 0.35
 MAX_FINGER_W = 5.0
 MAX_RES_UNIT = 20.0
+MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+          "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__cap_mim_m3_1"}
 
 
 def snap(value):
@@ -96,7 +98,9 @@ def read_netlist(path):
             continue
         words = line.split()
         params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
-        model = next(w for w in words if w.startswith("sky130_fd_pr__"))
+        model = next((w for w in words if w in MODELS), None)
+        if model is None:
+            sys.exit(f"{words[0]}: no drawing for its model")
         nets = words[1:words.index(model)]
         devices[words[0][1:]] = {"model": model, "nets": nets,
                                  **{k: float(v) for k, v in params.items()}}
@@ -198,7 +202,7 @@ def mos_group(kind, devices, body, well="plain"):
             group.rect("nwell", bx0, by0, bx1, by1)
         ring(group, nx0 + 0.715, ny0 + 0.715, nx1 - 0.715, ny1 - 0.715, "nsdm", "vdd", nx0 + 1.1)
         group.rect("dnwell", nx0 + 0.4, ny0 + 0.4, nx1 - 0.4, ny1 - 0.4)
-        group.halo = 4.2
+        group.halo = 4.2   # deep n-well keeps 4.5 um from any other n-well
     return group
 
 
@@ -549,6 +553,12 @@ def route(rows, ports):
 
 def main():
     devices, ports = read_netlist(NETLIST)
+    for specs in ROWS:
+        for spec in specs:
+            names = [n for item in spec[-1] for n in ([item] if isinstance(item, str) else item)]
+            unknown = [n for n in names if n.lstrip("~").split("/")[0] not in devices]
+            if unknown:
+                sys.exit("placed but not in the netlist: " + " ".join(unknown))
     used = {}
     rows = []
     for specs in ROWS:
