@@ -239,10 +239,17 @@ def res_pin(block, x, length, end, net, side):
     block.pin(net, x + RES_W / 2, y0 + RES_HEAD / 2, side)
 
 
-def res_implants(block, x0, y0, x1, y1):
-    block.rect("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
-    block.rect("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
-    block.rect("rpm", x0 - 0.46, y0 - 0.2, x1 + 0.46, y1 + 0.2)
+def res_frame(group):
+    """Resistor implants over every unit and a substrate ring around them."""
+    poly = [r for r in group.rects if r[0] == "poly"]
+    x0, y0 = min(r[1] for r in poly), min(r[2] for r in poly)
+    x1, y1 = max(r[3] for r in poly), max(r[4] for r in poly)
+    group.rect("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    group.rect("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+    group.rect("rpm", x0 - 0.46, y0 - 0.2, x1 + 0.46, y1 + 0.2)
+    ring(group, x0 - 1.3, y0 - 1.3, x1 + 1.3, y1 + 1.3, "psdm", "vss", x0 - 0.8)
+    group.halo = 0.3
+    return group
 
 
 def res_group(chains):
@@ -252,13 +259,7 @@ def res_group(chains):
         x0, _, x1, _ = block.bbox()
         group.place(block, x - x0, 0)
         x += x1 - x0 + RES_PITCH - RES_W
-    poly = [r for r in group.rects if r[0] == "poly"]
-    px0, py0 = min(r[1] for r in poly), min(r[2] for r in poly)
-    px1, py1 = max(r[3] for r in poly), max(r[4] for r in poly)
-    res_implants(group, px0, py0, px1, py1)
-    ring(group, px0 - 1.3, py0 - 1.3, px1 + 1.3, py1 + 1.3, "psdm", "vss", px0 - 0.8)
-    group.halo = 0.3
-    return group
+    return res_frame(group)
 
 
 def res_array(sequence, length_of):
@@ -270,13 +271,7 @@ def res_array(sequence, length_of):
         res_body(group, x, length)
         res_pin(group, x, length, "bottom", node_low, "down")
         res_pin(group, x, length, "top", node_high, "up")
-    heads = [r for r in group.rects if r[0] == "poly"]
-    px0, py0 = min(r[1] for r in heads), min(r[2] for r in heads)
-    px1, py1 = max(r[3] for r in heads), max(r[4] for r in heads)
-    res_implants(group, px0, py0, px1, py1)
-    ring(group, px0 - 1.3, py0 - 1.3, px1 + 1.3, py1 + 1.3, "psdm", "vss", px0 - 0.8)
-    group.halo = 0.3
-    return group
+    return res_frame(group)
 
 
 def mim(top, bottom, w, l):
