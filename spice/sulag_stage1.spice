@@ -7,14 +7,29 @@ xpbn vnb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 xnb vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 18, sink reference
 xpbc vcg ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncr vcg vcg ncr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the folding device
-xrcr ncr vss vss sky130_fd_pr__res_high_po_0p35 l=190 $ 0.2 V under the folding device at 1 uA
+xrcr ncr vss vss sky130_fd_pr__res_high_po_0p35 l=185 $ 0.2 V under the folding device at 1 uA
 xpbq vnbq ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbq vnbq vnbq snbq vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quiet reference
-xrnbq snbq vss vss sky130_fd_pr__res_high_po_0p35 l=300 $ 0.3 V of degeneration cuts the 1/f noise 20x
-xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ voltage follower class-AB reference, 1 uA
-xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ current follower class-AB reference, 1 uA
+xrnbq snbq vss vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V, the most that leaves dcp its room at ss
+xnpq vpq vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppq vpq vpq spq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quiet source reference
+xrppq vdd spq vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V
+xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ voltage follower class-AB reference, 4 uA in m4v
+xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ current follower class-AB reference, 2 uA in m4c
+xpb2c vb2c ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb2c vb2c vb2c vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ m2c at its idle 0.5 uA
 xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CASCODE BIAS
+* Each diode runs at the cascodes' peak current density over a resistor, so
+* at the signal peak the class-AB drains keep the resistor's drop.
+xpcn vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncn vcn vcn scn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA/um, wide enough to track the cascodes
+xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=231 $ 0.25 V, 0.2 V left at the peak
+xncp vcp vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcp vcp vcp scp scp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own n-well, as the cascodes
+xrcp vdd scp vss sky130_fd_pr__res_high_po_0p35 l=231 $ 0.25 V, 0.2 V left at the peak
 
 * POWER-DOWN
 xinven enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -23,6 +38,10 @@ xpdib ib en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4
 xpdnq vnbq enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdnb vnb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdvc vcg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdpq vpq en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdb2c vb2c enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdb4c vb4c en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdb4 vb4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdop outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -49,31 +68,49 @@ xr1p inp cfp vss sky130_fd_pr__res_high_po_0p35 l=11.09 $ R1 12 kOhm, set by noi
 xr1n inn cfn vss sky130_fd_pr__res_high_po_0p35 l=11.09
 
 * CURRENT FOLLOWER
-* The input node sits one PMOS source-gate drop above ground. The replicas are
-* cross-coupled, so the stage does not invert.
-xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ own n-well, 1 uA, 16 um2 against 1/f noise
-xm1cn dcn vss cfn cfn sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* The sink's noise current adds to the input current, so it is degenerated.
-xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbcp sbcp vss vss sky130_fd_pr__res_high_po_0p35 l=300
-xmbcn dcn vnbq sbcn vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbcn sbcn vss vss sky130_fd_pr__res_high_po_0p35 l=300
-xm2cp cfp dcp vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 uA idle, 35 uA peak at 0 dB
-xm2cn cfn dcn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm4cp cfp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA idle, 35 uA peak at 0 dB
-xm4cn cfn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF, 10x the gate
-xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The input node sits one PMOS source-gate drop above ground, at vcm. Most of
+* the input device's current comes from its own source, so the class-AB pair
+* and its replica idle near 1 uA and add little noise. Sense and replica
+* devices share cascodes, so each replica sees its sense device's drain
+* voltage. The replicas are cross-coupled, so the stage does not invert.
+xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ own n-well, 4 uA at the density of the vcm replica, for its gm
+xscp cfp vpq sscp vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 uA, so the class-AB pair idles near 1 uA
+xrqp vdd sscp vss sky130_fd_pr__res_high_po_0p35 l=46
+xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 uA
+xrbcp sbcp vss vss sky130_fd_pr__res_high_po_0p35 l=34.7
+xm2cp ycp dcp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.5 uA idle, 35 uA peak in weak to moderate inversion
+xk2cp cfp vcn ycp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, matches the replica's drain
+xm4cp zcp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA idle, 35 uA peak
+xk4cp cfp vcp zcp zcp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well
+* Both plates of each battery are reset, so the stored voltage does not
+* depend on the input that leaks past the mute while the pair is class A.
+xrsdp dcp rstd vb2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ battery 2 pF, 5x the two gates
 xlkcp fcp vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
-xlkcn fcn vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2rp xn dcp vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica of m2c
-xm2rn xp dcn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm4rp xn fcp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of m4c
-xm4rn xp fcn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2rp yrp dcp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ replica of m2c
+xk2rp xn vcn yrp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm4rp zrp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica of m4c
+xk4rp xn vcp zrp zrp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmtp xp vcmfb stp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB trim, 1 uA, degenerated against 1/f noise
 xrtp stp vss vss sky130_fd_pr__res_high_po_0p35 l=150
+xm1cn dcn vss cfn cfn sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xscn cfn vpq sscn vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrqn vdd sscn vss sky130_fd_pr__res_high_po_0p35 l=46
+xmbcn dcn vnbq sbcn vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrbcn sbcn vss vss sky130_fd_pr__res_high_po_0p35 l=34.7
+xm2cn ycn dcn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xk2cn cfn vcn ycn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm4cn zcn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xk4cn cfn vcp zcn zcn sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrsdn dcn rstd vb2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xlkcn fcn vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2rn yrn dcn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xk2rn xp vcn yrn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm4rn zrn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xk4rn xp vcp zrn zrn sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmtn xn vcmfb stn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrtn stn vss vss sky130_fd_pr__res_high_po_0p35 l=150
 cwxp xp vss 20f $ wire load
@@ -120,29 +157,37 @@ xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * VOLTAGE FOLLOWER
 * The input is level-shifted onto a quasi-floating gate held at fvb, so the
-* output common mode is fvb plus one PMOS source-gate drop. fvb keeps the gate
-* above -0.2 V at full swing, where the off reset switch would start to
-* conduct and pump the gate up. The follower's drain is folded into a low
-* node, which lets the output fall to about 0.35 V.
+* output common mode is fvb plus one PMOS source-gate drop. The input device
+* is short for its low threshold, which moves 0.4 V between ss and ff, so fvb
+* comes from a replica of it whose source a loop holds one degenerated NMOS
+* gate-source drop above ground. That puts the output near 0.9 V at every
+* corner. fvb stays above 0.25 V, so at full swing the gate does not fall
+* below -0.2 V, where the off reset switch would start to conduct and pump it
+* up. The follower's drain is folded into a low node, which lets the output
+* fall to about 0.35 V.
 xpfv fvb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrfv fvb vss vss sky130_fd_pr__res_high_po_0p35 l=250 $ 0.25 V at 1 uA
+xpfr sfr ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfr vss fvb sfr sfr sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of m1v at half its current
+xnfr fvb sfr sfv vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sfr one gate-source drop up
+xrfr sfv vss vss sky130_fd_pr__res_high_po_0p35 l=120 $ 0.12 V
+xcfv fvb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ dominant pole of the fvb loop
 xclsp xp fvp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ level shift, 0.5 pF
 xclsn xn fvn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
 xlkvn fvn vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, short for its low threshold, gm/gds only 9
-xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well, 2 uA in weak inversion for the lowest source-gate drop
+xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA, 2 uA through the follower
 xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmcvp evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding device, 1 uA
 xmcvn evn vcg dvn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpvp evp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpvn evn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2vp outp evp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA idle, 10 uA peak
+xm2vp outp evp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 uA idle, 15 uA peak
 xm2vn outn evn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3 uA idle, class AB
+xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 4 uA idle, class AB
 xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ battery 0.5 pF
 xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=16 l=16
