@@ -9,8 +9,8 @@ xpbc vcg ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 xncr vcg vcg ncr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the folding device
 xrcr ncr vss vss sky130_fd_pr__res_high_po_0p35 l=185 $ 0.2 V under the folding device at 1 uA
 xpbq vnbq ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnbq vnbq vnbq snbq vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quiet reference
-xrnbq snbq vss vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V, the most that leaves dcp its room at ss
+xnbq vnbq vnbq snbq vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ quiet reference
+xrnbq snbq vss vss sky130_fd_pr__res_high_po_0p35 l=185 $ 0.2 V, the most that leaves dcp its room at ss
 xnpq vpq vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xppq vpq vpq spq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quiet source reference
 xrppq vdd spq vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V
@@ -26,7 +26,7 @@ xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 * at the signal peak the class-AB drains keep the resistor's drop.
 xpcn vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncn vcn vcn scn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA/um, wide enough to track the cascodes
-xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=231 $ 0.25 V, 0.2 V left at the peak
+xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V
 xncp vcp vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcp vcp vcp scp scp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own n-well, as the cascodes
 xrcp vdd scp vss sky130_fd_pr__res_high_po_0p35 l=231 $ 0.25 V, 0.2 V left at the peak
@@ -76,8 +76,8 @@ xr1n inn cfn vss sky130_fd_pr__res_high_po_0p35 l=11.09
 xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ own n-well, 4 uA at the density of the vcm replica, for its gm
 xscp cfp vpq sscp vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 uA, so the class-AB pair idles near 1 uA
 xrqp vdd sscp vss sky130_fd_pr__res_high_po_0p35 l=46
-xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 uA
-xrbcp sbcp vss vss sky130_fd_pr__res_high_po_0p35 l=34.7
+xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 uA
+xrbcp sbcp vss vss sky130_fd_pr__res_high_po_0p35 l=46
 xm2cp ycp dcp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.5 uA idle, 35 uA peak in weak to moderate inversion
 xk2cp cfp vcn ycp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, matches the replica's drain
 xm4cp zcp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA idle, 35 uA peak
@@ -97,8 +97,8 @@ xrtp stp vss vss sky130_fd_pr__res_high_po_0p35 l=150
 xm1cn dcn vss cfn cfn sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xscn cfn vpq sscn vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrqn vdd sscn vss sky130_fd_pr__res_high_po_0p35 l=46
-xmbcn dcn vnbq sbcn vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrbcn sbcn vss vss sky130_fd_pr__res_high_po_0p35 l=34.7
+xmbcn dcn vnbq sbcn vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrbcn sbcn vss vss sky130_fd_pr__res_high_po_0p35 l=46
 xm2cn ycn dcn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xk2cn cfn vcn ycn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm4cn zcn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
