@@ -11,8 +11,9 @@ import measure
 
 IF_HZ = 500e3
 WINDOW_S = (16e-6, 24e-6)
+MUTED_S = (4e-6, 8e-6)
 TARGET_V = 0.8
-COLUMNS = ["in", "out", "cf", "r2", "v(o1p)", "v(o1n)", "v(xdut.dvp)", "v(xdut.dvn)", "v(xdut.cfp)", "supply"]
+COLUMNS = ["source", "in", "out", "cf", "r2", "v(o1p)", "v(o1n)", "v(xdut.dvp)", "v(xdut.dvn)", "v(xdut.cfp)", "supply"]
 
 
 def gain_figures(path):
@@ -29,6 +30,8 @@ def gain_figures(path):
     headroom = min(np.min(data["v(o1p)"][span] - data["v(xdut.dvp)"][span]),
                    np.min(data["v(o1n)"][span] - data["v(xdut.dvn)"][span]))
     current = float(np.mean(data["supply"][span]))
+    muted, _, _ = measure.fundamental(time, data["in"], IF_HZ, *MUTED_S)
+    drive, _, _ = measure.fundamental(time, data["source"], IF_HZ, *MUTED_S)
     return {
         "out_mv": amp_out * 1e3,
         "gain": 20 * math.log10(amp_out / amp_in),
@@ -39,6 +42,7 @@ def gain_figures(path):
         "cf_swing_mv": swing * 1e3,
         "m1v_mv": headroom * 1e3,
         "supply_ua": current * 1e6,
+        "mute_db": 20 * math.log10(drive / muted),
     }
 
 
@@ -56,6 +60,8 @@ def main(folder):
         print(f"cf_swing_{gain}db_mv = {figures['cf_swing_mv']:.1f}")
         print(f"headroom_m1v_{gain}db_mv = {figures['m1v_mv']:.1f}")
         print(f"supply_{gain}db_ua = {figures['supply_ua']:.2f}")
+        if gain == 0:
+            print(f"mute_db = {figures['mute_db']:.2f}")
         worst = max(worst, figures["thd"])
     measure.print_figure("thd_worst_dbc", worst, "max")
 

@@ -18,9 +18,10 @@ cwxcm vxcm 0 60f $ wire load, shared reference
 
 * RESET AND MUTE
 * The floating gates are reset with the input muted, then the mute opens,
-* in the order the controller uses.
+* in the order the controller uses. The mute is held for two periods after
+* the release, over which its attenuation is taken.
 vrst rst 0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
-vmute mute 0 pwl(0 {vdd} 4u {vdd} 4.002u 0)
+vmute mute 0 pwl(0 {vdd} 8u {vdd} 8.002u 0)
 
 * GAIN LINES
 vg0 g0 0 {gain20 ? 0 : vdd}
@@ -46,7 +47,7 @@ cw2n o2n 0 30f $ wire load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(o1p) v(o1n) v(xdut.xp) v(xdut.xn) v(xdut.cfp) v(xdut.cfn) v(xdut.dvp) v(xdut.dvn) i(vdds1)
+save v(sp) v(sn) v(inp) v(inn) v(o1p) v(o1n) v(xdut.xp) v(xdut.xn) v(xdut.cfp) v(xdut.cfn) v(xdut.dvp) v(xdut.dvn) i(vdds1)
 
 * QUIESCENT CURRENT
 alterparam amp = 0
@@ -69,11 +70,12 @@ foreach gain 0 20
   reset
   tran 10n 24u 0 10n
   let in = v(inp) - v(inn)
+  let source = v(sp) - v(sn)
   let out = v(o1p) - v(o1n)
   let cf = v(xdut.cfp) - v(xdut.cfn)
   let r2 = v(xdut.xp) - v(xdut.xn)
   let supply = -i(vdds1)
-  wrdata stage1_{$gain}db.dat in out cf r2 v(o1p) v(o1n) v(xdut.dvp) v(xdut.dvn) v(xdut.cfp) supply
+  wrdata stage1_{$gain}db.dat source in out cf r2 v(o1p) v(o1n) v(xdut.dvp) v(xdut.dvn) v(xdut.cfp) supply
   destroy all
 end
 .endc

@@ -54,14 +54,15 @@ xrs2n rstd rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xrs2p rstd rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * MUTE
-* The body sits at vcm, so the shunt's threshold is not raised by the 1 V
-* input common mode. W/L of 600 keeps 20 dB against the 1 kOhm source at ss,
-* 1.62 V, 0 C, where the gate drive is only 0.6 V.
+* Both bodies sit at vcm, so neither threshold is raised by the 1 V input
+* common mode. At ss, 1.62 V, 0 C the NMOS has only 0.6 V of gate drive and
+* gives 9 dB alone, so a PMOS with its gate at ground carries the shunt there.
 xmtan muteb mute vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtap muteb mute vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmtbn muted muteb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtbp muted muteb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmute inp muted inn vcm sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmutep inp muteb inn vcm sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ own n-well at vcm, 20 dB at ss
 
 * INPUT RESISTORS
 xr1p inp cfp vss sky130_fd_pr__res_high_po_0p35 l=11.09 $ R1 12 kOhm, set by noise and THD
@@ -116,18 +117,32 @@ xrtn stn vss vss sky130_fd_pr__res_high_po_0p35 l=150
 cwxp xp vss 20f $ wire load
 cwxn xn vss 20f $ wire load
 
+* GATE-CHARGE CANCELLATION
+* The input device also supplies the charge of the class-AB gates, so the
+* sensed current carries C d(dcp)/dt, which is as distorted as the gate
+* swing. A follower copies dcp and drives an equal capacitor into the other
+* output, which removes that current from the differential output and leaves
+* a plain capacitor on xp and xn.
+xpbfp dbp ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA
+xmbfp vss dcp dbp dbp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, low threshold for room at ss
+xcxp dbp xp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xpbfn dbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbfn vss dcn dbn dbn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcxn dbn xn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
 * R2 ARRAY
-* Branches of 1.15 R1 and 11.5 R1 per side, which make up the 1.2 dB that the
-* follower and the current follower lose. They switch at the centre tap with
-* their body on the tap. Each switch scales with its branch to keep Ron/R2 equal.
-xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=12.90
-xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=12.90
-xs0p a0p g0d tap tap sky130_fd_pr__nfet_01v8 w=16.7 l=0.15 ad=4.84 as=4.84 pd=34.0 ps=34.0 $ Ron near 2 % of R2
-xs0n a0n g0d tap tap sky130_fd_pr__nfet_01v8 w=16.7 l=0.15 ad=4.84 as=4.84 pd=34.0 ps=34.0
-xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=137.7
-xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=137.7
-xs20p a20p g20d tap tap sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 ad=0.48 as=0.48 pd=3.92 ps=3.92
-xs20n a20n g20d tap tap sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 ad=0.48 as=0.48 pd=3.92 ps=3.92
+* Branches of 1.05 R1 and 11.1 R1 per side make up what the follower loses
+* and, at 20 dB, the pole of R2 with the cancelling capacitors. They switch
+* at the centre tap with their body on the tap. Each switch scales with its
+* branch to keep Ron/R2 equal.
+xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=11.65
+xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=11.65
+xs0p a0p g0d tap tap sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 ad=5.34 as=5.34 pd=37.38 ps=37.38 $ Ron near 2 % of R2
+xs0n a0n g0d tap tap sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 ad=5.34 as=5.34 pd=37.38 ps=37.38
+xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=132.6
+xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=132.6
+xs20p a20p g20d tap tap sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 ad=0.50 as=0.50 pd=4.04 ps=4.04
+xs20n a20n g20d tap tap sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 ad=0.50 as=0.50 pd=4.04 ps=4.04
 
 * GAIN LINE DRIVERS
 xg0an g0b g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -167,7 +182,7 @@ xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * fall to about 0.35 V.
 xpfv fvb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpfr sfr ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfr vss fvb sfr sfr sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of m1v at half its current
+xmfr vss fvb sfr sfr sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of m1v at half its current
 xnfr fvb sfr sfv vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sfr one gate-source drop up
 xrfr sfv vss vss sky130_fd_pr__res_high_po_0p35 l=120 $ 0.12 V
 xcfv fvb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ dominant pole of the fvb loop
@@ -177,8 +192,8 @@ xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xlkvn fvn vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well, 2 uA in weak inversion for the lowest source-gate drop
-xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well, 2 uA in weak inversion for the lowest source-gate drop
+xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA, 2 uA through the follower
 xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmcvp evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding device, 1 uA
