@@ -3,7 +3,7 @@ SULAG stage 1 alone, distortion and gain at 0 and 20 dB into stage 2
 .include $ROOT/spice/sulag_stage.spice
 .include $ROOT/spice/sulag_bias.spice
 
-.param gain20=0 amp=0.87
+.param gain20=0 amp=0.88
 
 * SUPPLY AND BIAS
 * Stage 1 has its own supply source, so its current is read alone.
@@ -62,10 +62,10 @@ destroy all
 foreach gain 0 20
   if $gain = 0
     alterparam gain20 = 0
-    alterparam amp = 0.87
+    alterparam amp = 0.88
   else
     alterparam gain20 = 1
-    alterparam amp = 0.087
+    alterparam amp = 0.088
   end
   reset
   tran 10n 24u 0 10n

@@ -29,7 +29,7 @@ xncn vcn vcn scn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V
 xncp vcp vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcp vcp vcp scp scp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own n-well, as the cascodes
-xrcp vdd scp vss sky130_fd_pr__res_high_po_0p35 l=231 $ 0.25 V, 0.2 V left at the peak
+xrcp vdd scp vss sky130_fd_pr__res_high_po_0p35 l=324 $ 0.35 V, 0.3 V left at the peak
 
 * POWER-DOWN
 xinven enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -65,8 +65,8 @@ xmute inp muted inn vcm sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=1
 xmutep inp muteb inn vcm sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ own n-well at vcm, 20 dB at ss
 
 * INPUT RESISTORS
-xr1p inp cfp vss sky130_fd_pr__res_high_po_0p35 l=11.09 $ R1 12 kOhm, set by noise and THD
-xr1n inn cfn vss sky130_fd_pr__res_high_po_0p35 l=11.09
+xr1p inp cfp vss sky130_fd_pr__res_high_po_0p35 l=9.11 $ R1 10 kOhm, the lowest that the plan allows, for noise
+xr1n inn cfn vss sky130_fd_pr__res_high_po_0p35 l=9.11
 
 * CURRENT FOLLOWER
 * The input node sits one PMOS source-gate drop above ground, at vcm. Most of
@@ -86,7 +86,7 @@ xk4cp cfp vcp zcp zcp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.5
 * Both plates of each battery are reset, so the stored voltage does not
 * depend on the input that leaks past the mute while the pair is class A.
 xrsdp dcp rstd vb2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ battery 2 pF, 5x the two gates
+xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ battery 3 pF, 8x the two gates
 xlkcp fcp vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
 xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2rp yrp dcp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ replica of m2c
@@ -105,7 +105,7 @@ xk2cn cfn vcn ycn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 
 xm4cn zcn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xk4cn cfn vcp zcn zcn sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrsdn dcn rstd vb2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xlkcn fcn vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2rn yrn dcn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -135,14 +135,14 @@ xcxn dbn xn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * and, at 20 dB, the pole of R2 with the cancelling capacitors. They switch
 * at the centre tap with their body on the tap. Each switch scales with its
 * branch to keep Ron/R2 equal.
-xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=11.65
-xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=11.65
-xs0p a0p g0d tap tap sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 ad=5.34 as=5.34 pd=37.38 ps=37.38 $ Ron near 2 % of R2
-xs0n a0n g0d tap tap sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 ad=5.34 as=5.34 pd=37.38 ps=37.38
-xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=132.6
-xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=132.6
-xs20p a20p g20d tap tap sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 ad=0.50 as=0.50 pd=4.04 ps=4.04
-xs20n a20n g20d tap tap sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 ad=0.50 as=0.50 pd=4.04 ps=4.04
+xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=9.57
+xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=9.57
+xs0p a0p g0d tap tap sky130_fd_pr__nfet_01v8 w=22.1 l=0.15 ad=6.41 as=6.41 pd=44.78 ps=44.78 $ Ron near 2 % of R2
+xs0n a0n g0d tap tap sky130_fd_pr__nfet_01v8 w=22.1 l=0.15 ad=6.41 as=6.41 pd=44.78 ps=44.78
+xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=110.4
+xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=110.4
+xs20p a20p g20d tap tap sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.60 as=0.60 pd=4.74 ps=4.74
+xs20n a20n g20d tap tap sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.60 as=0.60 pd=4.74 ps=4.74
 
 * GAIN LINE DRIVERS
 xg0an g0b g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -182,7 +182,7 @@ xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * fall to about 0.35 V.
 xpfv fvb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpfr sfr ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfr vss fvb sfr sfr sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of m1v at half its current
+xmfr vss fvb sfr sfr sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of m1v at half its current
 xnfr fvb sfr sfv vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sfr one gate-source drop up
 xrfr sfv vss vss sky130_fd_pr__res_high_po_0p35 l=120 $ 0.12 V
 xcfv fvb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ dominant pole of the fvb loop
@@ -192,8 +192,8 @@ xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xlkvn fvn vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well, 2 uA in weak inversion for the lowest source-gate drop
-xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well, 2 uA in weak inversion for the lowest source-gate drop
+xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA, 2 uA through the follower
 xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmcvp evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding device, 1 uA
