@@ -180,11 +180,11 @@ xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * below -0.2 V, where the off reset switch would start to conduct and pump it
 * up. The follower's drain is folded into a low node, which lets the output
 * fall to about 0.35 V.
-xpfv fvb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpfr sfr ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfr vss fvb sfr sfr sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of m1v at half its current
+xpfv fvb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xpfr sfr ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfr vss fvb sfr sfr sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of m1v at a quarter of its current
 xnfr fvb sfr sfv vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sfr one gate-source drop up
-xrfr sfv vss vss sky130_fd_pr__res_high_po_0p35 l=120 $ 0.12 V
+xrfr sfv vss vss sky130_fd_pr__res_high_po_0p35 l=290 $ 0.15 V, for the output near 0.9 V
 xcfv fvb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ dominant pole of the fvb loop
 xclsp xp fvp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ level shift, 0.5 pF
 xclsn xn fvn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
