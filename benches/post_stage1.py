@@ -12,6 +12,7 @@ import measure
 IF_HZ = 500e3
 WINDOW_S = (16e-6, 24e-6)
 MUTED_S = (4e-6, 8e-6)
+IDLE_S = (10e-6, 12e-6)
 TARGET_V = 0.8
 COLUMNS = ["source", "in", "out", "cf", "r2", "v(o1p)", "v(o1n)", "v(xdut.dvp)", "v(xdut.dvn)", "v(xdut.cfp)", "supply"]
 
@@ -36,7 +37,6 @@ def gain_figures(path):
         "out_mv": amp_out * 1e3,
         "gain": 20 * math.log10(amp_out / amp_in),
         "thd": total if abs(amp_out / TARGET_V - 1) < 0.1 else math.inf,
-        "thd_raw": total,
         "thd_r2": node,
         "cf_diff_mv": amp_cf * 1e3,
         "cf_swing_mv": swing * 1e3,
@@ -46,7 +46,15 @@ def gain_figures(path):
     }
 
 
+def idle_current(path):
+    """Mean supply current over the end of the run with no signal."""
+    time, data = measure.read_wrdata(path, ["supply"])
+    span = (time >= IDLE_S[0]) & (time <= IDLE_S[1])
+    return float(np.mean(data["supply"][span]))
+
+
 def main(folder):
+    print(f"idle_ua = {idle_current(Path(folder) / 'stage1_idle.dat') * 1e6:.2f}")
     worst = -math.inf
     for gain in (0, 20):
         figures = gain_figures(Path(folder) / f"stage1_{gain}db.dat")
@@ -54,7 +62,6 @@ def main(folder):
         print(f"gain_{gain}db = {figures['gain']:.3f}")
         print(f"gain_error_{gain}db = {figures['gain'] - gain:.3f}")
         measure.print_figure(f"thd_{gain}db_dbc", figures["thd"], "max")
-        print(f"thd_raw_{gain}db_dbc = {figures['thd_raw']:.2f}")
         print(f"thd_r2_{gain}db_dbc = {figures['thd_r2']:.2f}")
         print(f"cf_diff_{gain}db_mv = {figures['cf_diff_mv']:.2f}")
         print(f"cf_swing_{gain}db_mv = {figures['cf_swing_mv']:.1f}")

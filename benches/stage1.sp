@@ -53,9 +53,8 @@ save v(sp) v(sn) v(inp) v(inn) v(o1p) v(o1n) v(xdut.xp) v(xdut.xn) v(xdut.cfp) v
 alterparam amp = 0
 reset
 tran 10n 12u 0 10n
-meas tran idle_ua avg i(vdds1) from=10u to=12u
-let idle = -idle_ua * 1e6
-echo "idle_ua = $&idle"
+let supply = -i(vdds1)
+wrdata stage1_idle.dat supply
 destroy all
 
 * 0 AND 20 DB
