@@ -10,7 +10,7 @@ xncr vcg vcg ncr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xrcr ncr vss vss sky130_fd_pr__res_high_po_0p35 l=185 $ 0.2 V under the folding device at 1 uA
 xpbq vnbq ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbq vnbq vnbq snbq vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ quiet reference
-xrnbq snbq vss vss sky130_fd_pr__res_high_po_0p35 l=185 $ 0.2 V, the most that leaves dcp its room at ss
+xrnbq snbq vss vss sky130_fd_pr__res_high_po_0p35 l=185 $ 0.2 V, the most that leaves dcp its room at the 0 dB peaks
 xnpq vpq vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xppq vpq vpq spq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quiet source reference
 xrppq vdd spq vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V
@@ -22,10 +22,10 @@ xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CASCODE BIAS
-* Each diode runs at the cascodes' peak current density over a resistor, so
-* at the signal peak the class-AB drains keep the resistor's drop.
+* Each diode sits on a resistor, so the class-AB drains keep about that drop
+* at the signal peak.
 xpcn vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xncn vcn vcn scn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA/um, wide enough to track the cascodes
+xncn vcn vcn scn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um wide, since narrower diodes did not track the cascodes over corners
 xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V
 xncp vcp vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcp vcp vcp scp scp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own n-well, as the cascodes
@@ -62,7 +62,7 @@ xmtap muteb mute vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 p
 xmtbn muted muteb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtbp muted muteb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmute inp muted inn vcm sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xmutep inp muteb inn vcm sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ own n-well at vcm, 20 dB at ss
+xmutep inp muteb inn vcm sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ own n-well at vcm, 22 dB at ss with the NMOS
 
 * INPUT RESISTORS
 xr1p inp cfp vss sky130_fd_pr__res_high_po_0p35 l=9.11 $ R1 10 kOhm, the lowest that the plan allows, for noise
@@ -70,23 +70,24 @@ xr1n inn cfn vss sky130_fd_pr__res_high_po_0p35 l=9.11
 
 * CURRENT FOLLOWER
 * The input node sits one PMOS source-gate drop above ground, at vcm. Most of
-* the input device's current comes from its own source, so the class-AB pair
-* and its replica idle near 1 uA and add little noise. Sense and replica
-* devices share cascodes, so each replica sees its sense device's drain
-* voltage. The replicas are cross-coupled, so the stage does not invert.
+* the input device's current comes from a quiet PMOS source at the input
+* node, so the class-AB pair and its replica idle at 2 and 0.6 uA and add
+* little noise. Sense and replica devices share cascodes, so each replica sees
+* its sense device's drain voltage. The replicas are cross-coupled, so the
+* stage does not invert.
 xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ own n-well, 4 uA at the density of the vcm replica, for its gm
-xscp cfp vpq sscp vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 uA, so the class-AB pair idles near 1 uA
-xrqp vdd sscp vss sky130_fd_pr__res_high_po_0p35 l=46
-xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 uA
-xrbcp sbcp vss vss sky130_fd_pr__res_high_po_0p35 l=46
-xm2cp ycp dcp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.5 uA idle, 35 uA peak in weak to moderate inversion
-xk2cp cfp vcn ycp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, matches the replica's drain
-xm4cp zcp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA idle, 35 uA peak
-xk4cp cfp vcp zcp zcp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well
+xscp cfp vpq sscp vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 uA, 1 uA short of the input device, which the trims take back
+xrqp vdd sscp vss sky130_fd_pr__res_high_po_0p35 l=46 $ 0.14 V, as its reference
+xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 uA, wide for a low saturation voltage
+xrbcp sbcp vss vss sky130_fd_pr__res_high_po_0p35 l=46 $ 0.2 V, as vnbq
+xm2cp ycp dcp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.6 uA idle, 40 uA peak in weak to moderate inversion
+xk2cp cfp vcn ycp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, holds the same drain voltage as the replica's
+xm4cp zcp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA idle, 40 uA peak, wide for room under the cascode at ff
+xk4cp cfp vcp zcp zcp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well, as its bias diode
 * Both plates of each battery are reset, so the stored voltage does not
 * depend on the input that leaks past the mute while the pair is class A.
 xrsdp dcp rstd vb2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ battery 3 pF, 8x the two gates
+xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ battery 3 pF, 10x the two gates at the peak
 xlkcp fcp vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
 xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2rp yrp dcp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ replica of m2c
@@ -123,9 +124,9 @@ cwxn xn vss 20f $ wire load
 * swing. A follower copies dcp and drives an equal capacitor into the other
 * output, which removes that current from the differential output and leaves
 * a plain capacitor on xp and xn.
-xpbfp dbp ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA
-xmbfp vss dcp dbp dbp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, low threshold for room at ss
-xcxp dbp xp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xpbfp dbp ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA, since 1 uA lagged and cost 2 dB
+xmbfp vss dcp dbp dbp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, short for the lowest source-gate drop at ss
+xcxp dbp xp sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, best at tt, less than ff needs
 xpbfn dbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbfn vss dcn dbn dbn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcxn dbn xn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -173,14 +174,14 @@ xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * VOLTAGE FOLLOWER
 * The input is level-shifted onto a quasi-floating gate held at fvb, so the
 * output common mode is fvb plus one PMOS source-gate drop. The input device
-* is short for its low threshold, which moves 0.4 V between ss and ff, so fvb
+* is short for its low threshold, which moves 0.3 V between ss and ff, so fvb
 * comes from a replica of it whose source a loop holds one degenerated NMOS
-* gate-source drop above ground. That puts the output near 0.9 V at every
-* corner. fvb stays above 0.25 V, so at full swing the gate does not fall
-* below -0.2 V, where the off reset switch would start to conduct and pump it
-* up. The follower's drain is folded into a low node, which lets the output
-* fall to about 0.35 V.
-xpfv fvb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+* gate-source drop above ground. That keeps the output between 0.83 and 1.05 V
+* over the corners and fvb near 0.25 V, so at full swing the gate does not
+* fall below -0.2 V, where the off reset switch would start to conduct and
+* pump it up. The follower's drain is folded into a low node, which lets the
+* output fall to about 0.35 V.
+xpfv fvb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, a bias line only
 xpfr sfr ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfr vss fvb sfr sfr sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of m1v at a quarter of its current
 xnfr fvb sfr sfv vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sfr one gate-source drop up
@@ -192,7 +193,7 @@ xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xlkvn fvn vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well, 2 uA in weak inversion for the lowest source-gate drop
+xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well, 2 uA in weak inversion, L 0.2 for a gm/gds near 20
 xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA, 2 uA through the follower
 xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -200,9 +201,9 @@ xmcvp evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 xmcvn evn vcg dvn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpvp evp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpvn evn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2vp outp evp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 uA idle, 15 uA peak
+xm2vp outp evp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.3 uA idle, 15 uA peak
 xm2vn outn evn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 4 uA idle, class AB
+xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3.6 uA idle, class AB
 xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ battery 0.5 pF
 xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=16 l=16
