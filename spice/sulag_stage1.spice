@@ -168,6 +168,10 @@ xrcfd scfd vss vss sky130_fd_pr__res_high_po_0p35 l=300
 * The tap is a virtual ground for the signal, so its capacitor leaves the
 * differential path alone.
 xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF
+* vxcm comes from a divider of about 0.5 MOhm shared by all stages. The
+* pair's gate capacitance kicked it by 4 mV on every common-mode step, and
+* the stage followed its own kick, so the reference is held locally.
+xcxcm vxcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 25x the pair's gate
 xcft cmt vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA tail
 xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
