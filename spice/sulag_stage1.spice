@@ -75,7 +75,7 @@ xr1n inn cfn vss sky130_fd_pr__res_high_po_0p35 l=9.11
 * little noise. Sense and replica devices share cascodes, so each replica sees
 * its sense device's drain voltage. The replicas are cross-coupled, so the
 * stage does not invert.
-xm1cp dcp vss cfp cfp sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ own n-well, 4 uA at the density of the vcm replica, for its gm
+xm1cp dcp vss cfp vcm sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ own n-well on vcm, 4 uA at the density of the vcm replica, for its gm
 xscp cfp vpq sscp vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 uA, 1 uA short of the input device, which the trims take back
 xrqp vdd sscp vss sky130_fd_pr__res_high_po_0p35 l=46 $ 0.14 V, as its reference
 xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 uA, wide for a low saturation voltage
@@ -96,7 +96,7 @@ xm4rp zrp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.5
 xk4rp xn vcp zrp zrp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmtp xp vcmfb stp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB trim, 1 uA, degenerated against 1/f noise
 xrtp stp vss vss sky130_fd_pr__res_high_po_0p35 l=150
-xm1cn dcn vss cfn cfn sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xm1cn dcn vss cfn vcm sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xscn cfn vpq sscn vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrqn vdd sscn vss sky130_fd_pr__res_high_po_0p35 l=46
 xmbcn dcn vnbq sbcn vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
