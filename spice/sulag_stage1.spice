@@ -7,7 +7,7 @@ xpbn vnb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 xnb vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 18, sink reference
 xpbc vcg ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncr vcg vcg ncr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the folding device
-xrcr ncr vss vss sky130_fd_pr__res_high_po_0p35 l=185 $ 0.2 V under the folding device at 1 uA
+xrcr ncr vss vss sky130_fd_pr__res_high_po_0p35 l=305 $ 0.33 V under the folding device at 1 uA, room for the degenerated sink
 xpbq vnbq ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbq vnbq vnbq snbq vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ quiet reference
 xrnbq snbq vss vss sky130_fd_pr__res_high_po_0p35 l=185 $ 0.2 V, the most that leaves dcp its room at the 0 dB peaks
@@ -15,9 +15,9 @@ xnpq vpq vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 xppq vpq vpq spq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quiet source reference
 xrppq vdd spq vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V
 xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ voltage follower class-AB reference, 4 uA in m4v
-xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ current follower class-AB reference, 2 uA in m4c
+xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ current follower class-AB reference, 2 uA in m4c
 xpb2c vb2c ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb2c vb2c vb2c vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ m2c at its idle 0.5 uA
+xnb2c vb2c vb2c vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ m2c at its idle 0.5 uA
 xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -80,9 +80,9 @@ xscp cfp vpq sscp vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 
 xrqp vdd sscp vss sky130_fd_pr__res_high_po_0p35 l=46 $ 0.14 V, as its reference
 xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 uA, wide for a low saturation voltage
 xrbcp sbcp vss vss sky130_fd_pr__res_high_po_0p35 l=46 $ 0.2 V, as vnbq
-xm2cp ycp dcp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.6 uA idle, 40 uA peak in weak to moderate inversion
+xm2cp ycp dcp vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ 0.6 uA idle, 40 uA peak, 12 um2 against 1/f noise
 xk2cp cfp vcn ycp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, holds the same drain voltage as the replica's
-xm4cp zcp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA idle, 40 uA peak, wide for room under the cascode at ff
+xm4cp zcp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 2 uA idle, 40 uA peak, short to halve its gate charge
 xk4cp cfp vcp zcp zcp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well, as its bias diode
 * Both plates of each battery are reset, so the stored voltage does not
 * depend on the input that leaks past the mute while the pair is class A.
@@ -90,9 +90,9 @@ xrsdp dcp rstd vb2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ battery 3 pF, 10x the two gates at the peak
 xlkcp fcp vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
 xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2rp yrp dcp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ replica of m2c
+xm2rp yrp dcp vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ replica of m2c
 xk2rp xn vcn yrp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm4rp zrp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica of m4c
+xm4rp zrp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ replica of m4c
 xk4rp xn vcp zrp zrp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmtp xp vcmfb stp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB trim, 1 uA, degenerated against 1/f noise
 xrtp stp vss vss sky130_fd_pr__res_high_po_0p35 l=150
@@ -101,17 +101,17 @@ xscn cfn vpq sscn vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 
 xrqn vdd sscn vss sky130_fd_pr__res_high_po_0p35 l=46
 xmbcn dcn vnbq sbcn vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrbcn sbcn vss vss sky130_fd_pr__res_high_po_0p35 l=46
-xm2cn ycn dcn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2cn ycn dcn vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58
 xk2cn cfn vcn ycn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm4cn zcn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm4cn zcn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xk4cn cfn vcp zcn zcn sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrsdn dcn rstd vb2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xlkcn fcn vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2rn yrn dcn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2rn yrn dcn vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58
 xk2rn xp vcn yrn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm4rn zrn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm4rn zrn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xk4rn xp vcp zrn zrn sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmtn xn vcmfb stn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrtn stn vss vss sky130_fd_pr__res_high_po_0p35 l=150
@@ -199,8 +199,10 @@ xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm1vp dvp fvp outp outp sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own n-well, 2 uA in weak inversion, L 0.2 for a gm/gds near 20
 xm1vn dvn fvn outn outn sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmsvp dvp vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA, 2 uA through the follower
-xmsvn dvn vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsvp dvp vnbq ssvp vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 3 uA, 2 uA through the follower, wide for its saturation voltage
+xrmvp ssvp vss vss sky130_fd_pr__res_high_po_0p35 l=62 $ 0.2 V as vnbq, against its noise
+xmsvn dvn vnbq ssvn vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrmvn ssvn vss vss sky130_fd_pr__res_high_po_0p35 l=62
 xmcvp evp vcg dvp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding device, 1 uA
 xmcvn evn vcg dvn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpvp evp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
