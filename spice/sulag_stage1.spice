@@ -26,7 +26,7 @@ xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 * at the signal peak.
 xpcn vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncn vcn vcn scn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um wide, since narrower diodes did not track the cascodes over corners
-xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V
+xrcn scn vss vss sky130_fd_pr__res_high_po_0p35 l=231 $ 0.25 V, room for the replica cascode at 20 dB
 xncp vcp vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcp vcp vcp scp scp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own n-well, as the cascodes
 xrcp vdd scp vss sky130_fd_pr__res_high_po_0p35 l=324 $ 0.35 V, 0.3 V left at the peak
