@@ -69,13 +69,16 @@ xr1p inp cfp vss sky130_fd_pr__res_high_po_0p35 l=9.11 $ R1 10 kOhm, the lowest 
 xr1n inn cfn vss sky130_fd_pr__res_high_po_0p35 l=9.11
 
 * CURRENT FOLLOWER
-* The input node sits one PMOS source-gate drop above ground, at vcm. Most of
+* The input node sits one PMOS source-gate drop above ground, at vcm. The
+* input devices' n-wells are tied to vcm rather than to their sources, which
+* sits at the same DC level, so the input node drives gm plus gmb, about 1.4
+* times gm, for the same current and noise. Most of
 * the input device's current comes from a quiet PMOS source at the input
 * node, so the class-AB pair and its replica idle at 2 and 0.6 uA and add
 * little noise. Sense and replica devices share cascodes, so each replica sees
 * its sense device's drain voltage. The replicas are cross-coupled, so the
 * stage does not invert.
-xm1cp dcp vss cfp vcm sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ own n-well on vcm, 4 uA at the density of the vcm replica, for its gm
+xm1cp dcp vss cfp vcm sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ own n-well on vcm, 4 uA at the density of the vcm replica
 xscp cfp vpq sscp vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 uA, 1 uA short of the input device, which the trims take back
 xrqp vdd sscp vss sky130_fd_pr__res_high_po_0p35 l=46 $ 0.14 V, as its reference
 xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 uA, wide for a low saturation voltage
@@ -183,8 +186,9 @@ xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * gate-source drop above ground. That keeps the output between 0.83 and 1.05 V
 * over the corners and fvb near 0.25 V, so at full swing the gate does not
 * fall below -0.2 V, where the off reset switch would start to conduct and
-* pump it up. The follower's drain is folded into a low node, which lets the
-* output fall to about 0.35 V.
+* pump it up. The follower's drain is folded into a node at 0.3 V, low enough
+* for the output to fall to 0.45 V at ss and high enough for a degenerated,
+* quiet sink.
 xpfv fvb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, a bias line only
 xpfr sfr ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfr vss fvb sfr sfr sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of m1v at a quarter of its current
