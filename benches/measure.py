@@ -57,6 +57,41 @@ def read_wrdata(path, names):
     return scale, vectors
 
 
+def read_wrdata_complex(path):
+    """Read a wrdata file of complex vectors from an .ac run.
+
+    wrdata writes each complex vector as a real and an imaginary column under
+    the same name. Returns the frequency column and an array with one complex
+    column per vector, in the order written.
+    """
+    with open(path) as handle:
+        lines = [line for line in handle.read().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no data rows")
+    header = lines[0].split()
+    pairs = header[1:]
+    if header[0].lower() != "frequency" or not pairs or len(pairs) % 2:
+        raise ValueError(f"{path}: not a wrdata file of complex vectors")
+    if any(pairs[index] != pairs[index + 1] for index in range(0, len(pairs), 2)):
+        raise ValueError(f"{path}: columns do not come in real and imaginary pairs")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unparsable line {line!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or inf in the data")
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{path}: frequency does not rise")
+    return frequency, data[:, 1::2] + 1j * data[:, 2::2]
+
+
 def code_from_bits(bits, threshold):
     """Integer code from logic waveforms given most significant bit first."""
     code = np.zeros(len(bits[0]), dtype=int)
@@ -229,56 +264,6 @@ def print_figure(name, value, kind):
     print(f"{name} = {value:.6g}")
     return value
 
-
-# LOOP DAMPING
-
-def step_damping(t, v, t_step, width, floor=0.05):
-    """Damping ratio of the ringing that follows a step at t_step.
-
-    The largest deviation from the final value in the first third of the
-    window is the start. The ringing is the first extremum of the other sign
-    after it and the next extremum of the start's sign, half a period later,
-    whose ratio gives the decrement. A single overshoot that decays without
-    swinging back comes from a zero, not from a poorly damped loop. When
-    either extremum is under floor times the one before it, the damping ratio
-    of a 5 % overshoot (0.69) is returned as the bound that can be shown. A
-    ringing that grows returns 0. The final value is the mean over the last
-    fifth of the window.
-    """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t_step < t[0] or t_step + width > t[-1]:
-        raise ValueError(f"the window after {t_step:g} s lies outside the data")
-    grid = np.linspace(t_step, t_step + width, 4000)
-    response = np.interp(grid, t, v)
-    deviation = response - np.mean(response[-len(grid) // 5:])
-    start = int(np.argmax(np.abs(deviation[:len(grid) // 3])))
-    first = deviation[start]
-    if abs(first) < 1e-9:
-        raise ValueError(f"the step at {t_step:g} s moved the node by less than 1 nV")
-    bound = 0.69
-
-    # Alternating lobes of the deviation after the start, split where it
-    # crosses the final value
-    rest = deviation[start:]
-    crossings = np.flatnonzero(np.diff(np.signbit(rest))) + 1
-    edges = list(crossings) + [len(rest)]
-    lobes = [float(np.max(np.abs(rest[low:high]))) for low, high in zip(edges, edges[1:])]
-    if len(lobes) < 2 or lobes[0] <= floor * abs(first) or lobes[1] <= floor * lobes[0]:
-        return bound
-    # A ringing that grows gives a negative decrement, an unstable loop.
-    decrement = max(0.0, math.log(lobes[0] / lobes[1]))
-    return decrement / math.sqrt(math.pi ** 2 + decrement ** 2)
-
-
-def phase_margin_from_damping(zeta):
-    """Phase margin in degrees of the second-order loop with damping ratio zeta."""
-    if not 0 <= zeta <= 1:
-        raise ValueError(f"damping ratio {zeta} outside 0 to 1")
-    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
-
-
-# SETTLING
 
 def settle_time(t, v, t_start, t_end, tolerance, relative=False, target=None, average=0.0):
     """Time after t_start from which v stays within tolerance of its final value.

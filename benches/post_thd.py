@@ -64,6 +64,8 @@ def main(folder, vdd):
     for code, error in enumerate(steps, start=1):
         print(f"step_error_code{code}_db = {error:.3f}")
     print(f"step_error_worst_db = {max(abs(error) for error in steps):.3f}")
+    errors = [gain - 10 * code for code, gain in zip(CODES, gains)]
+    measure.print_figure("gain_error_worst_db", max(abs(error) for error in errors), "max")
     measure.print_figure("thd_worst_dbc", worst, "max")
 
 

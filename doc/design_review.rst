@@ -230,3 +230,63 @@ by a reviewer who had only the specification and the changes.
      - The bench prints the 64.6 degree bound in that case. A broken-loop
        measurement is listed as pending.
      - loops; pending (loop_probe)
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was run whole, and a copy of the thd bench at code 0 saved the
+stage's inner nodes, so these findings rest on simulation. Figures of the
+fixes are from the benches named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - At tt, code 0, the R1 current of stage 1 is clean to -45.5 dBc but its
+       R2 node is at -36.6 dBc: the sense devices' drains sit at the input
+       node while the replicas' drains swing with the R2 node.
+     - serious
+     - Cascodes with shared gates hold every replica drain at its sense
+       drain, in all three stages, the trims cascoded too. Stage 1 also
+       cancels the class-AB gate charge. Stage 1 alone is now -50 to -51 dBc
+       at tt and ss, -45 dBc at ff, 20 dB (still short of -50 there).
+     - thd; stage1 (drawn block)
+   * - 13
+     - At ss, code 0, the input node swings 107 mV and the R1 current is at
+       -27 dBc. The input device's drain leaves the degenerated sink no room
+       and half the class-AB pair loses its loop.
+     - serious
+     - Both battery plates are reset, the sink has 0.2 V of degeneration
+       under a 64/1 um input device, and a PMOS mute shunt keeps the input
+       out during reset. The input node now swings 15 mV at ss.
+     - stage1 (input-node swing); thd at ss
+   * - 14
+     - At ss the followers of stages 1 and 2 keep 23 to 39 mV of Vsd on their
+       input devices at the peaks.
+     - serious
+     - Follower input devices with a fixed Vsd (self-cascode in stages 2 and
+       3) and common modes set from vdd. The thd bench prints 345 to 383 mV
+       at ss, code 0.
+     - thd (headroom figures); clip_margin is still pending
+   * - 15
+     - Noise is 66 to 71 uVrms, led by stage 1's input device, replica NMOS
+       and class-AB NMOS at ff, 70 C.
+     - serious
+     - R1 of 10 kOhm, a 64/1 um input device at 4 uA with its n-well on vcm,
+       degenerated sinks. Noise is 36.3 to 39.7 uVrms (limit 40).
+     - noise at every corner
+   * - 16
+     - Every current-follower loop prints 64.6 degrees, the bound of the
+       step-damping estimate, and at ss the estimate misreads a fast spike
+       as ringing.
+     - moderate
+     - The loops bench measures the loop gain by double injection at the
+       input device's terminals of each follower loop and at the CMFB pair's
+       gate, every stage and code.
+     - loops

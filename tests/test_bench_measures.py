@@ -14,61 +14,6 @@ import post_noise  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def second_order_step(zeta, t_step=1e-6, stop=3e-6, size=1.0, natural=5e6):
-    t = np.linspace(0, stop, 30001)
-    wn = 2 * math.pi * natural
-    wd = wn * math.sqrt(1 - zeta ** 2)
-    tau = np.clip(t - t_step, 0, None)
-    y = 1 - np.exp(-zeta * wn * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))
-    return t, np.where(t > t_step, size * y, 0.0)
-
-
-# LOOP DAMPING
-
-@pytest.mark.parametrize("zeta", [0.15, 0.5, 0.7])
-def test_damping_of_known_ringing(zeta):
-    t, v = second_order_step(zeta)
-    assert measure.step_damping(t, v, 1e-6, 1.5e-6) == pytest.approx(zeta, abs=0.02)
-
-
-def test_damping_does_not_depend_on_sign_or_size():
-    t, v = second_order_step(0.3)
-    assert measure.step_damping(t, -5e-3 * v, 1e-6, 1.5e-6) == pytest.approx(0.3, abs=0.02)
-
-
-def test_no_ringing_gives_bound():
-    t = np.linspace(0, 3e-6, 3001)
-    v = np.where(t > 1e-6, 1 - np.exp(-(t - 1e-6) / 50e-9), 0.0)
-    assert measure.step_damping(t, v, 1e-6, 1.5e-6) == pytest.approx(0.69, abs=0.01)
-
-
-def test_single_overshoot_from_a_zero_is_not_ringing():
-    t = np.linspace(0, 3e-6, 30001)
-    tau = np.clip(t - 1e-6, 0, None)
-    v = np.where(t > 1e-6, 1 + 0.8 * np.exp(-tau / 150e-9) - 1.8 * np.exp(-tau / 10e-9), 0.0)
-    assert measure.step_damping(t, v, 1e-6, 1.5e-6) == pytest.approx(0.69)
-
-
-def test_growing_ringing_is_unstable():
-    t = np.linspace(0, 3e-6, 30001)
-    tau = np.clip(t - 1e-6, 0, None)
-    v = np.where(t > 1e-6, 1e-2 * np.exp(1e6 * tau) * np.sin(2 * math.pi * 10e6 * tau), 0.0)
-    assert measure.step_damping(t, v, 1e-6, 1.5e-6) == 0
-
-
-def test_phase_margin_of_known_damping():
-    assert measure.phase_margin_from_damping(0.5) == pytest.approx(51.8, abs=0.1)
-    assert measure.phase_margin_from_damping(0.2) == pytest.approx(22.6, abs=0.1)
-    with pytest.raises(ValueError):
-        measure.phase_margin_from_damping(-0.1)
-
-
-def test_damping_outside_data_fails():
-    t, v = second_order_step(0.5)
-    with pytest.raises(ValueError):
-        measure.step_damping(t, v, 2e-6, 1.5e-6)
-
-
 # SETTLING
 
 def test_settle_time_of_exponential():
