@@ -33,7 +33,7 @@ RES_PITCH = 0.9
 RES_HEAD = 2.08
 RES_W = 0.35
 MAX_FINGER_W = 5.0
-MAX_RES_UNIT = 20.0
+MAX_RES_UNIT = 28.0
 MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
           "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__cap_mim_m3_1"}
 
@@ -322,8 +322,8 @@ ROWS = [
                "ccvp", "ccvn", "cfv"])],
     [("r_array", R_PAIRS),
      ("mos", "n", "tap", "deep", ["s0p", "s0n", "s20p", "s20n"]),
-     ("mos", "n", "vcm", "deep", ["mute"])],
-    [("res", ["rcr", "rnbq", "rppq", "rcn", "rcp", "rqp", "rqn", "rbcp", "rbcn", "rtp", "rtn",
+     ("mos", "n", "vcm", "deep", ["mute"]),
+     ("res", ["rcr", "rnbq", "rppq", "rcn", "rcp", "rqp", "rqn", "rbcp", "rbcn", "rtp", "rtn",
               "rcfd", "rfr", "rmvp", "rmvn", "rcvp", "rcvn"])],
     [("mos", "n", "vss", "plain", ["~m2cp/2", "m2cp/2", "m2rp/2", "m2cn/2", "m2rn/2",
                                    "m2rn/2", "m2cn/2", "m2rp/2", "m2cp/2", "~m2cp/2"]),
@@ -344,17 +344,17 @@ ROWS = [
      ("mos", "p", "zrp", "plain", ["k4rp/2"]),
      ("mos", "p", "zcp", "plain", ["k4cp/2"]),
      ("mos", "p", "vcm", "plain", ["m1cp", "m1cn"]),
-     ("mos", "p", "vcm", "plain", ["mutep"])],
-    [("mos", "p", "outp", "plain", ["m1vp"]),
+     ("mos", "p", "vcm", "plain", ["mutep"]),
+     ("mos", "p", "outp", "plain", ["m1vp"]),
      ("mos", "p", "outn", "plain", ["m1vn"]),
      ("mos", "p", "scp", "plain", ["pcp"]),
      ("mos", "p", "dbp", "plain", ["mbfp"]),
      ("mos", "p", "dbn", "plain", ["mbfn"]),
-     ("mos", "p", "sfr", "plain", ["mfr"]),
-     ("mos", "p", "vdd", "plain", ["scp", "scn", "ppq", "pb", "pbn", "pbc", "pbq", "pb2c", "pcn",
+     ("mos", "p", "sfr", "plain", ["mfr"])],
+    [("mos", "p", "vdd", "plain", ["scp", "scn", "ppq", "pb", "pbn", "pbc", "pbq", "pb2c", "pcn",
                                    "pbfp", "pbfn", "pfv", "pfr", "mpvp", "mpvn", "p3", "p3c",
-                                   "m4vp", "m4vn", "cfla", "cflb", "cflc"])],
-    [("mos", "n", "vss", "plain", ["inven", "pdnq", "pdnb", "pdvc", "pdcn", "pdb2c", "pdop", "pdon",
+                                   "m4vp", "m4vn", "cfla", "cflb", "cflc"]),
+     ("mos", "n", "vss", "plain", ["inven", "pdnq", "pdnb", "pdvc", "pdcn", "pdb2c", "pdop", "pdon",
                                    "pdcm", "rs1n", "rs2n", "mtan", "mtbn", "g0an", "g0bn", "g20an",
                                    "g20bn", "rsdp", "rsdn", "rscp", "rscn", "rsvp", "rsvn", "rsop",
                                    "rson"]),
