@@ -34,6 +34,10 @@ RES_HEAD = 2.08
 RES_W = 0.35
 MAX_FINGER_W = 5.0
 MAX_RES_UNIT = 28.0
+# Floating gates and class-AB gate nodes keep a free track and spine column on
+# each side, since coupling into them cost gain and distortion in the
+# extracted stage.
+QUIET = {"dcp", "dcn", "fcp", "fcn", "fvp", "fvn", "fop", "fon"}
 MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
           "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__cap_mim_m3_1"}
 
@@ -488,11 +492,14 @@ def route(rows, ports):
             candidate = column + (step + 1) // 2 * (1 if step % 2 else -1)
             if candidate < 1 or candidate * TRACK_PITCH > width:
                 continue
-            if all(c != candidate or s[1] < span[0] or s[0] > span[1] for c, s in taken):
+            clear = range(candidate - 1, candidate + 2) if net in QUIET else [candidate]
+            if all(c not in clear or s[1] < span[0] or s[0] > span[1] for c, s in taken):
                 break
         else:
             sys.exit(f"no free spine column for {net}")
         taken.append((candidate, span))
+        if net in QUIET:
+            taken += [(candidate - 1, span), (candidate + 1, span)]
         spines[net] = snap(candidate * TRACK_PITCH)
 
     # tracks by left-edge packing
@@ -506,17 +513,20 @@ def route(rows, ports):
             if hi - lo < 0.8:   # met3 minimum area
                 lo, hi = lo - 0.2, hi + 0.2
             intervals.append((lo, hi, net))
-        ends = []
+        ends, count = [], 0
         for lo, hi, net in sorted(intervals):
-            for k, end in enumerate(ends):
-                if end + 0.5 <= lo:
+            k = 0
+            while True:
+                ends += [-math.inf] * (k + 2 - len(ends))
+                near = range(max(k - 1, 0), k + 2) if net in QUIET else [k]
+                if all(ends[j] + 0.5 <= lo for j in near):
                     break
-            else:
-                k = len(ends)
-                ends.append(0)
-            ends[k] = hi
+                k += 1
+            for j in near:
+                ends[j] = max(ends[j], hi)
+            count = max(count, k + 1)
             tracks[(key, net)] = (k, lo, hi)
-        heights[key] = 2.0 + len(ends) * TRACK_PITCH
+        heights[key] = 2.0 + count * TRACK_PITCH
 
     # stack rows and channels
     y = 0.0
