@@ -33,7 +33,11 @@ RES_PITCH = 0.9
 RES_HEAD = 2.08
 RES_W = 0.35
 MAX_FINGER_W = 5.0
-MAX_RES_UNIT = 20.0
+MAX_RES_UNIT = 28.0
+# Floating gates and class-AB gate nodes keep a free track and spine column on
+# each side, since coupling into them cost gain and distortion in the
+# extracted stage.
+QUIET = {"dcp", "dcn", "fcp", "fcn", "fvp", "fvn", "fop", "fon"}
 MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
           "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__cap_mim_m3_1"}
 
@@ -314,35 +318,53 @@ def cap_group(caps):
 # Rows from the bottom up. The MIM row sits lowest, so that no met4 spine
 # crosses a top plate.
 
-R1_UNITS = 6
+R1_UNITS = 5
 R_PAIRS = [("r1p", "r1n"), ("r0p", "r0n"), ("r20p", "r20n")]
 
 ROWS = [
-    [("caps", ["ctap", "cbcp", "cbcn", "cbvp", "cbvn", "clsp", "clsn", "ccvp", "ccvn"])],
-    [("r_array", R_PAIRS)],
-    [("res", ["rcr", "rnbq", "rbcp", "rbcn", "rtp", "rtn", "rcfd", "rfv", "rcvp", "rcvn"]),
-     ("mos", "n", "tap", "deep", ["s0p", "s0n", "s20p", "s20n"]),
-     ("mos", "n", "vcm", "deep", ["mute"])],
-    [("mos", "n", "vss", "plain", ["~m2cp/2", "m2cp/2", "m2rp/2", "m2cn/2", "m2rn/2",
-                                   "m2rn/2", "m2cn/2", "m2rp/2", "m2cp/2", "~m2cp/2"]),
-     ("mos", "n", "vss", "plain", ["~cfa", "cfa", "cfb", "~cfa"]),
-     ("mos", "n", "vss", "plain", ["mbcp", "mbcn", "nbq", "nb", "n3c", "n3", "ncr",
-                                   "mtp", "mtn", "cfd", "cft"]),
-     ("mos", "n", "vss", "plain", ["msvp", "msvn", "mcvp", "mcvn", "m2vp", "m2vn"])],
+    [("caps", ["cbcp", "cbcn", "cxp", "cxn", "cbvp", "cbvn", "clsp", "clsn", "ctap", "cxcm",
+               "ccvp", "ccvn", "cfv"])],
     [("mos", "p", "vdd", "plain", ["~m4cp/2", "m4cp/2", "m4rp/2", "m4cn/2", "m4rn/2",
                                    "m4rn/2", "m4cn/2", "m4rp/2", "m4cp/2", "~m4cp/2"]),
-     ("mos", "p", "cfp", "plain", ["m1cp"]),
-     ("mos", "p", "cfn", "plain", ["m1cn"]),
+     ("mos", "p", "zcp", "plain", ["k4cp/2"]),
+     ("mos", "p", "zrp", "plain", ["k4rp/2"]),
+     ("mos", "p", "zcn", "plain", ["k4cn/2"]),
+     ("mos", "p", "zrn", "plain", ["k4rn/2"]),
+     ("mos", "p", "zrn", "plain", ["k4rn/2"]),
+     ("mos", "p", "zcn", "plain", ["k4cn/2"]),
+     ("mos", "p", "zrp", "plain", ["k4rp/2"]),
+     ("mos", "p", "zcp", "plain", ["k4cp/2"]),
+     ("mos", "p", "vcm", "plain", ["m1cp", "m1cn"]),
+     ("mos", "p", "dbp", "plain", ["mbfp"]),
+     ("mos", "p", "dbn", "plain", ["mbfn"]),
+     ("mos", "p", "vdd", "plain", ["lkcp", "lkcn", "m4vp", "m4vn", "lkop", "lkon", "lkvp", "lkvn"]),
      ("mos", "p", "outp", "plain", ["m1vp"]),
      ("mos", "p", "outn", "plain", ["m1vn"]),
-     ("mos", "p", "vdd", "plain", ["pb", "pbn", "pbc", "pbq", "pfv", "mpvp", "mpvn", "p3", "p3c",
-                                   "m4vp", "m4vn", "cfla", "cflb", "cflc"])],
-    [("mos", "n", "vss", "plain", ["inven", "pdnq", "pdnb", "pdvc", "pdop", "pdon", "pdcm",
-                                   "rs1n", "rs2n", "mtan", "mtbn", "g0an", "g0bn", "g20an", "g20bn",
-                                   "rscp", "rscn", "rsvp", "rsvn", "rsop", "rson"]),
-     ("mos", "p", "vdd", "plain", ["invep", "pdib", "pdb4c", "pdb4", "rs1p", "rs2p", "mtap", "mtbp",
-                                   "g0ap", "g0bp", "g20ap", "g20bp", "lkcp", "lkcn", "lkvp", "lkvn",
-                                   "lkop", "lkon"])],
+     ("mos", "n", "vss", "plain", ["rsdp", "rsdn", "rscp", "rscn", "rsop", "rson", "rsvp", "rsvn"])],
+    [("mos", "n", "vss", "plain", ["~m2cp/2", "m2cp/2", "m2rp/2", "m2cn/2", "m2rn/2",
+                                   "m2rn/2", "m2cn/2", "m2rp/2", "m2cp/2", "~m2cp/2"]),
+     ("mos", "n", "vss", "plain", ["~k2cp/2", "k2cp/2", "k2rp/2", "k2cn/2", "k2rn/2",
+                                   "k2rn/2", "k2cn/2", "k2rp/2", "k2cp/2", "~k2cp/2"]),
+     ("mos", "n", "vss", "plain", ["mbcp", "mbcn", "mtp", "mtn", "nbq", "nb", "nb2c", "n3c", "n3",
+                                   "ncr", "ncn", "ncp", "npq", "nfr", "cfd", "cft"]),
+     ("mos", "n", "vss", "plain", ["~cfa", "cfa", "cfb", "~cfa"]),
+     ("mos", "n", "vss", "plain", ["msvp", "msvn", "mcvp", "mcvn", "m2vp", "m2vn"])],
+    [("r_array", R_PAIRS),
+     ("mos", "n", "tap", "deep", ["s0p", "s0n", "s20p", "s20n"]),
+     ("mos", "n", "vcm", "deep", ["mute"]),
+     ("res", ["rcr", "rnbq", "rppq", "rcn", "rcp", "rqp", "rqn", "rbcp", "rbcn", "rtp", "rtn",
+              "rcfd", "rfr", "rmvp", "rmvn", "rcvp", "rcvn"])],
+    [("mos", "p", "vcm", "plain", ["mutep"]),
+     ("mos", "p", "scp", "plain", ["pcp"]),
+     ("mos", "p", "sfr", "plain", ["mfr"]),
+     ("mos", "p", "vdd", "plain", ["scp", "scn", "ppq", "pb", "pbn", "pbc", "pbq", "pb2c", "pcn",
+                                   "pbfp", "pbfn", "pfv", "pfr", "mpvp", "mpvn", "p3", "p3c",
+                                   "cfla", "cflb", "cflc"]),
+     ("mos", "n", "vss", "plain", ["inven", "pdnq", "pdnb", "pdvc", "pdcn", "pdb2c", "pdop", "pdon",
+                                   "pdcm", "rs1n", "rs2n", "mtan", "mtbn", "g0an", "g0bn", "g20an",
+                                   "g20bn"]),
+     ("mos", "p", "vdd", "plain", ["invep", "pdib", "pdpq", "pdcp", "pdb4c", "pdb4", "rs1p", "rs2p",
+                                   "mtap", "mtbp", "g0ap", "g0bp", "g20ap", "g20bp"])],
 ]
 
 
@@ -470,11 +492,14 @@ def route(rows, ports):
             candidate = column + (step + 1) // 2 * (1 if step % 2 else -1)
             if candidate < 1 or candidate * TRACK_PITCH > width:
                 continue
-            if all(c != candidate or s[1] < span[0] or s[0] > span[1] for c, s in taken):
+            clear = range(candidate - 1, candidate + 2) if net in QUIET else [candidate]
+            if all(c not in clear or s[1] < span[0] or s[0] > span[1] for c, s in taken):
                 break
         else:
             sys.exit(f"no free spine column for {net}")
         taken.append((candidate, span))
+        if net in QUIET:
+            taken += [(candidate - 1, span), (candidate + 1, span)]
         spines[net] = snap(candidate * TRACK_PITCH)
 
     # tracks by left-edge packing
@@ -488,17 +513,20 @@ def route(rows, ports):
             if hi - lo < 0.8:   # met3 minimum area
                 lo, hi = lo - 0.2, hi + 0.2
             intervals.append((lo, hi, net))
-        ends = []
+        ends, count = [], 0
         for lo, hi, net in sorted(intervals):
-            for k, end in enumerate(ends):
-                if end + 0.5 <= lo:
+            k = 0
+            while True:
+                ends += [-math.inf] * (k + 2 - len(ends))
+                near = range(max(k - 1, 0), k + 2) if net in QUIET else [k]
+                if all(ends[j] + 0.5 <= lo for j in near):
                     break
-            else:
-                k = len(ends)
-                ends.append(0)
-            ends[k] = hi
+                k += 1
+            for j in near:
+                ends[j] = max(ends[j], hi)
+            count = max(count, k + 1)
             tracks[(key, net)] = (k, lo, hi)
-        heights[key] = 2.0 + len(ends) * TRACK_PITCH
+        heights[key] = 2.0 + count * TRACK_PITCH
 
     # stack rows and channels
     y = 0.0
