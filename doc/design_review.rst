@@ -290,3 +290,83 @@ fixes are from the benches named, on the schematic.
        input device's terminals of each follower loop and at the CMFB pair's
        gate, every stage and code.
      - loops
+
+Review of the redesigned stages
+-------------------------------
+
+The stage redesign changed the plan, so the changed plan was reviewed again
+against the specification alone, by reading and hand calculation with device
+figures from DC runs of the kit's models. Nothing in this table was simulated
+by the review. The fix column says what the project did with each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At code 0 the third harmonics of the three stages add in phase:
+       -50.5 dBc from stage 1 and -44.5 dBc from each of stages 2 and 3 sum
+       to -36.5 dBc against the -40 dBc row. Stages 2 and 3 carry 8 uA peak
+       per side at 0 dB against about 0.6 uA of idle current per path, and
+       their gate charge is not cancelled.
+     - serious
+     - See the attempts on the thd row in doc/design_notes.rst. The row
+       stays pending while it misses.
+     - thd at every corner; pending (thd)
+   * - C2
+     - Stage 1's 0.6 pF cancellation capacitor is linear, while the class-AB
+       gate capacitance it cancels moves with inversion level and corner, so
+       it over-cancels at ff. Raising the idle current instead costs noise
+       (about 39 to 49 uVrms for twice the current).
+     - moderate
+     - Open. The drawn stage 1 is -46.2 dBc at ff against its own -50 dBc
+       row (-44.9 dBc on the schematic).
+     - stage1 (drawn block); pending (stage1_thd)
+   * - C3
+     - The broken-loop probe sees only the idle point. At the 0 dB peak the
+       class-AB gm is about 8 times its idle value, which would take a 60
+       degree loop to about 24 degrees at every signal peak.
+     - moderate
+     - Open. A loop-gain run at operating points forced to the signal peak
+       and a full-swing step are not built yet.
+     - pending (loop_peak)
+   * - C4
+     - The cancellation capacitor loads stage 1's 100 kOhm R2 node at 20 dB,
+       which with the rest puts the node's pole near 2 MHz (-0.27 dB at
+       500 kHz).
+     - minor
+     - The R2 array was trimmed for it. The gain of every code is now a
+       row (gain_accuracy, 1 dB) and every step error is printed.
+     - thd (gain_accuracy, step errors)
+   * - C5
+     - The plan's current table sums to 96.6 uA quiescent against 89.5 uA
+       measured, so the room left for a fix of C1 is unclear.
+     - minor
+     - The supply bench prints every block's current at 5 and 300 mV. The
+       README's budget table is taken from it.
+     - supply
+   * - C6
+     - A cancellation follower with its n-well on vdd leaves its current
+       source out of saturation at ss, 1.62 V, 0 C.
+     - minor
+     - Open. Each follower sits in an n-well of its own, but its source's
+       Vsd is not printed yet.
+     - pending (cancel_headroom)
+   * - C7
+     - A follower output common mode of vdd - 0.75 V at ss needs fvb near
+       0.08 V unless the input device sits in its own n-well.
+     - minor
+     - The follower input devices of every stage sit in their own n-wells.
+       fvb itself is not printed yet.
+     - thd (follower headroom at ss); pending (cancel_headroom)
+   * - C8
+     - The fvb replica loops are neither follower nor common-mode loops, so
+       no row shows their stability or start-up.
+     - minor
+     - Open.
+     - pending (fvb_loop)
