@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 CTRL_SOURCES = rtl/sulag_ctrl_cosim.sv rtl/sulag_ctrl.sv
 
-.PHONY: all test clean gmid wake signoff layout
+.PHONY: all test clean gmid wake signoff layout crossings
 
 all: build/sulag_ctrl.vvp gmid layout
 
@@ -32,6 +32,10 @@ test: all
 wake: all
 	signoff sim signoff/sulag.toml wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff/sulag.sim.wake/spec/wake/tt*/wake.dat build/wake_tt.png
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 signoff: all
 	signoff run signoff/sulag.toml
