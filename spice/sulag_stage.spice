@@ -96,15 +96,19 @@ cwxn xn vss 20f $ wire load
 * sinks' and replicas' drains and gates) passes through the input device, so
 * the replicas miss it, and it is as distorted as the dcp swing. A follower
 * copies dcp and drives an equal capacitor into the other R2 node, which
-* removes that current from the differential output.
+* removes that current from the differential output. At 10 and 20 dB the
+* capacitor would load R2 into a pole near the IF (2 dB lost at 20 dB), and
+* the gate current is small there, so a switch cuts it off.
 xpbfp dbp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 1 uA
 xpbfp2 dbp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbfp vss dcp dbp dbp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, short for the lowest source-gate drop at ss
-xcxp dbp xp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, ss wants 0.22 pF and ff more, so the worst corners are even
+xsxp dbp g0b cxp dbp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0 dB only, own n-well on the follower, since a well on vdd put 1.4 dB of junction lag into the cancellation at ff
+xcxp cxp xp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, ss wants 0.22 pF and ff more, so the worst corners are even
 xpbfn dbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbfn2 dbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbfn vss dcn dbn dbn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcxn dbn xn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xsxn dbn g0b cxn dbn sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcxn cxn xn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * R2 ARRAY
 * Branches of 1.05 R1, 3.32 R1 and 10.5 R1 per side, which make up what
