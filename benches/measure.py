@@ -9,6 +9,20 @@ FAIL_LOW = -1e9
 
 # WRDATA FILES
 
+def _rows(path, lines, header):
+    """Numeric rows under a wrdata header, each with the header's field count."""
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unparsable line {line!r}") from None
+    return rows
+
+
 def read_wrdata(path, names):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -28,15 +42,7 @@ def read_wrdata(path, names):
     else:
         raise ValueError(f"{path}: no header line (set wr_vecnames in the deck)")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unparsable line {line!r}") from None
+    rows = _rows(path, lines, header)
     if not rows:
         raise ValueError(f"{path}: no data rows")
     data = np.array(rows)
@@ -74,15 +80,7 @@ def read_wrdata_complex(path):
         raise ValueError(f"{path}: not a wrdata file of complex vectors")
     if any(pairs[index] != pairs[index + 1] for index in range(0, len(pairs), 2)):
         raise ValueError(f"{path}: columns do not come in real and imaginary pairs")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unparsable line {line!r}") from None
+    rows = _rows(path, lines, header)
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: NaN or inf in the data")

@@ -256,14 +256,18 @@ def res_frame(group):
     return group
 
 
-def res_group(chains):
+def side_by_side(blocks, gap):
     group = Block()
     x = 0.0
-    for block in chains:
+    for block in blocks:
         x0, _, x1, _ = block.bbox()
         group.place(block, x - x0, 0)
-        x += x1 - x0 + RES_PITCH - RES_W
-    return res_frame(group)
+        x += x1 - x0 + gap
+    return group
+
+
+def res_group(chains):
+    return res_frame(side_by_side(chains, RES_PITCH - RES_W))
 
 
 def res_array(sequence, length_of):
@@ -305,13 +309,7 @@ def mim(top, bottom, w, l):
 
 
 def cap_group(caps):
-    group = Block()
-    x = 0.0
-    for block in caps:
-        x0, _, x1, _ = block.bbox()
-        group.place(block, x - x0, 0)
-        x += x1 - x0 + 1.0
-    return group
+    return side_by_side(caps, 1.0)
 
 
 # PLACEMENT

@@ -84,7 +84,7 @@ schematic = "spice/{{cell}}.spice"
     log = open(ROOT / "build" / "crossings.log", "w")
     for bench in benches:
         result = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench,
-                                 "--corner", ",".join(corners), "--samples", "0", "-j", "2"],
+                                 "--corner", ",".join(corners), "--samples", "0", "-j", "1"],
                                 cwd=ROOT, capture_output=True, text=True)
         print(result.stdout + result.stderr, flush=True)
         log.write(result.stdout + result.stderr)
