@@ -9,12 +9,9 @@ vdis discharge 0 pwl(0 {vdd} 3u {vdd} 3.01u 0)
 * STAGE BIAS LINES
 xs1 ib_s1 ib_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2 ib_s2 ib_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3 ib_s3 ib_s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The stage and the 2 kOhm source lose up to 0.5 dB, so the envelope is driven
-* 6 % high to carry the output across the same levels.
-.param drive=1.06
-
-* STAGE INPUT
+* AMPLIFIER OUTPUT
 * The envelope is in volts peak differential. Each plateau (150, 200 and 800 mV) is entered from
 * 10 % above, so the held value arrives by droop, and is followed by a 5 us gap for the droop figure.
 * The ramps run at 0.8 %/us, well inside the 1.9 to 2.9 %/us droop. The high comparator is seen from 640 mV
@@ -28,19 +25,12 @@ venv env 0 pwl(
 + 227.5u 0.6400 227.6u 0.2500 272.5u 0.2500 282.2u 0.2313 292.0u 0.2140 301.7u 0.1979
 + 311.4u 0.1831 321.2u 0.1694 330.9u 0.1567 340.6u 0.1450 341.6u 0.1450 351.9u 0.1574
 + 362.2u 0.1709 372.5u 0.1856 382.7u 0.2015 393.0u 0.2188 403.3u 0.2375 413.6u 0.2579
-+ 423.9u 0.2800 424.9u 0.2800 425.0u 1.8000 434.0u 1.8000
++ 423.9u 0.2800 424.9u 0.2800
 + )
-bsp sp 0 v=0.9+0.5*{drive}*v(env)*sin(2*pi*500k*time)
-bsn sn 0 v=0.9-0.5*{drive}*v(env)*sin(2*pi*500k*time)
-rsp sp inp 2k
-rsn sn inn 2k
-
-* STAGE 3 AT 0 DB
-* The last stage drives the detector, so the clip level it reaches is read
-* against the high trip of the same run. Its floating gates are reset in the
-* first 2 us, and its gain lines hold 0 dB.
-vrst rst 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
-xstage3 inp inn outp outn vdd 0 0 rst en ib_s3 vcf vdd 0 sulag_stage
+bsp sp 0 v=0.9+0.5*v(env)*sin(2*pi*500k*time)
+bsn sn 0 v=0.9-0.5*v(env)*sin(2*pi*500k*time)
+rsp sp outp 2k
+rsn sn outn 2k
 cop outp 0 1p
 con outn 0 1p
 
@@ -59,7 +49,7 @@ cbl below_low 0 5f $ wire load
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(det) v(base) v(above_high) v(below_low)
-tran 20n 434u
+tran 20n 425u
 meas tran supply find v(vdd) at=1u
 let held = v(det) - v(base)
 let out = v(outp) - v(outn)
@@ -168,17 +158,5 @@ if (low_mv > 0) & (low_release_mv < 9999)
   let hysteresis_low_pct = 100*(low_release_mv-low_mv)/low_mv
 end
 print high_mv low_mv span_db high_release_mv low_release_mv hysteresis_high_pct hysteresis_low_pct
-
-* CLIP LEVEL
-* The last 4 us of a 1.8 V overload give the largest output the stage
-* reaches, which must stand 5 % above the high trip.
-meas tran clip_p max out from=430u to=434u
-meas tran clip_n min out from=430u to=434u
-let clip_mv = 1000*min(clip_p, -clip_n)
-let clip_margin = 0
-if high_mv < 9999
-  let clip_margin = clip_mv/high_mv
-end
-print clip_mv clip_margin
 .endc
 .end

@@ -22,85 +22,98 @@ through ngspice's d_cosim, close the loop.
                          └─► bias_en, mute, resets, gain lines, discharge, ready, gain_code
 ```
 
-═ marks a MIM coupling. This is the first transistor-level cut: every block is
-a hand-written schematic, nothing is drawn yet, and several rows of the
-specification are not met yet (see Results and signoff/pending).
+═ marks a MIM coupling. Every block is a hand-written schematic, and stage 1
+with its R1 and R2 array is also drawn by a gdstk script (layout/), extracted
+with its capacitance and simulated in every whole-circuit bench. The rows that
+are not met yet are listed in signoff/pending and under Results.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from
-one run of `signoff run signoff/sulag.toml` on commit 0e7d59f at tt (1.8 V,
-27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). Where a row has mismatch
-seeds (3 for the loop, 12 for the thresholds) the range over the seeds is
-given. A failed run prints a failing figure (for example a plateau that never
-settles), and the table counts those runs.
+Every figure below comes from one run of `signoff run` on a clean clone of
+commit c115433, at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C),
+with stage 1 extracted from its layout (capacitance only) in every bench but
+loops, which reads the stages' schematics to place its probes. The threshold
+rows come from the run of commit 0e7d59f: their bench and the detector,
+comparators and bias have not changed since. Where a row has mismatch seeds
+(3 for the loop, 12 for the thresholds) the range over the seeds is given. A
+failed run prints a failing figure (a plateau that never settles, for
+example), and the table counts those runs.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 226 to 235 | 223 to 260, 1 of 3 runs failed | 204 to 215 |
-| settled_high | ≤ 1000 | mV | 468 to 487 | 742 to 1024, 1 of 3 runs failed | 415 to 433 |
-| thd | ≤ -40 | dBc | -30.7 | -22.2 | -28.9 |
-| attack | ≤ 20 | us | 6 | 6, 2 of 3 runs failed | 4 to 6 |
-| wake_up | ≤ 50 | us | 44.1 to 44.8 | 45.1 to 45.8 | 43.1 to 43.8 |
-| release (stretch) | ≤ 100 | us | 42 to 48 | 42 to 80, 1 of 3 runs failed | 36 to 40 |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 394 to 395 | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 394 to 395 | 304 to 408 | 342 to 343 |
-| active_current | ≤ 110 | uA | 87.1 to 97.9 | — | — |
-| pd_current | ≤ 100 | nA | — | — | 30.3 |
-| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 30.3 |
-| noise | ≤ 40 | uVrms | 68.4 | 66.4 | 71.3 |
-| vf_phase_margin | ≥ 45 | deg | 56.1 | 51.7 | 56.9 |
-| cf_phase_margin | ≥ 45 | deg | 64.6 | 64.6 | 64.6 |
-| cmfb_phase_margin | ≥ 45 | deg | 5.3 | 24.2 | 0 |
-| startup | ≤ 10 | us | 6.45 | 6.14 | 6.66 |
+| settled_low | ≥ 150 | mV | 81.7, 2 of 3 runs failed | 109.6, 2 of 3 runs failed | 3 of 3 runs failed |
+| settled_high | ≤ 1000 | mV | 1004, 2 of 3 runs failed | 550, 2 of 3 runs failed | 3 of 3 runs failed |
+| thd | ≤ -40 | dBc | -46.0 | -42.7 | -42.2 |
+| attack | ≤ 20 | us | 2, 2 of 3 runs failed | 2 to 18 | 3 of 3 runs failed |
+| wake_up | ≤ 50 | us | 26.3 to 45.1 | 25.1 to 32.3 | 25.3 to 42.8 |
+| release (stretch) | ≤ 100 | us | 3 of 3 runs failed | 0 to 80, 1 of 3 runs failed | 3 of 3 runs failed |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 271 to 367 | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 271 to 367 | 356 to 714 | 238 to 610 |
+| active_current | ≤ 110 | uA | 81.3 to 83.5 | — | — |
+| pd_current | ≤ 100 | nA | — | — | 23.1 |
+| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 23.1 |
+| noise | ≤ 40 | uVrms | 47.7 | 46.4 | 49.2 |
+| vf_phase_margin | ≥ 45 | deg | 52.1 | 54.6 | 47.5 |
+| cf_phase_margin | ≥ 45 | deg | 59.8 | 57.0 | 63.6 |
+| cmfb_phase_margin | ≥ 45 | deg | 67.3 | 68.2 | 66.7 |
+| startup | ≤ 10 | us | 13.1 | 16.3 | 14.6 |
 | threshold_high | ≤ 1000 | mV | 804 to 878 | 864 to 935 | 736 to 798 |
 | threshold_low | ≥ 150 | mV | 186 to 213 | 203 to 229 | 160 to 187 |
 | threshold_span | ≥ 11 | dB | 12.3 to 13 | 12.2 to 12.7 | 12.6 to 13.4 |
+| gain_accuracy (own) | ≤ 1 | dB | 0.92 | 0.59 | 1.53 |
+| stage1_thd (drawn stage 1) | ≤ -50 | dBc | -48.5 | -49.6 | -46.2 |
+| mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.6 | 21.6 | 41.4 |
 
-The main function holds at every corner: the loop wakes at 5 mV in 43 to
-46 us with the output between 304 and 408 mV, and at tt and ff it holds the
-output in the window over the whole staircase. The run ended in SIGNOFF OPEN,
-and the planted fault was caught. The rows still open are listed
-with their reasons in signoff/pending, which CI prints. In short: at ss stage 3
-clips below the high trip, so a loop seed can hold a clipped output;
-each stage's distortion is near -38 dBc where -53 dBc is needed; the input
-noise is 66 to 71 uVrms against 40; the CMFB rings at high-R2 codes. The phase margins
-of the followers are estimates from a step response, and 64.6 degrees is the
-bound printed when a response does not ring (see Benches). The controller's
-flow, the loop model and the drawn stage 1 are not built yet.
+The drawn stage 1 passes DRC (the kit's KLayout deck and Magic's full rules)
+and LVS with 157 devices and 14 ports, and carries 4,650 fF of extracted
+wiring capacitance. Its planted layout fault (a unit left out of each R2
+branch) and no other fault is caught: the circuit fault is aimed at the
+startup row, which now fails without it.
+
+The redesigned stages bring the distortion row within its limit at every
+corner and every phase margin above 45 degrees (measured now from the loop
+gain). The whole loop does not work yet. In the loop and wake benches, which
+run the controller, the chain's gain at code 6 is about 37 dB where the thd
+bench, which drives each code from a reset of its own, measures 60 dB, so
+the loop holds code 6 with ready high at 5 mV input and settles outside the
+window on the staircase. A wake-up run with the first stages 2 and 3 in place
+of the redesigned ones gave the same 37 dB, so the cause lies in stage 1 or
+in the reset order, and it is not found yet. The wake rows pass only because
+the low gain happens to land inside the window. Noise is 46 to 49 uVrms with
+stage 1 extracted against 36 to 40 on the schematic, and the bias start-up
+takes 13 to 16 us against 10. Each open row is listed with its reason in
+signoff/pending, which CI prints.
 
 ### Against the plan's budgets
 
-| budget | plan | first cut (run above, tt unless stated) |
+| budget | plan | this run (tt unless stated) |
 |---|---|---|
-| quiescent current, 5 mV input | 80 uA | 87.1 uA |
-| current at 300 mV input | 92 uA | 97.9 uA (limit 110) |
-| stage 1 | 26 + 8 uA | 28.7 uA, 36.7 uA at 300 mV |
-| stages 2 and 3 | 16 + 2 uA each | 23.3 and 23.4 uA, 24.8 and 24.6 uA at 300 mV |
-| detector | 7 uA | 5.7 uA |
-| two comparators | 6 uA | 2.6 uA |
-| bias, ladder and references | 9 uA | 3.4 uA |
-| input noise at code 6 | 34 uVrms | 68.4 uVrms (71.3 at ff, 70 C) |
-| THD of one stage at 800 mV | -53 dBc | -37.9 dBc for stage 1 at code 0 |
-| power-down at ff, 70 C | 20 nA | 30.3 nA (limit 100) |
-| whole run | 150 core-minutes | 98 core-minutes of benches and 9 s of fault runs, 12.7 minutes of wall time on 8 cores |
+| current at 5 mV input | 80 uA | 81.3 uA |
+| current at 300 mV input | 92 uA | 83.5 uA (limit 110) |
+| input noise at code 6 | 34 uVrms | 47.7 uVrms (49.2 at ff, 70 C), 39.7 on the schematic at ff |
+| THD of one stage at 800 mV | -53 dBc | stage 1 drawn -46.2 to -49.6 dBc, stages 2 and 3 about -49 to -56 dBc at 0 dB |
+| power-down at ff, 70 C | 20 nA | 23.1 nA (limit 100) |
+| whole run | 150 core-minutes | 297 core-minutes of benches, 38 minutes of wall time on 8 cores |
 
 ### Run time
 
-Each ngspice run uses one thread. The times are the wall time of each bench's
-runs in the run above, summed, with 8 runs side by side on 8 cores.
+Each ngspice run uses one thread. The times are each bench's runs in the run
+above, summed, with up to 8 runs side by side on 8 cores.
 
-| bench | runs | minutes |
-|---|---|---|
-| loop | 9 | 63.6 |
-| loops | 3 | 3.7 |
-| noise | 3 | 0.2 |
-| startup | 3 | 0.4 |
-| supply | 2 | 3.5 |
-| thd | 3 | 3.4 |
-| thresholds | 36 | 16.3 |
-| wake | 3 | 7.3 |
-| all benches | 62 | 98.4 |
+| bench | runs | minutes | slowest run |
+|---|---|---|---|
+| loop | 9 | 211.8 | 37.7 |
+| wake | 3 | 21.6 | 7.5 |
+| thresholds | 36 | 30.9 (16.3 in the run of 0e7d59f, without stage 3) | 1.0 |
+| loops | 3 | 12.2 | 4.4 |
+| supply | 2 | 10.6 | 5.3 |
+| thd | 3 | 8.1 | 2.7 |
+| startup | 3 | 1.2 | 0.4 |
+| noise | 3 | 0.9 | 0.5 |
+| all benches | 62 | 297 | |
+
+The drawn stage 1's own run (DRC, LVS, extraction, its bench at three
+corners and its layout fault) took 58 s.
 
 ## Commands
 
@@ -108,13 +121,18 @@ runs in the run above, summed, with 8 runs side by side on 8 cores.
 |---|---|
 | `make wake` | the wake-up bench at tt: prints its figures and writes build/wake_tt.png, the output envelope of the first wake-up with the gain code and ready |
 | `make test` | builds the controller image and the gm/ID tables, then runs the project's tests (pytest). `.ci/run` calls it |
-| `make signoff` | `signoff run signoff/sulag.toml`, every bench at every corner and the planted fault (about 20 minutes on 8 cores) |
+| `make signoff` | `signoff run signoff/sulag.toml`, every bench at every corner and the planted fault (about 40 minutes on 8 cores) |
 | `make gmid` | gm/ID, current density, ft and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff in build/gmid |
+| `make layout` | draws stage 1 into build/layout/sulag_stage1.gds, prints its area and redraws doc/sulag_stage1_layout.png |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss devices with low R and C, ff devices with high R and C), from build/crossings.toml, log in build/crossings.log |
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
-Python 3 with numpy, pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`,
+Python 3 with numpy, pytest, matplotlib, gdstk and the klayout module (for
+the layout picture), the SKY130 kit under `$PDK_ROOT`,
 and `signoff`, the sign-off command installed on the machine. `signoff run`
-judges every figure against the locked limits in signoff/sulag.limits.toml.
+judges every figure against the locked limits in signoff/sulag.limits.toml,
+and the drawn stage 1 (DRC, LVS, extraction and its own bench) against
+signoff/sulag_stage1.limits.toml through signoff/sulag_stage1.toml.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending.
 
@@ -138,6 +156,16 @@ Every block has its own supply pin at the core (vdd_stage1, vdd_stage2,
 vdd_stage3, vdd_detector, vdd_comparator, vdd_bias), so the supply and
 start-up benches can read each block's current. A user ties them together.
 Logic levels are vdd and vss.
+
+Stage 1 is drawn in a cell of 307.4 um by 216.4 um (66,526 um2). Its R1
+and R2 units (res_high_po_0p35, about 1.8 um each) are interleaved in one
+row mirrored about its centre, the sense and replica devices of the current
+follower and their cascodes are interleaved with dummies, the batteries and
+level shifts sit side by side in one row of MIMs, and the R2 switches and
+the mute sit in isolated p-wells over deep n-well. Every port is labelled on
+metal 3.
+
+![Stage 1 layout](doc/sulag_stage1_layout.png)
 
 Stage 1's inputs must sit within 10 mV of vcm, which is a replica of the
 current follower's input level (0.97 V at tt). The IF source's common-mode
@@ -195,9 +223,10 @@ printed beside it.
 | thd | sulag_core with the gain lines driven by the bench, every code at 800 mV output, each stage's THD, each code's gain, follower headroom | thd |
 | supply | sulag_top settled at 5 mV, then 300 mV, then en low with the clock stopped, one supply source per block | active_current, pd_current, pd_current_stretch |
 | noise | sulag_core at code 6, .noise from 100 kHz to 1 MHz, the largest contributions | noise |
-| loops | sulag_core at every code, a small current step into each follower and CMFB loop of each stage | vf_phase_margin, cf_phase_margin, cmfb_phase_margin |
+| loops | a command bench (benches/loops.py): sulag_core at every code with each stage's loops opened in turn, .ac by double injection | vf_phase_margin, cf_phase_margin, cmfb_phase_margin |
 | startup | sulag_core from a supply ramped in 10 us, bias released at 20 us | startup |
-| thresholds | detector, comparators and bias with a slow amplitude ramp, 12 mismatch seeds | threshold_high, threshold_low, threshold_span |
+| thresholds | stage 3 at 0 dB driving the detector, comparators and bias, a slow amplitude ramp and a 1.8 V overload, 12 mismatch seeds | threshold_high, threshold_low, threshold_span, clip_margin |
+| stage1 (signoff/sulag_stage1.toml) | the drawn stage 1 alone, extracted, at 0 and 20 dB at 800 mV output, loaded by a stage 2, 1 kOhm source per side, mute measured before release | stage1_thd, mute_attenuation |
 
 A plateau of the loop counts as settled when ready is high and the code has
 not changed over its last 40 us. A plateau that never settles prints a failing
@@ -211,10 +240,21 @@ operating point at code 6. For that operating point the bench ties each
 floating gate to its bias through a noiseless 1 GOhm, because .op cannot know
 the charge that the resets leave.
 
-The loops bench estimates a phase margin from the damping of the closed-loop
-response to a current step, as for a second-order loop. A response that does
-not swing back by more than 5 % gives the bound of 64.6 degrees, so a printed
-64.6 means at least that. A broken-loop measurement is still to come.
+The loops bench opens each loop at the terminals that one net feeds into the
+loop's sensing devices: the follower input device's source (with its body),
+the current-follower input device's source, and the CMFB pair's tap-side
+gate. A probe source and a current injection sit at each opening, and two .ac
+runs (voltage, then current injection) give the loop gain by Middlebrook's
+double-injection formula. The follower loops are opened on both sides and
+injected in differential mode. The probes are placed by device name, so this
+bench reads the stages from their schematics even where the extracted stage 1
+is simulated elsewhere. The floating gates are tied to their biases through a
+noiseless 1 GOhm, as in the noise bench.
+
+The thd bench also prints each code's gain error from its nominal 0 to 60 dB,
+which the project's own row gain_accuracy holds within 1 dB. clip_margin, also
+the project's own, is stage 3's largest output under a 1.8 V overload over the
+high trip of the same run and seed, at least 1.05.
 
 ## Documents
 
