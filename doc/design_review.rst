@@ -315,9 +315,10 @@ by the review. The fix column says what the project did with each finding.
        per side at 0 dB against about 0.6 uA of idle current per path, and
        their gate charge is not cancelled.
      - serious
-     - See the attempts on the thd row in doc/design_notes.rst. The row
-       stays pending while it misses.
-     - thd at every corner; pending (thd)
+     - Stages 2 and 3 cancel their gate charge too, switched in at 0 dB
+       (attempt 2 in doc/design_notes.rst). With stage 1 extracted the chain
+       is -46.0, -42.7 and -42.2 dBc at tt, ss and ff.
+     - thd at every corner
    * - C2
      - Stage 1's 0.6 pF cancellation capacitor is linear, while the class-AB
        gate capacitance it cancels moves with inversion level and corner, so
