@@ -619,7 +619,7 @@ def picture():
         return
     view = lay.LayoutView()
     view.load_layout(str(GDS))
-    colours = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    colours = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if colours.exists():
         view.load_layer_props(str(colours))
     view.max_hier()
