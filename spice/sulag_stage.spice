@@ -14,10 +14,13 @@ xrkb skb vss vss sky130_fd_pr__res_high_po_0p35 l=295.7 $ 0.15 V under the foldi
 xnkp vcp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
 xpkp vcp vcp skp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of the PMOS cascodes at their idle density
 xrkp vdd skp vss sky130_fd_pr__res_high_po_0p35 l=492.9 $ 0.25 V over the PMOS cascodes
-xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ current follower class-AB reference
-xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ voltage follower class-AB reference
-xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The battery references carry four units, since each battery swings from
+* 1.8 V in power-down to about 0.5 V at the wake, and one unit took most of
+* the 10 us start-up.
+xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ current follower class-AB reference at 2 uA
+xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units
+xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ voltage follower class-AB reference at 2 uA
+xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units
 
 * POWER-DOWN
 xinven enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -42,6 +45,18 @@ xcinp inp acp sky130_fd_pr__cap_mim_m3_1 w=80 l=200
 xcinn inn acn sky130_fd_pr__cap_mim_m3_1 w=80 l=200
 xr1p acp cfp vss sky130_fd_pr__res_high_po_0p35 l=49.29 $ R1 50 kOhm
 xr1n acn cfn vss sky130_fd_pr__res_high_po_0p35 l=49.29
+* While the stage is reset, the coupling capacitors charge from a replica of
+* the input node instead of through R1, because the upstream output common
+* mode rises by 1 V at the wake and its charging current, mirrored into R2,
+* held the R2 common mode at ground for several microseconds. The replica's
+* current flows only during the reset.
+xppx spx ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 uA, so it also sources what a falling upstream common mode draws
+xspx vpx rstb spx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on during the reset only
+xpcx vss vss vpx vpx sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ own n-well, at the density of m1c so that R1 carries no current in the reset
+xsanp acp rstd vpx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsapp acp rstb vpx vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsann acn rstd vpx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsapn acn rstb vpx vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CURRENT FOLLOWER
 * The input node sits one PMOS source-gate drop above ground. The replicas are
@@ -70,8 +85,8 @@ xk4cp cfp vcp k4cp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58
 xk4cn cfn vcp k4cn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF, 17x the two gates it drives
 xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xlkcp fcp vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
-xlkcn fcn vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlkcp fcp rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V
+xlkcn fcn rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm2rp k2rp dcp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of m2c
@@ -171,10 +186,10 @@ xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * The input is level-shifted onto a quasi-floating gate held at fvb. fvb is
 * one replica source-gate drop below a point 0.75 V under the supply, so the
 * output common mode tracks vdd and not the PMOS threshold.
-xrfv vdd fvs vss sky130_fd_pr__res_high_po_0p35 l=1478.6 $ 0.75 V at 0.5 uA
-xm1x k1x fvb fvs fvs sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of m1v at 0.5 uA
-xm1xk fvb fvb k1x fvs sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ its self-cascode, so the drop matches
-xnfv fvb vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
+xrfv vdd fvs vss sky130_fd_pr__res_high_po_0p35 l=369.65 $ 0.75 V at 2 uA
+xm1x k1x fvb fvs fvs sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of m1v at 2 uA
+xm1xk fvb fvb k1x fvs sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ its self-cascode, so the drop matches
+xnfv fvb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA, since at 0.5 uA the level-shift charge held fvb for 2 us at the wake
 xclsp xp fvp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ level shift, 0.5 pF
 xclsn xn fvn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
@@ -213,8 +228,8 @@ xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140
 xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF
 xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xlkop fop vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
-xlkon fon vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlkop fop rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V
+xlkon fon rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ Miller capacitor, 0.3 pF

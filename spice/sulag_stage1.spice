@@ -14,11 +14,14 @@ xrnbq snbq vss vss sky130_fd_pr__res_high_po_0p35 l=185 $ 0.2 V, the most that l
 xnpq vpq vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xppq vpq vpq spq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quiet source reference
 xrppq vdd spq vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V
+* The battery references carry six times their devices' idle current, since
+* each battery swings from 1.8 V in power-down to about 0.45 V at the wake,
+* and at 1 uA that took 4 us of the 10 us start-up.
 xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ voltage follower class-AB reference, 4 uA in m4v
-xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ current follower class-AB reference, 2 uA in m4c
-xpb2c vb2c ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb2c vb2c vb2c vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ m2c at its idle 0.5 uA
-xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ current follower class-AB reference at 6 uA, 2 uA in m4c
+xpb2c vb2c ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 uA
+xnb2c vb2c vb2c vss vss sky130_fd_pr__nfet_01v8 w=102 l=0.7 ad=29.58 as=29.58 pd=204.58 ps=204.58 $ six times m2c at its idle 0.5 uA
+xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 uA
 xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CASCODE BIAS
@@ -91,7 +94,7 @@ xk4cp cfp vcp zcp zcp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.5
 * depend on the input that leaks past the mute while the pair is class A.
 xrsdp dcp rstd vb2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ battery 3 pF, 10x the two gates at the peak
-xlkcp fcp vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
+xlkcp fcp rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V
 xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2rp yrp dcp vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ replica of m2c
 xk2rp xn vcn yrp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -110,7 +113,7 @@ xm4cn zcn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.
 xk4cn cfn vcp zcn zcn sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrsdn dcn rstd vb2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xlkcn fcn vdd vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlkcn fcn rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2rn yrn dcn vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58
 xk2rn xp vcn yrn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -215,8 +218,8 @@ xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.
 xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ battery 0.5 pF
 xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xlkop fop vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage bias, off
-xlkon fon vdd vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlkop fop rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V
+xlkon fon rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Miller compensation, 0.25 pF with a 50 kOhm nulling resistor
