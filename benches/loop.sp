@@ -48,6 +48,10 @@ xdut inp inn outp outn vcm iref clk rst_n en ready gain_code2 gain_code1 gain_co
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* A relative tolerance of 3e-3 cut a 300 us slice at tt by 18 % and moved its
+* plateau amplitudes by under 0.1 %, with the same codes and ready time.
+.options reltol=3e-3
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -14,13 +14,13 @@ xrkb skb vss vss sky130_fd_pr__res_high_po_0p35 l=295.7 $ 0.15 V under the foldi
 xnkp vcp vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
 xpkp vcp vcp skp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of the PMOS cascodes at their idle density
 xrkp vdd skp vss sky130_fd_pr__res_high_po_0p35 l=492.9 $ 0.25 V over the PMOS cascodes
-* The battery references carry four units, since each battery swings from
-* 1.8 V in power-down to about 0.5 V at the wake, and one unit took most of
-* the 10 us start-up.
-xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ current follower class-AB reference at 2 uA
-xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units
-xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ voltage follower class-AB reference at 2 uA
-xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units
+* The current follower's battery reference carries two units, since its
+* battery swings from 1.8 V in power-down to about 0.5 V at the wake, and
+* one unit took most of the 10 us start-up.
+xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ current follower class-AB reference at 1 uA
+xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units
+xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ voltage follower class-AB reference
+xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * POWER-DOWN
 xinven enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -186,10 +186,10 @@ xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * The input is level-shifted onto a quasi-floating gate held at fvb. fvb is
 * one replica source-gate drop below a point 0.75 V under the supply, so the
 * output common mode tracks vdd and not the PMOS threshold.
-xrfv vdd fvs vss sky130_fd_pr__res_high_po_0p35 l=369.65 $ 0.75 V at 2 uA
-xm1x k1x fvb fvs fvs sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of m1v at 2 uA
-xm1xk fvb fvb k1x fvs sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ its self-cascode, so the drop matches
-xnfv fvb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA, since at 0.5 uA the level-shift charge held fvb for 2 us at the wake
+xrfv vdd fvs vss sky130_fd_pr__res_high_po_0p35 l=739.3 $ 0.75 V at 1 uA
+xm1x k1x fvb fvs fvs sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of m1v at 1 uA
+xm1xk fvb fvb k1x fvs sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ its self-cascode, so the drop matches
+xnfv fvb vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA, since at 0.5 uA the level-shift charge held fvb for 2 us at the wake
 xclsp xp fvp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ level shift, 0.5 pF
 xclsn xn fvn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off

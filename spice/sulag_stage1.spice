@@ -14,14 +14,14 @@ xrnbq snbq vss vss sky130_fd_pr__res_high_po_0p35 l=185 $ 0.2 V, the most that l
 xnpq vpq vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xppq vpq vpq spq vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quiet source reference
 xrppq vdd spq vss sky130_fd_pr__res_high_po_0p35 l=139 $ 0.15 V
-* The battery references carry six times their devices' idle current, since
+* The battery references carry three times their devices' idle current, since
 * each battery swings from 1.8 V in power-down to about 0.45 V at the wake,
 * and at 1 uA that took 4 us of the 10 us start-up.
 xp3 vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ voltage follower class-AB reference, 4 uA in m4v
-xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ current follower class-AB reference at 6 uA, 2 uA in m4c
-xpb2c vb2c ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 uA
-xnb2c vb2c vb2c vss vss sky130_fd_pr__nfet_01v8 w=102 l=0.7 ad=29.58 as=29.58 pd=204.58 ps=204.58 $ six times m2c at its idle 0.5 uA
-xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 uA
+xp3c vb4c vb4c vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ current follower class-AB reference at 3 uA, 2 uA in m4c
+xpb2c vb2c ib vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 uA
+xnb2c vb2c vb2c vss vss sky130_fd_pr__nfet_01v8 w=51 l=0.7 ad=14.79 as=14.79 pd=102.58 ps=102.58 $ three times m2c at its idle 0.5 uA
+xn3c vb4c vnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA
 xn3 vb4 vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CASCODE BIAS
