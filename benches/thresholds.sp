@@ -9,7 +9,6 @@ vdis discharge 0 pwl(0 {vdd} 3u {vdd} 3.01u 0)
 * STAGE BIAS LINES
 xs1 ib_s1 ib_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2 ib_s2 ib_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3 ib_s3 ib_s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AMPLIFIER OUTPUT
 * The envelope is in volts peak differential. Each plateau (150, 200 and 800 mV) is entered from
@@ -34,6 +33,20 @@ rsn sn outn 2k
 cop outp 0 1p
 con outn 0 1p
 
+* STAGE 3 CLIP LEVEL
+* A stage 3 of its own, at 20 dB and off the detector's path, takes 1 V peak
+* differential at stage 2's output common mode, which it clips as at a
+* wake-up with a strong input. Its output's peak against the high trip of
+* the same seed is the clip margin. Its resets open at 3 us.
+vrs3 rs3 0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
+bcp cp 0 v={vdd - 0.75} + 0.5 * sin(2 * pi * 500k * time)
+bcn cn 0 v={vdd - 0.75} - 0.5 * sin(2 * pi * 500k * time)
+rcp cp c3p 2k
+rcn cn c3n 2k
+xs3 c3p c3n o3p o3n 0 0 vdd rs3 en ib_s3 vcf vdd 0 sulag_stage
+co3p o3p 0 1.55p $ pad, wire and detector coupling, as in the core
+co3n o3n 0 1.55p
+
 * DEVICES UNDER TEST
 xbias iref en base th_high th_low vcm vcf ib_s1 ib_s2 ib_s3 ib_det ib_cmph ib_cmpl vdd 0 sulag_bias
 xdet outp outn det base discharge en ib_det vdd 0 sulag_detector
@@ -48,7 +61,7 @@ cbl below_low 0 5f $ wire load
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(det) v(base) v(above_high) v(below_low)
+save v(vdd) v(outp) v(outn) v(det) v(base) v(above_high) v(below_low) v(o3p) v(o3n)
 tran 20n 425u
 meas tran supply find v(vdd) at=1u
 let held = v(det) - v(base)
@@ -158,5 +171,14 @@ if (low_mv > 0) & (low_release_mv < 9999)
   let hysteresis_low_pct = 100*(low_release_mv-low_mv)/low_mv
 end
 print high_mv low_mv span_db high_release_mv low_release_mv hysteresis_high_pct hysteresis_low_pct
+
+* CLIP MARGIN
+* benches/post_thresholds.py takes stage 3's clip level from the last 20 us
+* against the high trip printed here.
+set wr_singlescale
+set wr_vecnames
+let clipped = v(o3p) - v(o3n)
+wrdata clip.dat clipped
+print high_mv > high.txt
 .endc
 .end
