@@ -219,11 +219,12 @@ module sulag_ctrl (
             muted <= 1'b0;
           end
 
-        // The acquire step keeps the discharge asserted from off.
+        // The acquire step keeps the discharge asserted from off. It moves
+        // stage 1 from 0 to 20 dB, so its offset step gets the long hold.
         UNMUTE: begin
           state     <= BREAK;
           target    <= TOP_CODE;
-          long_hold <= 1'b0;
+          long_hold <= aim1 != stage1;
           stage1    <= made1;
           stage2    <= made2;
           stage3    <= made3;

@@ -27,17 +27,17 @@ EVENTS = [
     (18.5, "mute", 0),
     (19.5, "s1_g20", 1), (19.5, "s2_g20", 1), (19.5, "s3_g20", 1),
     (20.5, "s1_g0", 0), (20.5, "s2_g0", 0), (20.5, "s3_g0", 0), (20.5, "gain_code", 6),
-    (21.5, "discharge", 0),
+    (25.5, "discharge", 0),
     # above_high from 20.2 to 37.2 us
-    (24.5, "s2_g10", 1),
-    (25.5, "s2_g20", 0), (25.5, "gain_code", 5), (25.5, "discharge", 1),
-    (26.5, "discharge", 0),
-    (29.5, "s1_g0", 1),
-    (30.5, "s1_g20", 0),
-    (31.5, "s2_g20", 1),
-    (32.5, "s2_g10", 0), (32.5, "gain_code", 4), (32.5, "discharge", 1),
-    (37.5, "discharge", 0),
-    (43.5, "ready", 1),
+    (28.5, "s2_g10", 1),
+    (29.5, "s2_g20", 0), (29.5, "gain_code", 5), (29.5, "discharge", 1),
+    (30.5, "discharge", 0),
+    (33.5, "s1_g0", 1),
+    (34.5, "s1_g20", 0),
+    (35.5, "s2_g20", 1),
+    (36.5, "s2_g10", 0), (36.5, "gain_code", 4), (36.5, "discharge", 1),
+    (41.5, "discharge", 0),
+    (47.5, "ready", 1),
     # below_low from 60.2 to 85.2 us
     (77.5, "s2_g10", 1),
     (78.5, "s2_g20", 0),
@@ -155,7 +155,7 @@ def test_check_trace_catches_swapped_reset_order():
 def test_check_trace_catches_break_before_make():
     table = synthetic_table()
     time = table["time"]
-    window = (time > 24.5e-6) & (time < 25.6e-6)
+    window = (time > 28.5e-6) & (time < 29.6e-6)
     table["s2_g10"][window] = 0.0
     assert any("open" in problem for problem in check_trace(table))
 
@@ -163,7 +163,7 @@ def test_check_trace_catches_break_before_make():
 def test_check_trace_catches_short_hold():
     table = synthetic_table()
     time = table["time"]
-    table["discharge"][(time > 36.5e-6) & (time < 37.6e-6)] = 0.0
+    table["discharge"][(time > 40.5e-6) & (time < 41.6e-6)] = 0.0
     assert any("discharge" in problem for problem in check_trace(table))
 
 
