@@ -85,10 +85,10 @@ xk4cp cfp vcp k4cp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58
 xk4cn cfn vcp k4cn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF, 17x the two gates it drives
 xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xlkcp fcp rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V
-xlkcn fcn rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlkcp fcp rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V; 1.68 um for 1 MOhm or less at ss, 1.62 V, 0 C
+xlkcn fcn rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xm2rp k2rp dcp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of m2c
 xm2rn k2rn dcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk2rp xn vcg k2rp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same gate and size as the sense cascode
@@ -126,23 +126,23 @@ xsxn dbn g0b cxn dbn sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xcxn cxn xn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * R2 ARRAY
-* Branches of 1.05 R1, 3.32 R1 and 10.5 R1 per side, which make up what
+* Branches of 1.09 R1, 3.44 R1 and 10.9 R1 per side, which make up what
 * the follower and the R2 loading lose. Each switch scales with its branch to
 * keep Ron/R2 equal.
 * An on switch has its isolated p-well on the tap, so the common mode does not
 * raise its threshold at ss. An off switch has its well at vss, because its
 * drain follows the R2 node down to 0.45 V under the tap, and a well left on
 * the tap forward-biases that junction at 70 C (-41 dBc at ff, 20 dB).
-xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=51.86
-xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=51.86
+xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=53.69
+xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=53.69
 xs0p a0p g0d tap bw0 sky130_fd_pr__nfet_01v8 w=4.51 l=0.15 ad=1.308 as=1.308 pd=9.6 ps=9.6 $ Ron near 2 % of R2
 xs0n a0n g0d tap bw0 sky130_fd_pr__nfet_01v8 w=4.51 l=0.15 ad=1.308 as=1.308 pd=9.6 ps=9.6
-xr10p xp a10p vss sky130_fd_pr__res_high_po_0p35 l=165.85
-xr10n xn a10n vss sky130_fd_pr__res_high_po_0p35 l=165.85
+xr10p xp a10p vss sky130_fd_pr__res_high_po_0p35 l=171.7
+xr10n xn a10n vss sky130_fd_pr__res_high_po_0p35 l=171.7
 xs10p a10p g10d tap bw10 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42 $ scaled with its branch
 xs10n a10n g10d tap bw10 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42
-xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=526.3
-xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=526.3
+xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=544.8
+xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=544.8
 xs20p a20p g20d tap bw20 sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.136 as=0.136 pd=1.52 ps=1.52 $ scaled with its branch
 xs20n a20n g20d tap bw20 sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.136 as=0.136 pd=1.52 ps=1.52
 
@@ -228,10 +228,10 @@ xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140
 xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ battery 1 pF
 xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xlkop fop rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V
-xlkon fon rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlkop fop rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V; 1.68 um for 1 MOhm or less at ss, 1.62 V, 0 C
+xlkon fon rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ Miller capacitor, 0.3 pF
 xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=69 $ nulling resistor, 70 kOhm
 xccvn evn rcvn sky130_fd_pr__cap_mim_m3_1 w=12 l=12

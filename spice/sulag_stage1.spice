@@ -94,8 +94,8 @@ xk4cp cfp vcp zcp zcp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.5
 * depend on the input that leaks past the mute while the pair is class A.
 xrsdp dcp rstd vb2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcbcp dcp fcp sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ battery 3 pF, 10x the two gates at the peak
-xlkcp fcp rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V
-xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlkcp fcp rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V; 1.68 um for 1 MOhm or less at ss, 1.62 V, 0 C
+xrscp fcp rstd vb4c vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xm2rp yrp dcp vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ replica of m2c
 xk2rp xn vcn yrp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm4rp zrp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ replica of m4c
@@ -113,8 +113,8 @@ xm4cn zcn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.
 xk4cn cfn vcp zcn zcn sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrsdn dcn rstd vb2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcbcn dcn fcn sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xlkcn fcn rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlkcn fcn rstb vb4c vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xrscn fcn rstd vb4c vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xm2rn yrn dcn vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58
 xk2rn xp vcn yrn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm4rn zrn fcn vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
@@ -136,16 +136,16 @@ xmbfn vss dcn dbn dbn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xcxn dbn xn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * R2 ARRAY
-* Branches of 1.05 R1 and 11.1 R1 per side make up what the follower loses
+* Branches of 1.10 R1 and 11.6 R1 per side make up what the follower loses
 * and, at 20 dB, the pole of R2 with the cancelling capacitors. They switch
 * at the centre tap with their body on the tap. Each switch scales with its
 * branch to keep Ron/R2 equal.
-xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=9.57
-xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=9.57
+xr0p xp a0p vss sky130_fd_pr__res_high_po_0p35 l=10.0
+xr0n xn a0n vss sky130_fd_pr__res_high_po_0p35 l=10.0
 xs0p a0p g0d tap tap sky130_fd_pr__nfet_01v8 w=22.1 l=0.15 ad=6.41 as=6.41 pd=44.78 ps=44.78 $ Ron near 2 % of R2
 xs0n a0n g0d tap tap sky130_fd_pr__nfet_01v8 w=22.1 l=0.15 ad=6.41 as=6.41 pd=44.78 ps=44.78
-xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=110.4
-xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=110.4
+xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=115.6
+xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=115.6
 xs20p a20p g20d tap tap sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.60 as=0.60 pd=4.74 ps=4.74
 xs20n a20n g20d tap tap sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.60 as=0.60 pd=4.74 ps=4.74
 
@@ -218,10 +218,10 @@ xm4vp outp fop vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.
 xm4vn outn fon vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcbvp evp fop sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ battery 0.5 pF
 xcbvn evn fon sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xlkop fop rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V
-xlkon fon rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlkop fop rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ PMOS half of the reset, since the NMOS alone barely conducts near 1 V; 1.68 um for 1 MOhm or less at ss, 1.62 V, 0 C
+xlkon fon rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * Miller compensation, 0.25 pF with a 50 kOhm nulling resistor
 xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=49.29
