@@ -117,9 +117,9 @@ first cut existed.
        with ready high.
      - serious
      - Open. The rule is that stage 3's clip level exceeds the high trip by
-       5 % at every corner and seed; the bench row that compares the two is
-       not built yet.
-     - pending (clip_margin)
+       5 % at every corner and seed. The row now runs beside the thresholds
+       and gives 0.91 at worst at ss (6 of 36 runs under 1.05, all at ss).
+     - thresholds (clip_margin, pending)
    * - A2
      - Stage 1's offset times the 0 to 20 dB change between codes 4 and 5
        undershoots through the couplings after the 1-cycle discharge, trips
@@ -371,3 +371,56 @@ by the review. The fix column says what the project did with each finding.
      - minor
      - Open.
      - pending (fvb_loop)
+
+Review of the reset and start-up changes
+----------------------------------------
+
+After the whole loop was traced to batteries stored before the bias had
+settled, the stages' resets, battery references, coupling-capacitor
+precharge and the acquire step's discharge hold changed. A fresh reader, with
+only the specification and the changed plan, looked for faults in them. The
+figures in the last column are from the run of 59e35ed, stage 1 extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - R1
+     - The plan's schematic figure of 111 uA at tt with 300 mV input misses
+       the 110 uA active-current limit, and the new references draw current
+       that only the wake-up needs.
+     - serious
+     - The extracted IP draws 108.5 uA at 300 mV and 95.7 uA at 5 mV. A
+       reference switched off after the reset would leave 0.8 V across its
+       off reset switch, whose leakage would then move the gate, so the
+       references stay on.
+     - supply (active_current)
+   * - R2
+     - The plan still quoted -36.4 dBc at code 0, the figure of the first
+       attempt on the THD row.
+     - serious
+     - Already met: -46.3, -45.2 and -42.8 dBc at tt, ss and ff. The plan's
+       figure was stale.
+     - thd
+   * - R3
+     - The long hold after the acquire step adds 4 us, and the wake-up at
+       5 mV comes to 50 us by count.
+     - serious
+     - Open. The wake bench gives 46.1 to 49.8 us, the worst at ss, so the
+       row holds with 0.2 us to spare. Saving a cycle in the sequence needs
+       its own review.
+     - wake (wake_up); pending (wake_budget)
+   * - R4
+     - A minimum transmission gate is 0.5 to 2.4 MOhm at ss, 1.62 V, 0 C
+       for gates near 0.8 V, and leaves a 1 pF gate 28 to 49 mV off its bias
+       when the reset opens.
+     - moderate
+     - Both halves of each such reset are 1.68 um wide. The start-up at ss
+       fell from 10.8 to 9.5 us extracted, and every ss run but one settles
+       in the loop.
+     - startup, loop

@@ -29,70 +29,65 @@ are not met yet are listed in signoff/pending and under Results.
 
 ## Results
 
-Every figure below comes from one run of `signoff run` on a clean clone of
-commit c115433, at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C),
-with stage 1 extracted from its layout (capacitance only) in every bench but
-loops, which reads the stages' schematics to place its probes. The threshold
-rows come from the run of commit 0e7d59f: their bench and the detector,
-comparators and bias have not changed since. Where a row has mismatch seeds
-(3 for the loop, 12 for the thresholds) the range over the seeds is given. A
-failed run prints a failing figure (a plateau that never settles, for
-example), and the table counts those runs.
+Every figure below comes from one run of `signoff run` on commit 59e35ed, at
+tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), with stage 1
+extracted from its layout (capacitance only) in every bench but loops, which
+reads the stages' schematics to place its probes. Where a row has mismatch
+seeds (3 for the loop, 12 for the thresholds) the range over the seeds is
+given. A failed run prints a failing figure (a plateau that never settles,
+for example), and the table counts those runs.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 81.7, 2 of 3 runs failed | 109.6, 2 of 3 runs failed | 3 of 3 runs failed |
-| settled_high | ≤ 1000 | mV | 1004, 2 of 3 runs failed | 550, 2 of 3 runs failed | 3 of 3 runs failed |
-| thd | ≤ -40 | dBc | -46.0 | -42.7 | -42.2 |
-| attack | ≤ 20 | us | 2, 2 of 3 runs failed | 2 to 18 | 3 of 3 runs failed |
-| wake_up | ≤ 50 | us | 26.3 to 45.1 | 25.1 to 32.3 | 25.3 to 42.8 |
-| release (stretch) | ≤ 100 | us | 3 of 3 runs failed | 0 to 80, 1 of 3 runs failed | 3 of 3 runs failed |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 271 to 367 | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 271 to 367 | 356 to 714 | 238 to 610 |
-| active_current | ≤ 110 | uA | 81.3 to 83.5 | — | — |
-| pd_current | ≤ 100 | nA | — | — | 23.1 |
-| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 23.1 |
-| noise | ≤ 40 | uVrms | 47.7 | 46.4 | 49.2 |
-| vf_phase_margin | ≥ 45 | deg | 52.1 | 54.6 | 47.5 |
-| cf_phase_margin | ≥ 45 | deg | 59.8 | 57.0 | 63.6 |
-| cmfb_phase_margin | ≥ 45 | deg | 67.3 | 68.2 | 66.7 |
-| startup | ≤ 10 | us | 13.1 | 16.3 | 14.6 |
-| threshold_high | ≤ 1000 | mV | 804 to 878 | 864 to 935 | 736 to 798 |
-| threshold_low | ≥ 150 | mV | 186 to 213 | 203 to 229 | 160 to 187 |
-| threshold_span | ≥ 11 | dB | 12.3 to 13 | 12.2 to 12.7 | 12.6 to 13.4 |
-| gain_accuracy (own) | ≤ 1 | dB | 0.92 | 0.59 | 1.53 |
-| stage1_thd (drawn stage 1) | ≤ -50 | dBc | -48.5 | -49.6 | -46.2 |
-| mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.6 | 21.6 | 41.4 |
+| settled_low | ≥ 150 | mV | 258 to 278 | 213 to 284 | 233 to 289 |
+| settled_high | ≤ 1000 | mV | 443 to 481 | 662 to 742, 1140 at seed 2 | 419 to 755 |
+| thd | ≤ -40 | dBc | -46.3 | -45.2 | -42.8 |
+| attack | ≤ 20 | us | 6 to 8 | 6 to 10, seed 2 failed | 6 to 8 |
+| wake_up | ≤ 50 | us | 47.1 to 47.8 | 49.1 to 49.8 | 46.1 to 46.8 |
+| release (stretch) | ≤ 100 | us | 36 to 38 | 28 to 32, seed 2 failed | 34 to 40 |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 463 to 464 | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 463 to 464 | 414 to 508 | 425 to 428 |
+| active_current | ≤ 110 | uA | 95.7 (5 mV), 108.5 (300 mV) | — | — |
+| pd_current | ≤ 100 | nA | — | — | 6.5 |
+| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 6.5 |
+| noise | ≤ 40 | uVrms | 48.0 to 49.3 over the corners, 49.3 at ff | | |
+| vf_phase_margin | ≥ 45 | deg | worst 47.7 (ff) | | |
+| cf_phase_margin | ≥ 45 | deg | worst 49.4 (ss) | | |
+| cmfb_phase_margin | ≥ 45 | deg | worst 66.0 (ff) | | |
+| startup | ≤ 10 | us | 8.6 | 9.5 | 7.6 |
+| threshold_high | ≤ 1000 | mV | 754 to 921 over all runs, 921 at ss | | |
+| threshold_low | ≥ 150 | mV | 154 to 225 over all runs, 154 at ff | | |
+| threshold_span | ≥ 11 | dB | 12.1 to 13.9 over all runs | | |
+| gain_accuracy (own) | ≤ 1 | dB | 0.10 | 0.66 | 0.70 |
+| wake_strong (own) | ≤ 100 | us | 60.3 to 64.3 over the corners | | |
+| gate_pumping (own) | ≤ 20 | mV | — | — | 1.1 |
+| clip_margin (own) | ≥ 1.05 | | 0.91 at worst (ss seed 7), 6 of 36 runs under 1.05, all at ss | | |
+| stage1_thd (drawn stage 1) | ≤ -50 | dBc | -49.3 to -45.4, -45.4 at ff | | |
+| mute_attenuation (drawn stage 1) | ≥ 20 | dB | 21.6 at ss, up to 41.4 | | |
 
-The drawn stage 1 passes DRC (the kit's KLayout deck and Magic's full rules)
-and LVS with 157 devices and 14 ports, and carries 4,650 fF of extracted
-wiring capacitance. Its planted layout fault (a unit left out of each R2
-branch) and no other fault is caught: the circuit fault is aimed at the
-startup row, which now fails without it.
+The drawn stage 1 passes DRC and LVS (157 devices) and covers 66,280 um2.
+Its planted layout fault (a unit left out of each R2 branch) and the planted
+CMFB fault, aimed at the startup row, are both caught.
 
-The redesigned stages bring the distortion row within its limit at every
-corner and every phase margin above 45 degrees (measured now from the loop
-gain). The whole loop does not work yet. In the loop and wake benches, which
-run the controller, the chain's gain at code 6 is about 37 dB where the thd
-bench, which drives each code from a reset of its own, measures 60 dB, so
-the loop holds code 6 with ready high at 5 mV input and settles outside the
-window on the staircase. A wake-up run with the first stages 2 and 3 in place
-of the redesigned ones gave the same 37 dB, so the cause lies in stage 1 or
-in the reset order, and it is not found yet. The wake rows pass only because
-the low gain happens to land inside the window. Noise is 46 to 49 uVrms with
-stage 1 extracted against 36 to 40 on the schematic, and the bias start-up
-takes 13 to 16 us against 10. Each open row is listed with its reason in
-signoff/pending, which CI prints.
+The whole loop works at every corner. The chain's low gain in the run of
+c115433 came from batteries stored before the bias had settled (see the
+design notes): the gate resets near 1 V are now transmission gates, the
+battery references carry more current, and stages 2 and 3 precharge their
+coupling capacitors in the reset. One ss seed of nine still settles at
+1140 mV after the rise to 300 mV, because its stage 3 clips below its high
+trip, which the clip_margin row shows. Noise is 48 to 49 uVrms against 40
+with stage 1 extracted, after three recorded attempts. Every open row is
+listed with its reason in signoff/pending, which CI prints.
 
 ### Against the plan's budgets
 
 | budget | plan | this run (tt unless stated) |
 |---|---|---|
-| current at 5 mV input | 80 uA | 81.3 uA |
-| current at 300 mV input | 92 uA | 83.5 uA (limit 110) |
-| input noise at code 6 | 34 uVrms | 47.7 uVrms (49.2 at ff, 70 C), 39.7 on the schematic at ff |
-| THD of one stage at 800 mV | -53 dBc | stage 1 drawn -46.2 to -49.6 dBc, stages 2 and 3 about -49 to -56 dBc at 0 dB |
-| power-down at ff, 70 C | 20 nA | 23.1 nA (limit 100) |
+| current at 5 mV input | 80 uA | 95.7 uA |
+| current at 300 mV input | 92 uA | 108.5 uA (limit 110) |
+| input noise at code 6 | 34 uVrms | 48.0 to 49.3 uVrms (49.3 at ff, 70 C), 41.1 on the schematic at ff |
+| THD of one stage at 800 mV | -53 dBc | stage 1 drawn -45.4 to -49.3 dBc |
+| power-down at ff, 70 C | 20 nA | 6.5 nA (limit 100) |
 | whole run | 150 core-minutes | 297 core-minutes of benches, 38 minutes of wall time on 8 cores |
 
 ### Run time
