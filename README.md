@@ -88,27 +88,32 @@ listed with its reason in signoff/pending, which CI prints.
 | input noise at code 6 | 34 uVrms | 48.0 to 49.3 uVrms (49.3 at ff, 70 C), 41.1 on the schematic at ff |
 | THD of one stage at 800 mV | -53 dBc | stage 1 drawn -45.4 to -49.3 dBc |
 | power-down at ff, 70 C | 20 nA | 6.5 nA (limit 100) |
-| whole run | 150 core-minutes | 297 core-minutes of benches, 38 minutes of wall time on 8 cores |
+| whole run | 150 core-minutes | 390 minutes of bench runs, 53.7 minutes of wall time on 8 cores |
 
 ### Run time
 
-Each ngspice run uses one thread. The times are each bench's runs in the run
-above, summed, with up to 8 runs side by side on 8 cores.
+Each ngspice run uses one thread. The times are each bench's runs in the CI
+run of edb4f3e on a clean clone (8 cores, empty HOME), from each run
+folder's first file to its last, with up to 8 runs side by side.
 
 | bench | runs | minutes | slowest run |
 |---|---|---|---|
-| loop | 9 | 211.8 | 37.7 |
-| wake | 3 | 21.6 | 7.5 |
-| thresholds | 36 | 30.9 (16.3 in the run of 0e7d59f, without stage 3) | 1.0 |
-| loops | 3 | 12.2 | 4.4 |
-| supply | 2 | 10.6 | 5.3 |
-| thd | 3 | 8.1 | 2.7 |
-| startup | 3 | 1.2 | 0.4 |
-| noise | 3 | 0.9 | 0.5 |
-| all benches | 62 | 297 | |
+| loop | 9 | 227.8 | 45.6 (ss seed 2) |
+| thresholds | 36 | 56.7 | 1.9 |
+| wake | 3 | 38.1 | 12.9 |
+| loops | 3 | 18.0 | 6.5 |
+| strong | 3 | 16.8 | 5.8 |
+| supply | 2 | 16.7 | 8.7 |
+| thd | 3 | 13.2 | 5.2 |
+| startup | 3 | 1.9 | 0.8 |
+| noise | 3 | 1.0 | 0.4 |
+| pumping | 1 | 0.1 | 0.1 |
+| all benches | 66 | 390 | |
 
-The drawn stage 1's own run (DRC, LVS, extraction, its bench at three
-corners and its layout fault) took 58 s.
+The whole .ci/run took 53.7 minutes of wall time and 382 minutes of user
+CPU time, against 45 minutes and 150 core-minutes (listed as ci_time in
+signoff/pending). Its figures equal those of the run of 59e35ed above, and it
+ended in SIGNOFF OPEN on both configurations with both planted faults caught.
 
 ## Commands
 
