@@ -1,39 +1,42 @@
-SULAG loop staircase, 0.5 to 300 mV and back in 10 dB steps
+SULAG loop from a wake-up at 300 mV, down to 0.5 mV and back in 10 dB steps
 
 .include $ROOT/spice/sulag_core.spice
 .include $ROOT/spice/sulag_top.spice
 
-.param ten=4u
+.param ten=4.2u
 
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+bclk clk 0 v = {vdd} / 2 * (1 + tanh(175 * sin(2 * pi * 1meg * (time - 0.5u))))
 vrstn rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
 ven en 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
 iref vdd iref pwl(0 0 {ten} 0 {ten+2n} 1u)
 
 * INPUT STAIRCASE
-* Peak differential amplitude in volts. Every step falls on a zero crossing
-* of the IF. Rises get 60 us, falls 140 us, which covers the attack and
-* release limits plus the 40 us a plateau must hold to count as settled.
-venv env 0 pwl(0 0.5m
-+ 110u 0.5m 110.001u 1.581m
-+ 170u 1.581m 170.001u 5m
-+ 230u 5m 230.001u 15.81m
-+ 290u 15.81m 290.001u 50m
-+ 350u 50m 350.001u 158.1m
-+ 410u 158.1m 410.001u 300m
-+ 470u 300m 470.001u 94.87m
-+ 610u 94.87m 610.001u 30m
-+ 750u 30m 750.001u 9.487m
-+ 890u 9.487m 890.001u 3m
-+ 1030u 3m 1030.001u 0.9487m
-+ 1170u 0.9487m 1170.001u 0.5m)
+* Peak differential amplitude in volts. The run wakes up at 300 mV, the
+* strongest input, which overloads every stage through the acquire at code 6,
+* then falls to 0.5 mV and rises back. Every step falls on a zero crossing of
+* the IF. The wake-up gets 120 us, each fall 100 us and each rise 60 us, which
+* covers the wake-up, release and attack seen so far plus the 40 us that a
+* plateau must hold to count as settled.
+venv env 0 pwl(0 300m
++ 124u 300m 124.001u 94.87m
++ 224u 94.87m 224.001u 30m
++ 324u 30m 324.001u 9.487m
++ 424u 9.487m 424.001u 3m
++ 524u 3m 524.001u 0.9487m
++ 624u 0.9487m 624.001u 0.5m
++ 724u 0.5m 724.001u 1.581m
++ 784u 1.581m 784.001u 5m
++ 844u 5m 844.001u 15.81m
++ 904u 15.81m 904.001u 50m
++ 964u 50m 964.001u 158.1m
++ 1024u 158.1m 1024.001u 300m)
 
 * IF SOURCE
 * As in the wake bench: 1 kOhm per side around vcm, with the seeded
 * 40 uVrms input noise added in series.
-vnoise nraw 0 trrandom(2 0.25u 0.13u 70u 0)
+vnoise nraw 0 trrandom(2 0.5u 0.25u 55u 0)
 rnoise nraw nfilt 1k
 cnoise nfilt 0 159p
 bsigp sp1 vcm v = v(env) / 2 * sin(2 * pi * 500k * time)
@@ -56,10 +59,11 @@ cloadn outn 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0)
-tran 10n 1310u 0 40n
+save v(outp) v(outn) v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0) i(vdd)
+tran 10n 1084u 0 40n
 let out = v(outp) - v(outn)
-wrdata loop.dat out v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0)
+let supply = -i(vdd)
+wrdata loop.dat out v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0) supply
 .endc
 
 .end

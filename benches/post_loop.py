@@ -1,4 +1,4 @@
-"""Settled amplitudes, attack and release from the staircase that benches/loop.sp writes."""
+"""Wake-up at 300 mV, settled amplitudes, attack and release from the run that benches/loop.sp writes."""
 import math
 import os
 import sys
@@ -8,10 +8,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
+import post_wake
 
 IF_HZ = 500e3
 WINDOW_V = (0.150, 1.0)
 STEP_RATIO = 1.02
+SETTLE_S = 40e-6
+NAMES = ["out", "v(env)", "v(en)", "v(ready)", "v(gain_code2)", "v(gain_code1)", "v(gain_code0)",
+         "supply"]
 
 
 def step_times(time, envelope):
@@ -25,9 +29,26 @@ def step_times(time, envelope):
     return times
 
 
+def first_wake(time, data, end, vdd):
+    """Enable to ready, settled output, THD and supply current of the wake-up that ends at end."""
+    spans = post_wake.enable_spans(time, data["v(en)"], vdd / 2)
+    if len(spans) != 1:
+        raise ValueError(f"expected one rise of en, found {len(spans)}")
+    rise = spans[0][0]
+    if not rise < end:
+        raise ValueError("the input steps before en rises")
+    wake_s, out_v, _, code = post_wake.wake_figures(time, data, rise, end, vdd)
+    start = end - SETTLE_S
+    total, _ = measure.thd(time, data["out"], IF_HZ, start, end)
+    span = (time >= start) & (time <= end)
+    current = float(np.mean(data["supply"][span]))
+    inside = WINDOW_V[0] <= out_v <= WINDOW_V[1]
+    return {"wake_s": wake_s if inside else float("inf"), "out_v": out_v, "code": code,
+            "thd_dbc": total, "current_a": current}
+
+
 def loop_figures(path, vdd):
-    names = ["out", "v(env)", "v(en)", "v(ready)", "v(gain_code2)", "v(gain_code1)", "v(gain_code0)"]
-    time, data = measure.read_wrdata(path, names)
+    time, data = measure.read_wrdata(path, NAMES)
     threshold = vdd / 2
     code = measure.code_from_bits(
         [data["v(gain_code2)"], data["v(gain_code1)"], data["v(gain_code0)"]], threshold)
@@ -52,11 +73,12 @@ def loop_figures(path, vdd):
             attack.append(delay)
         elif left:
             release.append(delay)
-    return results, attack, release
+    wake = first_wake(time, data, steps[0], vdd)
+    return results, attack, release, wake
 
 
-def main(folder, vdd):
-    results, attack, release = loop_figures(Path(folder) / "loop.dat", vdd)
+def print_plateaus(results):
+    """Each plateau's figures, then the lowest and highest settled amplitude."""
     for index, result in enumerate(results):
         print(f"plateau{index}_mv = {result['amplitude'] * 1e3:.1f}")
         print(f"plateau{index}_dc_mv = {result['dc'] * 1e3:.1f}")
@@ -65,8 +87,18 @@ def main(folder, vdd):
     lowest, highest = measure.plateau_extremes(results)
     measure.print_figure("settled_min_mv", lowest * 1e3, "min")
     measure.print_figure("settled_max_mv", highest * 1e3, "max")
+
+
+def main(folder, vdd):
+    results, attack, release, strong = loop_figures(Path(folder) / "loop.dat", vdd)
+    print_plateaus(results)
     measure.print_figure("attack_us", max(attack) * 1e6 if attack else math.nan, "max")
     measure.print_figure("release_us", max(release) * 1e6 if release else 0.0, "max")
+    measure.print_figure("wake_strong_us", strong["wake_s"] * 1e6, "max")
+    print(f"strong_out_mv = {strong['out_v'] * 1e3:.1f}")
+    print(f"strong_code = {strong['code']}")
+    print(f"strong_thd_dbc = {strong['thd_dbc']:.2f}")
+    print(f"strong_current_ua = {strong['current_a'] * 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ vref vdd_ref 0 {vdd}
 * CONTROL
 * en falls and the clock stops together at toff, while the clock is low, so
 * power-down must come from en alone.
-vclkfree clkfree 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+bclkfree clkfree 0 v = {vdd} / 2 * (1 + tanh(175 * sin(2 * pi * 1meg * (time - 0.5u))))
 bclk clk 0 v = time < toff ? v(clkfree) : 0
 vrstn rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
 ven en 0 pwl(0 0 {ten} 0 {ten+2n} {vdd} {toff} {vdd} {toff+2n} 0)
@@ -29,7 +29,7 @@ iref vdd_ref iref pwl(0 0 {ten} 0 {ten+2n} 1u {toff} 1u {toff+2n} 0)
 * IF SOURCE
 * 5 mV until 100 us, then 300 mV, on a zero crossing.
 venv env 0 pwl(0 5m 100u 5m 100.001u 300m)
-vnoise nraw 0 trrandom(2 0.25u 0.13u 70u 0)
+vnoise nraw 0 trrandom(2 0.5u 0.25u 55u 0)
 rnoise nraw nfilt 1k
 cnoise nfilt 0 159p
 bsigp sp1 vcm v = v(env) / 2 * sin(2 * pi * 500k * time)

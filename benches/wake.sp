@@ -4,16 +4,20 @@ SULAG wake-up at 5 mV, IF phases 0, 45 and 90 degrees against en
 .include $ROOT/spice/sulag_top.spice
 
 * Three wake-ups in one run, because the co-simulated controller cannot be
-* restarted within one ngspice process. en rises at 4.2, 124.45 and 244.7 us,
+* restarted within one ngspice process. en rises at 4.2, 110.45 and 216.7 us,
 * where the IF (delayed by 0.2 us) stands at 0, 45 and 90 degrees, stays high
-* for 110 us and is low for 10 us between them, as in a duty-cycled receiver.
+* for 95 us and is low for about 11 us between them, as in a duty-cycled
+* receiver.
 * No en edge meets a clock edge.
 .param amp=5m
-.param t1=4.2u t2=124.45u t3=244.7u on=110u
+.param t1=4.2u t2=110.45u t3=216.7u on=95u
 
 * SUPPLY AND CONTROL
+* The clock's edges are tanh-shaped, 2 ns from 10 to 90 %. A pulse source's
+* corners are breakpoints, and the steps that restarted after them took 40 %
+* of the loop's timepoints.
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+bclk clk 0 v = {vdd} / 2 * (1 + tanh(175 * sin(2 * pi * 1meg * (time - 0.5u))))
 vrstn rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
 ven en 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t1+on} {vdd} {t1+on+2n} 0
 + {t2} 0 {t2+2n} {vdd} {t2+on} {vdd} {t2+on+2n} 0
@@ -25,11 +29,10 @@ iref vdd iref pwl(0 0 {t1} 0 {t1+2n} 1u {t1+on} 1u {t1+on+2n} 0
 * IF SOURCE
 * 1 kOhm per side around the IP's own vcm. The seeded random source stands in
 * for the input noise that the transistors do not make in a transient. Its
-* 4 MHz samples pass a 1 MHz RC before they are added, and 70 uV sigma gives
-* 38 to 40 uVrms from 100 kHz to 1 MHz after the RC. The samples are offset
-* from the clock edges, since two breakpoints a few ps apart stall the
-* timestep.
-vnoise nraw 0 trrandom(2 0.25u 0.13u 70u 0)
+* 2 MHz samples pass a 1 MHz RC before they are added, and 55 uV sigma gives
+* 40 uVrms from 100 kHz to 1 MHz after the RC. Each sample is a breakpoint,
+* so the rate is the lowest that still covers the IF and the detector.
+vnoise nraw 0 trrandom(2 0.5u 0.25u 55u 0)
 rnoise nraw nfilt 1k
 cnoise nfilt 0 159p
 vsigp sp1 vcm sin(0 {amp/2} 500k 0.2u)
@@ -49,7 +52,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0)
-tran 10n 354.8u 0 20n
+tran 10n 311.8u 0 20n
 let out = v(outp) - v(outn)
 wrdata wake.dat out v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0)
 .endc

@@ -218,8 +218,9 @@ printed beside it.
 
 | bench | what it runs | rows |
 |---|---|---|
-| loop | sulag_top, staircase 0.5, 1.58, 5, 15.8, 50, 158, 300 mV and back down in 10 dB falls, 40 uVrms seeded input noise, 3 mismatch seeds | settled_low, settled_high, attack, release |
-| wake | sulag_top, three wake-ups at 5 mV in one run, at IF phases 0, 45 and 90 degrees against en, with 10 us of power-down between them, input noise | wake_up, function_typical, function |
+| loop | sulag_top, a wake-up at 300 mV, then 10 dB falls to 0.5 mV and 10 dB rises back to 300 mV, 40 uVrms seeded input noise, 3 mismatch seeds | settled_low, settled_high, attack, release, wake_strong |
+| wake | sulag_top, three wake-ups at 5 mV in one run, at IF phases 0, 45 and 90 degrees against en, with 11 us of power-down between them, input noise | wake_up, function_typical, function |
+| edge | sulag_top with 4.2 mV of DC added at the input (three sigma of stage 1's offset), a wake-up at 0.5 mV, 2 dB steps through the high trip at code 6 and the low trips at codes 4 and 0, input noise | edge_settled_low, edge_settled_high |
 | thd | sulag_core with the gain lines driven by the bench, every code at 800 mV output, each stage's THD, each code's gain, follower headroom | thd |
 | supply | sulag_top settled at 5 mV, then 300 mV, then en low with the clock stopped, one supply source per block | active_current, pd_current, pd_current_stretch |
 | noise | sulag_core at code 6, .noise from 100 kHz to 1 MHz, the largest contributions | noise |
@@ -233,8 +234,10 @@ not changed over its last 40 us. A plateau that never settles prints a failing
 figure, and so does any measure that fails.
 
 The transistors make no noise in a transient, so the loop and wake benches add
-a seeded random source in series with the IF. Its 4 MHz samples pass a 1 MHz
-RC and give 38 to 40 uVrms between 100 kHz and 1 MHz. ngspice has no periodic
+a seeded random source in series with the IF. Its 2 MHz samples pass a 1 MHz
+RC and give 40 uVrms between 100 kHz and 1 MHz. The benches' clock has tanh-shaped
+edges of 2 ns, because the corners of a pulse source are breakpoints that
+cost the loop run 40 % of its timepoints. ngspice has no periodic
 noise analysis, so the noise figure is an estimate from .noise around the
 operating point at code 6. For that operating point the bench ties each
 floating gate to its bias through a noiseless 1 GOhm, because .op cannot know
