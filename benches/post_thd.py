@@ -1,4 +1,4 @@
-"""Gain, distortion and follower headroom from the seven runs of benches/thd.sp."""
+"""Gain, distortion, follower headroom and bias saturation from the runs of benches/thd.sp."""
 import math
 import os
 import sys
@@ -15,6 +15,15 @@ TARGET_V = 0.8
 CODES = range(7)
 COLUMNS = ["in", "mid1", "mid2", "out", "v(outp)", "v(xdut.o1p)", "v(xdut.o2p)",
            "v(xdut.xstage1.dvp)", "v(xdut.xstage2.dvp)", "v(xdut.xstage3.dvp)"]
+STAGES = (1, 2, 3)
+REPLICAS = [f"{device}{stage}_{value}" for device in ("cs", "fv") for stage in STAGES for value in ("id", "gm")]
+SATURATION_NAMES = {
+    "cancel_vsd": "cancel_stage{stage}_vsd_mv",
+    "cancel_vstar": "cancel_stage{stage}_vstar_mv",
+    "fvb": "fvb_stage{stage}_mv",
+    "sink_vds": "fvb_sink_stage{stage}_vds_mv",
+    "sink_vstar": "fvb_sink_stage{stage}_vstar_mv",
+}
 
 
 def code_figures(path):
@@ -40,6 +49,47 @@ def headroom(time, data, vdd):
     return result
 
 
+def saturation(folder, vdd):
+    """Least Vds of each cancellation source and fvb sink at code 0 beside its V* = 2 ID/gm, in volts.
+
+    The cancellation sources are read on both sides of each stage, the sinks
+    at fvb, whose stage-1 sink sits on its degeneration node sfv.
+    """
+    _, replicas = measure.read_wrdata(Path(folder) / "thd_op.dat", REPLICAS)
+    names = [f"v(xdut.xstage{stage}.{node})" for stage in STAGES for node in ("dbp", "dbn", "fvb")]
+    time, data = measure.read_wrdata(Path(folder) / "thd_bias.dat", names + ["v(xdut.xstage1.sfv)"])
+    start, stop = WINDOW_S
+    span = (time >= start) & (time <= stop)
+    if not np.any(span):
+        raise ValueError(f"no samples from {start:g} to {stop:g} s")
+    result = {}
+    for stage in STAGES:
+        vstar = {}
+        for device in ("cs", "fv"):
+            current = abs(replicas[f"{device}{stage}_id"][0])
+            gm = replicas[f"{device}{stage}_gm"][0]
+            if not (current > 0 and gm > 0):
+                raise ValueError(f"replica {device}{stage} carries no current")
+            vstar[device] = 2 * current / gm
+        drains = np.maximum(data[f"v(xdut.xstage{stage}.dbp)"], data[f"v(xdut.xstage{stage}.dbn)"])
+        fvb = data[f"v(xdut.xstage{stage}.fvb)"]
+        source = data["v(xdut.xstage1.sfv)"] if stage == 1 else 0.0
+        result[stage] = {
+            "cancel_vsd": float(np.min(vdd - drains[span])),
+            "cancel_vstar": vstar["cs"],
+            "fvb": float(np.min(fvb[span])),
+            "sink_vds": float(np.min((fvb - source)[span])),
+            "sink_vstar": vstar["fv"],
+        }
+    return result
+
+
+def saturation_margin(figures):
+    """Least Vds minus V* over every device in the figures of saturation()."""
+    return min(min(values["cancel_vsd"] - values["cancel_vstar"], values["sink_vds"] - values["sink_vstar"])
+               for values in figures.values())
+
+
 def main(folder, vdd):
     gains = []
     worst = -math.inf
@@ -60,6 +110,11 @@ def main(folder, vdd):
                 print(f"headroom_stage{stage}_m1v_mv = {m1v * 1e3:.1f}")
                 print(f"headroom_stage{stage}_m4v_mv = {m4v * 1e3:.1f}")
                 print(f"headroom_stage{stage}_m2v_mv = {m2v * 1e3:.1f}")
+            figures = saturation(folder, vdd)
+            for stage, values in figures.items():
+                for key, name in SATURATION_NAMES.items():
+                    print(f"{name.format(stage=stage)} = {values[key] * 1e3:.1f}")
+            measure.print_figure("cancel_fvb_sat_margin_mv", saturation_margin(figures) * 1e3, "min")
     steps = [later - earlier - 10 for earlier, later in zip(gains, gains[1:])]
     for code, error in enumerate(steps, start=1):
         print(f"step_error_code{code}_db = {error:.3f}")
