@@ -355,22 +355,44 @@ by the review. The fix column says what the project did with each finding.
      - A cancellation follower with its n-well on vdd leaves its current
        source out of saturation at ss, 1.62 V, 0 C.
      - minor
-     - Open. Each follower sits in an n-well of its own, but its source's
-       Vsd is not printed yet.
-     - pending (cancel_headroom)
+     - Open. Each follower sits in an n-well of its own. The thd bench prints
+       each current source's least Vsd over the IF period at code 0 beside
+       V* = 2 ID/gm of a saturated replica. At ss they keep 158 to 169 mV
+       against 117 to 122 mV, which is 40.5 to 46.7 mV of margin, under the
+       50 mV of the row. At tt and ff the margin is 376 mV or more (signoff
+       sim signoff/sulag.toml thd --corner tt,ss,ff at commit 7379e6d).
+     - thd (cancel_headroom, pending)
    * - C7
      - A follower output common mode of vdd - 0.75 V at ss needs fvb near
        0.08 V unless the input device sits in its own n-well.
      - minor
-     - The follower input devices of every stage sit in their own n-wells.
-       fvb itself is not printed yet.
-     - thd (follower headroom at ss); pending (cancel_headroom)
+     - Open, and wider than found. The follower input devices of every stage
+       sit in their own n-wells, yet fvb of stages 2 and 3 is 304, 61 and
+       713 mV at tt, ss and ff, so at ss its sink has 61 mV against a V* of
+       89 mV. Stage 1's fvb (253 to 307 mV) leaves the sense device of its
+       loop (xnfr) 38 to 123 mV of Vds against a V* of 127 to 140 mV, in
+       triode at every corner. The row's figure is -71.0, -88.2 and -16.9 mV
+       at tt, ss and ff (same run as C6).
+     - thd (cancel_headroom, pending)
    * - C8
      - The fvb replica loops are neither follower nor common-mode loops, so
        no row shows their stability or start-up.
      - minor
-     - Open.
-     - pending (fvb_loop)
+     - Open. The fvb bench wakes the core from power-down with the
+       controller's reset timing, then opens each generator at the gates
+       that fvb drives and measures its loop gain by double injection with
+       the resets closed and open. Stage 1's fvb is within 1 % 6.0 to 7.6 us
+       after en. In stages 2 and 3 the R2 common mode settles late in the
+       bias phase and pushes fvb through the closed resets and the
+       level-shift capacitors, so fvb is 1.7 to 2.6 % off when the reset
+       opens, at every corner. Every fvb is settled for good 12.2 to 13.0 us
+       after en, before the acquire step. Where a loop reaches unity gain its
+       margin is 101.8 degrees or more. The loop gain at 1 kHz is only
+       -5.0 dB at tt and -12.1 dB at ss in stage 1, and -11.7 dB at ss in
+       stages 2 and 3, because of the triode devices of C7, so there fvb is
+       set by device ratios and not held by its loop (signoff sim
+       signoff/sulag.toml fvb --corner tt,ss,ff at commit 7379e6d).
+     - fvb (fvb_startup, pending; fvb_settled; fvb_phase_margin)
 
 Review of the reset and start-up changes
 ----------------------------------------

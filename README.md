@@ -64,6 +64,14 @@ for example), and the table counts those runs.
 | clip_margin (own) | ≥ 1.05 | | 0.91 at worst (ss seed 7), 6 of 36 runs under 1.05, all at ss | | |
 | stage1_thd (drawn stage 1) | ≤ -50 | dBc | -49.3 to -45.4, -45.4 at ff | | |
 | mute_attenuation (drawn stage 1) | ≥ 20 | dB | 21.6 at ss, up to 41.4 | | |
+| cancel_headroom (own) | ≥ 50 | mV | -71.0 | -88.2 | -16.9 |
+| fvb_startup (own) | ≤ 10 | us | stages 2 and 3 never within 1 % before their release | same | same |
+| fvb_settled (own) | ≤ 14 | us | 13.0 | 12.3 | 12.2 |
+| fvb_phase_margin (own) | ≥ 45 | deg | 103.6 | 180 (no loop reaches unity) | 101.8 |
+
+The last four rows come from `signoff sim signoff/sulag.toml thd --corner
+tt,ss,ff` and the same for fvb, on commit 7379e6d with stage 1 extracted.
+The other figures of that thd run equal those above.
 
 The drawn stage 1 passes DRC and LVS (157 devices) and covers 66,280 um2.
 Its planted layout fault (a unit left out of each R2 branch) and the planted
@@ -220,11 +228,12 @@ printed beside it.
 |---|---|---|
 | loop | sulag_top, staircase 0.5, 1.58, 5, 15.8, 50, 158, 300 mV and back down in 10 dB falls, 40 uVrms seeded input noise, 3 mismatch seeds | settled_low, settled_high, attack, release |
 | wake | sulag_top, three wake-ups at 5 mV in one run, at IF phases 0, 45 and 90 degrees against en, with 10 us of power-down between them, input noise | wake_up, function_typical, function |
-| thd | sulag_core with the gain lines driven by the bench, every code at 800 mV output, each stage's THD, each code's gain, follower headroom | thd |
+| thd | sulag_core with the gain lines driven by the bench, every code at 800 mV output, each stage's THD, each code's gain, follower headroom, saturation margins of the cancellation sources and fvb sinks at code 0 | thd, cancel_headroom |
 | supply | sulag_top settled at 5 mV, then 300 mV, then en low with the clock stopped, one supply source per block | active_current, pd_current, pd_current_stretch |
 | noise | sulag_core at code 6, .noise from 100 kHz to 1 MHz, the largest contributions | noise |
 | loops | a command bench (benches/loops.py): sulag_core at every code with each stage's loops opened in turn, .ac by double injection | vf_phase_margin, cf_phase_margin, cmfb_phase_margin |
 | startup | sulag_core from a supply ramped in 10 us, bias released at 20 us | startup |
+| fvb | a command bench (benches/fvb.py): sulag_core woken from power-down with the controller's reset timing, then each fvb generator opened at the gates fvb drives, .ac by double injection with the resets closed and open | fvb_startup, fvb_settled, fvb_phase_margin |
 | thresholds | stage 3 at 0 dB driving the detector, comparators and bias, a slow amplitude ramp and a 1.8 V overload, 12 mismatch seeds | threshold_high, threshold_low, threshold_span, clip_margin |
 | stage1 (signoff/sulag_stage1.toml) | the drawn stage 1 alone, extracted, at 0 and 20 dB at 800 mV output, loaded by a stage 2, 1 kOhm source per side, mute measured before release | stage1_thd, mute_attenuation |
 
@@ -250,6 +259,18 @@ injected in differential mode. The probes are placed by device name, so this
 bench reads the stages from their schematics even where the extracted stage 1
 is simulated elsewhere. The floating gates are tied to their biases through a
 noiseless 1 GOhm, as in the noise bench.
+
+The thd bench also reads the bias devices that must stay saturated at code 0:
+each cancellation follower's current source (its least Vsd over the IF
+period, on both sides) and the sink under each stage's fvb. The saturation
+voltage is taken as V* = 2 ID/gm of a replica at the top level that carries
+the device's current in saturation, because the drawn stage 1 renumbers its
+devices and their operating points cannot be read by name. The fvb bench
+opens stage 1's generator at the gate of its replica follower (xmfr), and
+that of stages 2 and 3 at both gates of the self-cascoded diode, whose drain
+stays on fvb. Stage 3 stands for stage 2 in its loop runs. A loop whose gain
+stays under unity reads 180 degrees, and the loop gain at 1 kHz is printed
+beside each margin.
 
 The thd bench also prints each code's gain error from its nominal 0 to 60 dB,
 which the project's own row gain_accuracy holds within 1 dB. clip_margin, also
