@@ -1,4 +1,4 @@
-"""Each block's shortest bench at the crossings of the specification's ranges, outside CI."""
+"""Each block's shortest bench at the crossings of the specification's ranges, stage 1 extracted, outside CI."""
 import subprocess
 import sys
 from pathlib import Path
@@ -77,6 +77,11 @@ no_liberty = "the crossings are judged from the project's own benches"
 [library]
 cells = ["sulag_stage1", "sulag_stage", "sulag_detector", "sulag_comparator", "sulag_bias"]
 schematic = "spice/{{cell}}.spice"
+
+[[cell]]
+name = "sulag_stage1"
+layout = "build/layout/sulag_stage1.gds"
+parasitics = "c"
 {CORNERS}{BENCHES}''')
     corners = [line.split('"')[1] for line in CORNERS.splitlines() if line.startswith("name")]
     benches = [line.split('"')[1] for line in BENCHES.splitlines() if line.startswith("name")]
