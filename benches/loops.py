@@ -116,10 +116,20 @@ def break_terminals(block, loop, sides):
     return "\n".join(lines)
 
 
-def probed(block, name, breaks):
-    """A copy of one stage with a probe source and a current injection at every break."""
+def bias_ties(body):
+    """Noiseless 1 GOhm ties from each floating gate in a stage to its bias."""
+    return [f"rtie_{gate} {gate} {bias} 1g noisy=0" for gate, bias in TIES
+            if re.search(rf"\s{gate}\s", body)]
+
+
+def probed(block, name, breaks, ties=bias_ties, params="index=0"):
+    """A copy of one stage with a probe source and a current injection at every break.
+
+    ties gives the lines that hold the floating gates, and params the copy's
+    own parameters.
+    """
     header, rest = block.split("\n", 1)
-    header = header.replace(name, name + "_probe", 1) + " params: index=0"
+    header = header.replace(name, name + "_probe", 1) + " params: " + params
     body = rest.rsplit("\n", 1)[0]
     probes = []
     for loop, sides in breaks.items():
@@ -130,12 +140,10 @@ def probed(block, name, breaks):
             amp = f"{{{sign} * (inj_stage == index && inj_loop == {list(NAMES).index(loop)} && inj_kind == 1)}}"
             probes.append(f"vprobe_{loop}{side} brk_{loop}{side} {net} dc 0 ac {volt}")
             probes.append(f"iprobe_{loop}{side} 0 brk_{loop}{side} dc 0 ac {amp}")
-    ties = [f"rtie_{gate} {gate} {bias} 1g noisy=0" for gate, bias in TIES
-            if re.search(rf"\s{gate}\s", body)]
-    return "\n".join([header, body, "* PROBES", *probes, *ties, f".ends {name}_probe"])
+    return "\n".join([header, body, "* PROBES", *probes, *ties(body), f".ends {name}_probe"])
 
 
-def core_body():
+def core_body(params=lambda index: f"index={index}"):
     """Lines of sulag_core between its .subckt and .ends, with probed stages."""
     text = (ROOT / "spice" / "sulag_core.spice").read_text()
     block = subcircuits(text)["sulag_core"]
@@ -146,9 +154,35 @@ def core_body():
         if fields and fields[0].lower() in ("xstage1", "xstage2", "xstage3"):
             index = int(fields[0][-1])
             fields[-1] = fields[-1] + "_probe"
-            line = " ".join(fields) + f" index={index}"
+            line = " ".join(fields) + " " + params(index)
         lines.append(line)
     return "\n".join(lines)
+
+
+SUPPLIES = """* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+iref vdd iref 1u
+vrst rst1 0 0
+vrst2 rst2 0 0
+vrst3 rst3 0 0
+vmute mute 0 0
+vdis discharge 0 0
+vs1_g0 s1_g0 0 {code < 5 ? vdd : 0}
+vs1_g20 s1_g20 0 {code >= 5 ? vdd : 0}
+vs2_g0 s2_g0 0 {code <= 2 ? vdd : 0}
+vs2_g10 s2_g10 0 {(code == 3 || code == 5) ? vdd : 0}
+vs2_g20 s2_g20 0 {(code == 4 || code == 6) ? vdd : 0}
+vs3_g0 s3_g0 0 {code == 0 ? vdd : 0}
+vs3_g10 s3_g10 0 {code == 1 ? vdd : 0}
+vs3_g20 s3_g20 0 {code >= 2 ? vdd : 0}
+vstage1 vdd_stage1 0 {vdd}
+vstage2 vdd_stage2 0 {vdd}
+vstage3 vdd_stage3 0 {vdd}
+vdetector vdd_detector 0 {vdd}
+vcomparator vdd_comparator 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vss vss 0 0"""
 
 
 def deck(header, cells):
@@ -177,30 +211,7 @@ def deck(header, cells):
 {cells}
 .param code=0 inj_stage=0 inj_loop=0 inj_kind=0
 
-* SUPPLY AND BIAS
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-iref vdd iref 1u
-vrst rst1 0 0
-vrst2 rst2 0 0
-vrst3 rst3 0 0
-vmute mute 0 0
-vdis discharge 0 0
-vs1_g0 s1_g0 0 {{code < 5 ? vdd : 0}}
-vs1_g20 s1_g20 0 {{code >= 5 ? vdd : 0}}
-vs2_g0 s2_g0 0 {{code <= 2 ? vdd : 0}}
-vs2_g10 s2_g10 0 {{(code == 3 || code == 5) ? vdd : 0}}
-vs2_g20 s2_g20 0 {{(code == 4 || code == 6) ? vdd : 0}}
-vs3_g0 s3_g0 0 {{code == 0 ? vdd : 0}}
-vs3_g10 s3_g10 0 {{code == 1 ? vdd : 0}}
-vs3_g20 s3_g20 0 {{code >= 2 ? vdd : 0}}
-vstage1 vdd_stage1 0 {{vdd}}
-vstage2 vdd_stage2 0 {{vdd}}
-vstage3 vdd_stage3 0 {{vdd}}
-vdetector vdd_detector 0 {{vdd}}
-vcomparator vdd_comparator 0 {{vdd}}
-vbias vdd_bias 0 {{vdd}}
-vss vss 0 0
+{SUPPLIES}
 
 * QUIET SOURCE AND LOAD
 rsp vcm inp 1k
