@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 
 STEP_S = 3e-6
-WINDOW_S = (STEP_S + 100e-9, STEP_S + 300e-9)
+WINDOW_S = (STEP_S + 200e-9, STEP_S + 400e-9)  # after the outputs have slewed to the crest
 LOWEST_HZ = 30e6
 RESAMPLE_S = 0.25e-9
 NAMES = ["in", "out1", "out2", "out3", "cf1", "cf2", "cf3"]

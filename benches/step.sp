@@ -2,7 +2,7 @@ SULAG full-swing step at the signal crest, code 0
 
 .include $ROOT/spice/sulag_core.spice
 
-.param amp=0.9 t0=3u edge=5n hold=300n
+.param amp=0.9 t0=3u edge=5n hold=400n
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -23,7 +23,7 @@ vs3g10 s3_g10 0 0
 vs3g20 s3_g20 0 0
 
 * IF SOURCE
-* The 500 kHz IF is switched on at its crest and held there for 300 ns
+* The 500 kHz IF is switched on at its crest and held there for 400 ns
 * before it goes on, so every stage steps from idle to its full-swing peak
 * within one edge and then sits at that peak long enough for its loops to
 * settle or ring. 0.9 V at the source gives about 0.8 V at stage 1's output
@@ -49,7 +49,7 @@ save v(sp) v(sn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 + v(xdut.xstage3.cfp) v(xdut.xstage3.cfn)
 * The 0.5 ns limit keeps 16 points in each period of ringing near 120 MHz,
 * where the current follower crosses unity at the peak.
-tran 0.1n 3.4u 2.9u 0.5n
+tran 0.1n 3.5u 2.9u 0.5n
 let in = v(sp) - v(sn)
 let out1 = v(xdut.o1p) - v(xdut.o1n)
 let out2 = v(xdut.o2p) - v(xdut.o2n)

@@ -17,12 +17,12 @@ def crest(t, ring_v=0.0, ring_hz=100e6, settle_v=0.0):
     """A 0.4 V crest of the 500 kHz IF at the step, a smooth settling and a ringing tone."""
     shifted = t - post_step.STEP_S
     out = 0.4 * np.cos(2 * math.pi * 500e3 * shifted)
-    out -= settle_v * np.exp(-np.clip(shifted, 0, None) / 30e-9)
+    out -= settle_v * np.exp(-np.clip(shifted, 0, None) / 60e-9)
     return out + ring_v * np.sin(2 * math.pi * ring_hz * t)
 
 
 def write_run(path, rings):
-    t = np.arange(2.9e-6, 3.4e-6, 0.1e-9)
+    t = np.arange(2.9e-6, 3.5e-6, 0.1e-9)
     columns = {"in": np.full_like(t, 0.9)}
     for stage in (1, 2, 3):
         columns[f"out{stage}"] = crest(t, rings.get(f"out{stage}", 0.0))
@@ -36,7 +36,7 @@ def write_run(path, rings):
 # RINGING
 
 def test_known_tone_is_measured():
-    t = np.arange(2.9e-6, 3.4e-6, 0.1e-9)
+    t = np.arange(2.9e-6, 3.5e-6, 0.1e-9)
     amplitude, frequency = post_step.ringing(t, crest(t, 5e-3), START, STOP)
     assert amplitude == pytest.approx(5e-3, rel=0.05)
     assert frequency == pytest.approx(100e6, abs=5e6)
@@ -44,7 +44,7 @@ def test_known_tone_is_measured():
 
 
 def test_smooth_crest_and_settling_are_not_ringing():
-    t = np.arange(2.9e-6, 3.4e-6, 0.1e-9)
+    t = np.arange(2.9e-6, 3.5e-6, 0.1e-9)
     amplitude, _ = post_step.ringing(t, crest(t, settle_v=0.1), START, STOP)
     assert amplitude < 0.5e-3
 
