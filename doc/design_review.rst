@@ -333,9 +333,18 @@ by the review. The fix column says what the project did with each finding.
        class-AB gm is about 8 times its idle value, which would take a 60
        degree loop to about 24 degrees at every signal peak.
      - moderate
-     - Open. A loop-gain run at operating points forced to the signal peak
-       and a full-swing step are not built yet.
-     - pending (loop_peak)
+     - Open. Forced by DC to the 800 mV peak at code 0, stage 1's class-AB
+       pair carries 33 to 45 uA against 0.8 to 2.2 uA at idle, and its
+       current follower reads -5.6, -12.4 and 22.8 degrees at tt, ss and ff
+       on the schematic. Stages 2 and 3 keep 34.1 to 51.4 degrees and the
+       voltage followers 52.3 or more. After a full-swing step at the crest
+       the schematic stage 1 still oscillates at 100 to 110 MHz, while the
+       extracted stage 1 leaves no stage ringing above 0.012 mV. The
+       extracted stage 1's margin is not measured, because the probes are
+       placed by device name.
+     - loops_peak (vf_peak_phase_margin, cf_peak_phase_margin) by
+       ``signoff sim`` on 065f9f0, step on d3a99af; pending
+       (cf_peak_phase_margin)
    * - C4
      - The cancellation capacitor loads stage 1's 100 kOhm R2 node at 20 dB,
        which with the rest puts the node's pole near 2 MHz (-0.27 dB at

@@ -32,10 +32,11 @@ are not met yet are listed in signoff/pending and under Results.
 Every figure below comes from one run of `signoff run` on commit 59e35ed, at
 tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), with stage 1
 extracted from its layout (capacitance only) in every bench but loops, which
-reads the stages' schematics to place its probes. Where a row has mismatch
-seeds (3 for the loop, 12 for the thresholds) the range over the seeds is
-given. A failed run prints a failing figure (a plateau that never settles,
-for example), and the table counts those runs.
+reads the stages' schematics to place its probes. The two peak rows come
+from later runs (see below). Where a row has mismatch seeds (3 for the loop,
+12 for the thresholds) the range over the seeds is given. A failed run prints
+a failing figure (a plateau that never settles, for example), and the table
+counts those runs.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -54,6 +55,8 @@ for example), and the table counts those runs.
 | vf_phase_margin | ≥ 45 | deg | worst 47.7 (ff) | | |
 | cf_phase_margin | ≥ 45 | deg | worst 49.4 (ss) | | |
 | cmfb_phase_margin | ≥ 45 | deg | worst 66.0 (ff) | | |
+| vf_peak_phase_margin (own) | ≥ 45 | deg | 54.9 | 54.8 | 52.3 |
+| cf_peak_phase_margin (own) | ≥ 45 | deg | -5.6 | -12.4 | 22.8 |
 | startup | ≤ 10 | us | 8.6 | 9.5 | 7.6 |
 | threshold_high | ≤ 1000 | mV | 754 to 921 over all runs, 921 at ss | | |
 | threshold_low | ≥ 150 | mV | 154 to 225 over all runs, 154 at ff | | |
@@ -78,6 +81,20 @@ coupling capacitors in the reset. One ss seed of nine still settles at
 trip, which the clip_margin row shows. Noise is 48 to 49 uVrms against 40
 with stage 1 extracted, after three recorded attempts. Every open row is
 listed with its reason in signoff/pending, which CI prints.
+
+The peak rows come from `signoff sim signoff/sulag.toml loops_peak --corner
+tt|ss|ff` on commit 065f9f0, on the schematics. At the 800 mV peak stage 1's
+class-AB pair carries 33 to 45 uA against 0.8 to 2.2 uA at idle, so its
+current follower crosses unity near 120 MHz at tt and keeps -12.4 to 22.8
+degrees over the corners. The current followers of stages 2 and 3 keep 34.1
+to 51.4 degrees and the voltage followers 52.3 or more. The step bench
+(`signoff sim signoff/sulag.toml step`, commit d3a99af) agrees on the
+schematic (`--schematic`, run at tt and ss), where stage 1 still oscillates at 100 to 110 MHz between 200 and
+400 ns after a full-swing step at the crest (a line of 122 mV at tt and
+212 mV at ss at its current-follower input). With stage 1 extracted, as in
+every other bench, no stage rings by more than 0.012 mV at any corner. The
+loops benches place their probes by device name, so the extracted stage 1's
+margin is not measured yet.
 
 ### Against the plan's budgets
 
@@ -114,6 +131,11 @@ The whole .ci/run took 53.7 minutes of wall time and 382 minutes of user
 CPU time, against 45 minutes and 150 core-minutes (listed as ci_time in
 signoff/pending). Its figures equal those of the run of 59e35ed above, and it
 ended in SIGNOFF OPEN on both configurations with both planted faults caught.
+
+The loops_peak and step benches came later and were not in that CI run. Run
+alone with `signoff sim`, at most two runs side by side, loops_peak took 2.3,
+5.4 and 2.6 minutes at tt, ss and ff, and step 2.1, 2.1 and 2.2 minutes.
+Their minutes in signoff/sulag.toml are twice the slowest run.
 
 ## Commands
 
@@ -224,6 +246,8 @@ printed beside it.
 | supply | sulag_top settled at 5 mV, then 300 mV, then en low with the clock stopped, one supply source per block | active_current, pd_current, pd_current_stretch |
 | noise | sulag_core at code 6, .noise from 100 kHz to 1 MHz, the largest contributions | noise |
 | loops | a command bench (benches/loops.py): sulag_core at every code with each stage's loops opened in turn, .ac by double injection | vf_phase_margin, cf_phase_margin, cmfb_phase_margin |
+| loops_peak | a command bench (benches/loops_peak.py): sulag_core at code 0, at idle and with every stage forced by DC to its positive and its negative 800 mV peak, follower loops by double injection | vf_peak_phase_margin, cf_peak_phase_margin |
+| step | sulag_core at code 0, the 500 kHz IF switched on at its crest and held there for 400 ns, ringing of each stage | none yet, figures only |
 | startup | sulag_core from a supply ramped in 10 us, bias released at 20 us | startup |
 | thresholds | stage 3 at 0 dB driving the detector, comparators and bias, a slow amplitude ramp and a 1.8 V overload, 12 mismatch seeds | threshold_high, threshold_low, threshold_span, clip_margin |
 | stage1 (signoff/sulag_stage1.toml) | the drawn stage 1 alone, extracted, at 0 and 20 dB at 800 mV output, loaded by a stage 2, 1 kOhm source per side, mute measured before release | stage1_thd, mute_attenuation |
@@ -250,6 +274,36 @@ injected in differential mode. The probes are placed by device name, so this
 bench reads the stages from their schematics even where the extracted stage 1
 is simulated elsewhere. The floating gates are tied to their biases through a
 noiseless 1 GOhm, as in the noise bench.
+
+The class-AB devices carry several times their idle current at the signal
+peak, so the loops_peak bench measures the follower loops of every stage at
+code 0 again at operating points forced to the positive and the negative
+800 mV peak. At a crest the signal's slope is zero and no capacitor carries
+current, so a DC operating point with the crest's voltages and resistor
+currents stands for it.
+
+- Stage 1 is DC-coupled and takes a DC differential input.
+- Stages 2 and 3 take a DC current source across each input MIM, which draws
+  the crest current from the upstream follower and pushes it into R1.
+- Every floating gate is tied through 1 GOhm to the other plate of its
+  capacitor plus the voltage it held at idle, so the batteries and level
+  shifts keep their charge while the plates move.
+
+The drives are scaled until each stage's output is 800 mV peak differential,
+and the bench prints each stage's output and class-AB currents beside its
+margins, with the idle point for comparison. Both sides are injected
+together, as in the loops bench, so the two peaks of the symmetric stage read
+the same. A one-sided injection also drives the shared bias and common-mode
+nodes, and on stage 1 it read a positive loop gain at DC, so it is not used.
+
+The step bench drives sulag_core at code 0 from 0.9 V at the source, which
+gives about 0.8 V at stage 1's output behind the 1 kOhm source. The IF is
+switched on at its crest in 5 ns and held there for 400 ns. Between 200 and
+400 ns after the step, when the outputs have slewed to the crest, the post
+script takes a cubic out of each stage's output and current-follower input
+and prints the largest spectral line above 30 MHz. A line left there is
+ringing that has not died in about 20 periods of the follower loops. No row
+judges it yet.
 
 The thd bench also prints each code's gain error from its nominal 0 to 60 dB,
 which the project's own row gain_accuracy holds within 1 dB. clip_margin, also
