@@ -190,6 +190,11 @@ xrfv vdd fvs vss sky130_fd_pr__res_high_po_0p35 l=739.3 $ 0.75 V at 1 uA
 xm1x k1x fvb fvs fvs sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of m1v at 1 uA
 xm1xk fvb fvb k1x fvs sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ its self-cascode, so the drop matches
 xnfv fvb vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA, since at 0.5 uA the level-shift charge held fvb for 2 us at the wake
+* While the gates are reset, a clipped R2 common mode kicks fvb through the
+* level-shift capacitors. The replica undoes a downward kick at once but the
+* 1 uA sink an upward one only slowly, so fvb rose to 0.6 V at ss and the
+* gates stored that offset.
+xcfvb fvb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, more slows the wake at ff
 xclsp xp fvp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ level shift, 0.5 pF
 xclsn xn fvn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
