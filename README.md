@@ -29,121 +29,115 @@ are not met yet are listed in signoff/pending and under Results.
 
 ## Results
 
-Every figure below comes from one run of `signoff run` on commit 59e35ed, at
-tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), with stage 1
-extracted from its layout (capacitance only) in every bench but loops, which
-reads the stages' schematics to place its probes. The two peak rows come
-from later runs (see below). Where a row has mismatch seeds (3 for the loop,
-12 for the thresholds) the range over the seeds is given. A failed run prints
-a failing figure (a plateau that never settles, for example), and the table
-counts those runs.
+Every figure below comes from one run of `signoff run` on commit 9a94166 (both
+configurations, 8 cores), at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff
+(1.98 V, 70 C), with stage 1 extracted from its layout (capacitance only) in
+every bench but loops, loops_peak and the .ac part of fvb, which read the
+stages' schematics to place their probes. Where a row has mismatch seeds (3
+for the loop, 12 for the thresholds) the range over the seeds is given. A
+failed run prints a failing figure (a plateau that never settles, for
+example), and the table counts those runs.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 258 to 278 | 213 to 284 | 233 to 289 |
-| settled_high | ≤ 1000 | mV | 443 to 481 | 662 to 742, 1140 at seed 2 | 419 to 755 |
+| settled_low | ≥ 150 | mV | 240 to 312 | 217 to 296 | 238 to 286 |
+| settled_high | ≤ 1000 | mV | 446 to 779 | 679 to 823, 1069 at seed 2 | 423 to 507 |
 | thd | ≤ -40 | dBc | -46.3 | -45.2 | -42.8 |
-| attack | ≤ 20 | us | 6 to 8 | 6 to 10, seed 2 failed | 6 to 8 |
+| attack | ≤ 20 | us | 6 to 8 | 6 to 10 | 6 to 8 |
 | wake_up | ≤ 50 | us | 47.1 to 47.8 | 49.1 to 49.8 | 46.1 to 46.8 |
-| release (stretch) | ≤ 100 | us | 36 to 38 | 28 to 32, seed 2 failed | 34 to 40 |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 463 to 464 | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 463 to 464 | 414 to 508 | 425 to 428 |
-| active_current | ≤ 110 | uA | 95.7 (5 mV), 108.5 (300 mV) | — | — |
-| pd_current | ≤ 100 | nA | — | — | 6.5 |
-| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 6.5 |
-| noise | ≤ 40 | uVrms | 48.0 to 49.3 over the corners, 49.3 at ff | | |
-| vf_phase_margin | ≥ 45 | deg | worst 47.7 (ff) | | |
-| cf_phase_margin | ≥ 45 | deg | worst 49.4 (ss) | | |
-| cmfb_phase_margin | ≥ 45 | deg | worst 66.0 (ff) | | |
+| release (stretch) | ≤ 100 | us | 34 to 42 | 34 to 50, seed 2 failed | 38 |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 462 to 463 | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 462 to 463 | 436 to 507 | 427 |
+| active_current | ≤ 110 | uA | 95.4 (5 mV), 108.2 (300 mV) | — | — |
+| pd_current | ≤ 100 | nA | — | — | 8.5 |
+| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.5 |
+| noise | ≤ 40 | uVrms | 48.4 | 48.0 | 49.3 |
+| vf_phase_margin | ≥ 45 | deg | 52.3 | 54.5 | 47.7 |
+| cf_phase_margin | ≥ 45 | deg | 53.9 | 49.4 | 59.0 |
+| cmfb_phase_margin | ≥ 45 | deg | 66.5 | 67.5 | 66.0 |
+| startup | ≤ 10 | us | 8.7 | 9.4 | 8.3 |
+| threshold_high | ≤ 1000 | mV | 810 to 871 | 864 to 936 | 748 to 804 |
+| threshold_low | ≥ 150 | mV | 181 to 210 | 200 to 227 | 156 to 184 |
+| threshold_span | ≥ 11 | dB | 12.3 to 13.2 | 12.2 to 12.9 | 12.7 to 13.9 |
+| gain_accuracy (own) | ≤ 1 | dB | 0.10 | 0.66 | 0.70 |
+| wake_strong (own) | ≤ 100 | us | 62.3 to 69.3 | 69.3, seed 2 failed | 61.3 to 67.3 |
+| gate_pumping (own) | ≤ 20 | mV | — | — | 1.5 |
+| clip_margin (own) | ≥ 1.05 | | 1.45 to 1.70 | 1.15 to 1.34 | 1.95 to 2.15 |
+| edge_settled_low (own) | ≥ 150 | mV | 223 | two plateaus unsettled | 206 |
+| edge_settled_high (own) | ≤ 1000 | mV | 734 | two plateaus unsettled | 517 |
+| cancel_headroom (own) | ≥ 50 | mV | -71.0 | -88.2 | -16.9 |
+| fvb_startup (own) | ≤ 10 | us | stages 2 and 3 not within 1 % at their release | same | same |
+| fvb_settled (own) | ≤ 14 | us | 13.8 | 12.6 | 12.8 |
+| fvb_phase_margin (own) | ≥ 45 | deg | 100.2 | 180 (no loop reaches unity) | 97.8 |
 | vf_peak_phase_margin (own) | ≥ 45 | deg | 54.9 | 54.8 | 52.3 |
 | cf_peak_phase_margin (own) | ≥ 45 | deg | -5.6 | -12.4 | 22.8 |
-| startup | ≤ 10 | us | 8.6 | 9.5 | 7.6 |
-| threshold_high | ≤ 1000 | mV | 754 to 921 over all runs, 921 at ss | | |
-| threshold_low | ≥ 150 | mV | 154 to 225 over all runs, 154 at ff | | |
-| threshold_span | ≥ 11 | dB | 12.1 to 13.9 over all runs | | |
-| gain_accuracy (own) | ≤ 1 | dB | 0.10 | 0.66 | 0.70 |
-| wake_strong (own) | ≤ 100 | us | 60.3 to 64.3 over the corners | | |
-| gate_pumping (own) | ≤ 20 | mV | — | — | 1.1 |
-| clip_margin (own) | ≥ 1.05 | | 0.91 at worst (ss seed 7), 6 of 36 runs under 1.05, all at ss | | |
+| crest_ringing (own) | ≤ 1 | mV | 0.013 at worst over the corners | | |
 | stage1_thd (drawn stage 1) | ≤ -50 | dBc | -49.3 to -45.4, -45.4 at ff | | |
 | mute_attenuation (drawn stage 1) | ≥ 20 | dB | 21.6 at ss, up to 41.4 | | |
-| cancel_headroom (own) | ≥ 50 | mV | -71.0 | -88.2 | -16.9 |
-| fvb_startup (own) | ≤ 10 | us | stages 2 and 3 never within 1 % before their release | same | same |
-| fvb_settled (own) | ≤ 14 | us | 13.0 | 12.3 | 12.2 |
-| fvb_phase_margin (own) | ≥ 45 | deg | 103.6 | 180 (no loop reaches unity) | 101.8 |
-
-The last four rows come from `signoff sim signoff/sulag.toml thd --corner
-tt,ss,ff` and the same for fvb, on commit 7379e6d with stage 1 extracted.
-The other figures of that thd run equal those above.
 
 The drawn stage 1 passes DRC and LVS (157 devices) and covers 66,280 um2.
 Its planted layout fault (a unit left out of each R2 branch) and the planted
 CMFB fault, aimed at the startup row, are both caught.
 
-The whole loop works at every corner. The chain's low gain in the run of
-c115433 came from batteries stored before the bias had settled (see the
-design notes): the gate resets near 1 V are now transmission gates, the
-battery references carry more current, and stages 2 and 3 precharge their
-coupling capacitors in the reset. One ss seed of nine still settles at
-1140 mV after the rise to 300 mV, because its stage 3 clips below its high
-trip, which the clip_margin row shows. Noise is 48 to 49 uVrms against 40
-with stage 1 extracted, after three recorded attempts. Every open row is
+The loop run now starts with the wake-up at 300 mV. Eight of its nine runs
+settle inside the window on every plateau. At ss seed 2 the wake-up at
+300 mV ends at code 6 with the output clipped to crests of about 1.03 V,
+above every high trip, yet the high comparator never asserts; the design
+notes give what is known. Stage 3's own clip level now clears the high trip
+by 15 % or more at every seed, since a 1 pF capacitor holds fvb of stages 2
+and 3 against the kicks that a clipped input gave it during the reset. At ss
+the edge bench's plateaus next to a trip step late (39.5 and 61.5 us into
+their plateaus) without hunting, so they do not count as settled. Noise is
+48 to 49 uVrms against 40 after three recorded attempts. Every open row is
 listed with its reason in signoff/pending, which CI prints.
 
-The peak rows come from `signoff sim signoff/sulag.toml loops_peak --corner
-tt|ss|ff` on commit 065f9f0, on the schematics. At the 800 mV peak stage 1's
+The peak rows are measured on the schematics. At the 800 mV peak stage 1's
 class-AB pair carries 33 to 45 uA against 0.8 to 2.2 uA at idle, so its
-current follower crosses unity near 120 MHz at tt and keeps -12.4 to 22.8
-degrees over the corners. The current followers of stages 2 and 3 keep 34.1
-to 51.4 degrees and the voltage followers 52.3 or more. The step bench
-(`signoff sim signoff/sulag.toml step`, commit d3a99af) agrees on the
-schematic (`--schematic`, run at tt and ss), where stage 1 still oscillates at 100 to 110 MHz between 200 and
-400 ns after a full-swing step at the crest (a line of 122 mV at tt and
-212 mV at ss at its current-follower input). With stage 1 extracted, as in
-every other bench, no stage rings by more than 0.012 mV at any corner. The
-loops benches place their probes by device name, so the extracted stage 1's
-margin is not measured yet.
+current follower crosses unity near 120 MHz with -12.4 to 22.8 degrees over
+the corners, and after a full-swing step at the crest the schematic stage 1
+oscillates at 100 to 110 MHz (`signoff sim signoff/sulag.toml step
+--schematic`, commit d3a99af, a line of 122 mV at tt and 212 mV at ss at its
+current-follower input). With stage 1 extracted, as in every other bench, no
+stage rings by more than 0.013 mV. The extracted stage 1's margin is not
+measured, because the probes are placed by device name.
 
 ### Against the plan's budgets
 
 | budget | plan | this run (tt unless stated) |
 |---|---|---|
-| current at 5 mV input | 80 uA | 95.7 uA |
-| current at 300 mV input | 92 uA | 108.5 uA (limit 110) |
+| current at 5 mV input | 80 uA | 95.4 uA |
+| current at 300 mV input | 92 uA | 108.2 uA (limit 110) |
 | input noise at code 6 | 34 uVrms | 48.0 to 49.3 uVrms (49.3 at ff, 70 C), 41.1 on the schematic at ff |
 | THD of one stage at 800 mV | -53 dBc | stage 1 drawn -45.4 to -49.3 dBc |
-| power-down at ff, 70 C | 20 nA | 6.5 nA (limit 100) |
-| whole run | 150 core-minutes | 390 minutes of bench runs, 53.7 minutes of wall time on 8 cores |
+| power-down at ff, 70 C | 20 nA | 8.5 nA (limit 100) |
+| whole run | 150 core-minutes | 344 minutes of bench runs, 49.3 minutes of wall time on 8 cores |
 
 ### Run time
 
-Each ngspice run uses one thread. The times are each bench's runs in the CI
-run of edb4f3e on a clean clone (8 cores, empty HOME), from each run
-folder's first file to its last, with up to 8 runs side by side.
+Each ngspice run uses one thread. The times are each bench's runs in the
+run of 9a94166 (8 cores, up to 8 runs side by side), from each run folder's
+first file to its last.
 
 | bench | runs | minutes | slowest run |
 |---|---|---|---|
-| loop | 9 | 227.8 | 45.6 (ss seed 2) |
-| thresholds | 36 | 56.7 | 1.9 |
-| wake | 3 | 38.1 | 12.9 |
-| loops | 3 | 18.0 | 6.5 |
-| strong | 3 | 16.8 | 5.8 |
-| supply | 2 | 16.7 | 8.7 |
-| thd | 3 | 13.2 | 5.2 |
-| startup | 3 | 1.9 | 0.8 |
-| noise | 3 | 1.0 | 0.4 |
+| loop | 9 | 169.4 | 34.0 (ss seed 2) |
+| thresholds | 36 | 62.0 | 2.1 |
+| edge | 3 | 31.4 | 10.6 |
+| wake | 3 | 22.3 | 7.6 |
+| loops | 3 | 18.0 | 6.6 |
+| thd | 3 | 12.5 | 4.5 |
+| supply | 2 | 10.3 | 5.2 |
+| loops_peak | 3 | 8.6 | 4.4 |
+| step | 3 | 5.2 | 1.9 |
+| fvb | 3 | 2.1 | 0.7 |
+| startup | 3 | 1.8 | 0.6 |
+| noise | 3 | 0.8 | 0.3 |
 | pumping | 1 | 0.1 | 0.1 |
-| all benches | 66 | 390 | |
+| all benches | 75 | 344 | |
 
-The whole .ci/run took 53.7 minutes of wall time and 382 minutes of user
-CPU time, against 45 minutes and 150 core-minutes (listed as ci_time in
-signoff/pending). Its figures equal those of the run of 59e35ed above, and it
-ended in SIGNOFF OPEN on both configurations with both planted faults caught.
-
-The loops_peak and step benches came later and were not in that CI run. Run
-alone with `signoff sim`, at most two runs side by side, loops_peak took 2.3,
-5.4 and 2.6 minutes at tt, ss and ff, and step 2.1, 2.1 and 2.2 minutes.
-Their minutes in signoff/sulag.toml are twice the slowest run.
+Both configurations took 49.3 minutes of wall time, against 45 minutes and
+150 core-minutes (listed as ci_time in signoff/pending). Each bench's
+minutes in signoff/sulag.toml are twice its slowest run here.
 
 ## Commands
 
