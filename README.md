@@ -110,34 +110,37 @@ measured, because the probes are placed by device name.
 | input noise at code 6 | 34 uVrms | 48.0 to 49.3 uVrms (49.3 at ff, 70 C), 41.1 on the schematic at ff |
 | THD of one stage at 800 mV | -53 dBc | stage 1 drawn -45.4 to -49.3 dBc |
 | power-down at ff, 70 C | 20 nA | 8.5 nA (limit 100) |
-| whole run | 150 core-minutes | 344 minutes of bench runs, 49.3 minutes of wall time on 8 cores |
+| whole run | 150 core-minutes | 361 minutes of bench runs, 53.7 minutes of wall time for .ci/run on 8 cores |
 
 ### Run time
 
-Each ngspice run uses one thread. The times are each bench's runs in the
-run of 9a94166 (8 cores, up to 8 runs side by side), from each run folder's
-first file to its last.
+Each ngspice run uses one thread. The times are each bench's runs in the CI
+run of aea074a on a clean clone (8 cores, empty HOME), from each run
+folder's first file to its last, with up to 8 runs side by side.
 
 | bench | runs | minutes | slowest run |
 |---|---|---|---|
-| loop | 9 | 169.4 | 34.0 (ss seed 2) |
-| thresholds | 36 | 62.0 | 2.1 |
-| edge | 3 | 31.4 | 10.6 |
-| wake | 3 | 22.3 | 7.6 |
-| loops | 3 | 18.0 | 6.6 |
-| thd | 3 | 12.5 | 4.5 |
-| supply | 2 | 10.3 | 5.2 |
-| loops_peak | 3 | 8.6 | 4.4 |
-| step | 3 | 5.2 | 1.9 |
-| fvb | 3 | 2.1 | 0.7 |
+| loop | 9 | 160.3 | 33.0 (ss seed 2) |
+| thresholds | 36 | 62.9 | 2.1 |
+| edge | 3 | 46.8 | 15.9 |
+| wake | 3 | 22.0 | 7.4 |
+| loops | 3 | 18.1 | 6.8 |
+| thd | 3 | 14.4 | 5.1 |
+| loops_peak | 3 | 13.2 | 6.7 |
+| supply | 2 | 9.1 | 4.5 |
+| step | 3 | 8.2 | 2.9 |
+| fvb | 3 | 3.4 | 1.4 |
 | startup | 3 | 1.8 | 0.6 |
-| noise | 3 | 0.8 | 0.3 |
+| noise | 3 | 0.7 | 0.2 |
 | pumping | 1 | 0.1 | 0.1 |
-| all benches | 75 | 344 | |
+| all benches | 75 | 361 | |
 
-Both configurations took 49.3 minutes of wall time, against 45 minutes and
-150 core-minutes (listed as ci_time in signoff/pending). Each bench's
-minutes in signoff/sulag.toml are twice its slowest run here.
+The whole .ci/run took 53.7 minutes of wall time and 364 minutes of user
+CPU time, against 45 minutes and 150 core-minutes (listed as ci_time in
+signoff/pending). Its figures equal those of the run of 9a94166 above, and it
+ended in SIGNOFF OPEN on both configurations with both planted faults caught.
+Each bench's minutes in signoff/sulag.toml are twice its slowest run in this
+run or in the run of 9a94166, whichever is longer.
 
 ## Commands
 
@@ -250,10 +253,10 @@ printed beside it.
 | noise | sulag_core at code 6, .noise from 100 kHz to 1 MHz, the largest contributions | noise |
 | loops | a command bench (benches/loops.py): sulag_core at every code with each stage's loops opened in turn, .ac by double injection | vf_phase_margin, cf_phase_margin, cmfb_phase_margin |
 | loops_peak | a command bench (benches/loops_peak.py): sulag_core at code 0, at idle and with every stage forced by DC to its positive and its negative 800 mV peak, follower loops by double injection | vf_peak_phase_margin, cf_peak_phase_margin |
-| step | sulag_core at code 0, the 500 kHz IF switched on at its crest and held there for 400 ns, ringing of each stage | none yet, figures only |
+| step | sulag_core at code 0, the 500 kHz IF switched on at its crest and held there for 400 ns, ringing of each stage | crest_ringing |
 | startup | sulag_core from a supply ramped in 10 us, bias released at 20 us | startup |
 | fvb | a command bench (benches/fvb.py): sulag_core woken from power-down with the controller's reset timing, then each fvb generator opened at the gates fvb drives, .ac by double injection with the resets closed and open | fvb_startup, fvb_settled, fvb_phase_margin |
-| thresholds | stage 3 at 0 dB driving the detector, comparators and bias, a slow amplitude ramp and a 1.8 V overload, 12 mismatch seeds | threshold_high, threshold_low, threshold_span, clip_margin |
+| thresholds | a driven source into the detector, comparators and bias, a slow amplitude ramp, and beside them a stage 3 of its own at 20 dB clipped by 1 V peak differential, 12 mismatch seeds | threshold_high, threshold_low, threshold_span, clip_margin |
 | stage1 (signoff/sulag_stage1.toml) | the drawn stage 1 alone, extracted, at 0 and 20 dB at 800 mV output, loaded by a stage 2, 1 kOhm source per side, mute measured before release | stage1_thd, mute_attenuation |
 
 A plateau of the loop counts as settled when ready is high and the code has
@@ -325,8 +328,8 @@ project's own row crest_ringing holds it under 1 mV.
 
 The thd bench also prints each code's gain error from its nominal 0 to 60 dB,
 which the project's own row gain_accuracy holds within 1 dB. clip_margin, also
-the project's own, is stage 3's largest output under a 1.8 V overload over the
-high trip of the same run and seed, at least 1.05.
+the project's own, is the lower crest of that clipped stage 3 over the high
+trip of the same run and seed, at least 1.05.
 
 ## Documents
 
