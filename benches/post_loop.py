@@ -58,6 +58,9 @@ def loop_figures(path, vdd):
     starts = [float(time[0])] + steps
     results = measure.plateaus(time, data["out"], data["v(ready)"], code, starts, IF_HZ,
                                window=WINDOW_V, threshold=threshold)
+    for result in results:
+        start = max(result["start"], result["end"] - SETTLE_S)
+        result["thd_dbc"], _ = measure.thd(time, data["out"], IF_HZ, start, result["end"])
     ends, env = measure.envelope(time, data["out"], IF_HZ)
 
     attack = []
@@ -77,11 +80,17 @@ def loop_figures(path, vdd):
     return results, attack, release, wake
 
 
+def worst_thd(results):
+    """Highest THD over the plateaus; NaN if there are none."""
+    return max((result["thd_dbc"] for result in results), default=math.nan)
+
+
 def print_plateaus(results):
     """Each plateau's figures, then the lowest and highest settled amplitude."""
     for index, result in enumerate(results):
         print(f"plateau{index}_mv = {result['amplitude'] * 1e3:.1f}")
         print(f"plateau{index}_dc_mv = {result['dc'] * 1e3:.1f}")
+        print(f"plateau{index}_thd_dbc = {result['thd_dbc']:.2f}")
         print(f"plateau{index}_code = {result['code']}")
         print(f"plateau{index}_settled = {int(result['settled'])}")
     lowest, highest = measure.plateau_extremes(results)
@@ -92,6 +101,7 @@ def print_plateaus(results):
 def main(folder, vdd):
     results, attack, release, strong = loop_figures(Path(folder) / "loop.dat", vdd)
     print_plateaus(results)
+    measure.print_figure("thd_worst_dbc", worst_thd(results), "max")
     measure.print_figure("attack_us", max(attack) * 1e6 if attack else math.nan, "max")
     measure.print_figure("release_us", max(release) * 1e6 if release else 0.0, "max")
     measure.print_figure("wake_strong_us", strong["wake_s"] * 1e6, "max")

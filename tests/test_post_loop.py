@@ -14,13 +14,18 @@ VDD = 1.8
 STEP_S = 124e-6
 
 
-def write_run(path, out_peak=0.3, third_dbc=-40.0, ready_s=60e-6, en_rises=(4.2e-6,), supply=90e-6):
+def write_run(path, out_peak=0.3, third_dbc=-40.0, ready_s=60e-6, en_rises=(4.2e-6,), supply=90e-6,
+              second_after_dbc=None):
     """A wake-up at 300 mV with ready rising at ready_s, code 0, a known output and third
-    harmonic, then a fall to 94.87 mV at STEP_S after which the output drops 10 dB."""
+    harmonic, then a fall to 94.87 mV at STEP_S after which the output drops 10 dB, with
+    a second harmonic of second_after_dbc in place of the third if it is given."""
     t = np.linspace(0, 164e-6, 32801)
     w = 2 * math.pi * post_loop.IF_HZ
     level = np.where(t < STEP_S, out_peak, out_peak / math.sqrt(10))
-    out = level * (np.sin(w * t) + 10 ** (third_dbc / 20) * np.sin(3 * w * t))
+    harmonic = 10 ** (third_dbc / 20) * np.sin(3 * w * t)
+    if second_after_dbc is not None:
+        harmonic = np.where(t < STEP_S, harmonic, 10 ** (second_after_dbc / 20) * np.sin(2 * w * t))
+    out = level * (np.sin(w * t) + harmonic)
     en = np.zeros_like(t)
     for index, rise in enumerate(en_rises):
         stop = en_rises[index + 1] - 5e-6 if index + 1 < len(en_rises) else t[-1] + 1
@@ -122,3 +127,32 @@ def test_edge_missing_run_fails(tmp_path):
     import post_edge
     with pytest.raises(OSError):
         post_edge.main(tmp_path, VDD)
+
+
+def test_plateau_thd_known(tmp_path):
+    path = tmp_path / "loop.dat"
+    write_run(path, second_after_dbc=-30.0)
+    results, _, _, _ = post_loop.loop_figures(path, VDD)
+    assert results[0]["thd_dbc"] == pytest.approx(-40.0, abs=0.3)
+    assert results[1]["thd_dbc"] == pytest.approx(-30.0, abs=0.3)
+    assert post_loop.worst_thd(results) == pytest.approx(-30.0, abs=0.3)
+
+
+def test_plateau_thd_worst_first(tmp_path):
+    path = tmp_path / "loop.dat"
+    write_run(path, third_dbc=-30.0, second_after_dbc=-45.0)
+    results, _, _, _ = post_loop.loop_figures(path, VDD)
+    assert post_loop.worst_thd(results) == pytest.approx(-30.0, abs=0.3)
+
+
+def test_plateau_thd_none_fails():
+    assert math.isnan(post_loop.worst_thd([]))
+    assert measure.print_figure("thd_worst_dbc", post_loop.worst_thd([]), "max") > 0
+
+
+def test_loop_prints_thd(tmp_path, capsys):
+    write_run(tmp_path / "loop.dat", second_after_dbc=-35.0)
+    post_loop.main(tmp_path, VDD)
+    printed = figures_printed(capsys.readouterr().out)
+    assert printed["plateau0_thd_dbc"] == pytest.approx(-40.0, abs=0.3)
+    assert printed["thd_worst_dbc"] == pytest.approx(-35.0, abs=0.3)
