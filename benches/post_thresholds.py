@@ -1,4 +1,4 @@
-"""Stage 3's clip margin over the high trip, from the clip.dat and high.txt of benches/thresholds.sp."""
+"""Stage 3's clip and overload margins over the high trip, from the clip.dat and high.txt of benches/thresholds.sp."""
 import math
 import os
 import re
@@ -35,10 +35,26 @@ def clip_margin(folder):
     return crest * 1e3, margin
 
 
+def overload_margin(folder):
+    """Second detector's mean det3 - base3 on the clipped stage 3, and its ratio to th_high - base."""
+    time, data = measure.read_wrdata(Path(folder) / "clip.dat", ["reading", "trip"])
+    span = (time >= CLIP_S[0]) & (time <= CLIP_S[1])
+    if np.count_nonzero(span) < 10:
+        raise ValueError("fewer than 10 samples in the clip window")
+    reading = float(np.mean(data["reading"][span]))
+    trip = float(np.mean(data["trip"][span]))
+    margin = reading / trip if trip > 0 else math.nan
+    return reading * 1e3, trip * 1e3, margin
+
+
 def main(folder):
     clip_mv, margin = clip_margin(folder)
     print(f"clip_mv = {clip_mv:.1f}")
     measure.print_figure("clip_margin", margin, "min")
+    reading_mv, trip_mv, overload = overload_margin(folder)
+    print(f"overload_reading_mv = {reading_mv:.1f}")
+    print(f"overload_trip_mv = {trip_mv:.1f}")
+    measure.print_figure("overload_margin", overload, "min")
 
 
 if __name__ == "__main__":

@@ -44,8 +44,8 @@ bcn cn 0 v={vdd - 0.75} - 0.5 * sin(2 * pi * 500k * time)
 rcp cp c3p 2k
 rcn cn c3n 2k
 xs3 c3p c3n o3p o3n 0 0 vdd rs3 en ib_s3 vcf vdd 0 sulag_stage
-co3p o3p 0 1.55p $ pad, wire and detector coupling, as in the core
-co3n o3n 0 1.55p
+co3p o3p 0 1.05p $ pad and wire, as in the core
+co3n o3n 0 1.05p
 
 * DEVICES UNDER TEST
 xbias iref en base th_high th_low vcm vcf ib_s1 ib_s2 ib_s3 ib_det ib_cmph ib_cmpl vdd 0 sulag_bias
@@ -59,9 +59,21 @@ cthl th_low 0 10f $ wire load
 cah above_high 0 5f $ wire load
 cbl below_low 0 5f $ wire load
 
+* OVERLOAD READING
+* A second detector reads the clipped stage 3, whose outputs sit at vdd for
+* about half of each period, so that their common mode rises by 0.3 V or more.
+* Its reading over th_high - base of the same seed shows whether an overloaded
+* chain trips the high comparator. Its bias copies the two units of ib_det.
+xdet3 o3p o3n det3 base3 discharge en ib_d3 vdd 0 sulag_detector
+xbd0 ib_d3 iref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd1 ib_d3 iref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cdet3 det3 0 20f $ wire load
+cbase3 base3 0 20f $ wire load
+
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(det) v(base) v(above_high) v(below_low) v(o3p) v(o3n)
++ v(det3) v(base3) v(th_high)
 tran 20n 425u
 meas tran supply find v(vdd) at=1u
 let held = v(det) - v(base)
@@ -172,13 +184,16 @@ if (low_mv > 0) & (low_release_mv < 9999)
 end
 print high_mv low_mv span_db high_release_mv low_release_mv hysteresis_high_pct hysteresis_low_pct
 
-* CLIP MARGIN
-* benches/post_thresholds.py takes stage 3's clip level from the last 20 us
-* against the high trip printed here.
+* CLIP AND OVERLOAD MARGINS
+* benches/post_thresholds.py takes stage 3's clip level and the second
+* detector's reading from the last 20 us, against the high trip printed here
+* and the ladder's th_high - base.
 set wr_singlescale
 set wr_vecnames
 let clipped = v(o3p) - v(o3n)
-wrdata clip.dat clipped
+let reading = v(det3) - v(base3)
+let trip = v(th_high) - v(base)
+wrdata clip.dat clipped reading trip
 print high_mv > high.txt
 .endc
 .end

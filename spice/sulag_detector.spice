@@ -15,61 +15,81 @@ xcib ib vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps charger edges off the P
 xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps crest steps at the tails off the NMOS bias
 
 * INPUT COUPLING
-xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, a light load on the stage output
-xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-xrp0 gp rp1 vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ 6.8 MOhm in four, corner 34 kHz at tt and 42 kHz at ff
+xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, a light load on the stage output
+xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+xcsp gp vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ with the gate, 0.42 of the output reaches gp
+xcsn gn vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ matches xcsp
+xrp0 gp rp1 vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ 6.8 MOhm in four, corner 47 kHz at tt
 xrp1 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ split so the line capacitance is spread
 xrp2 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ split so the line capacitance is spread
 xrp3 rp3 vb vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ split so the line capacitance is spread
-xrn0 gn rn1 vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ 6.8 MOhm in four, corner 34 kHz at tt and 42 kHz at ff
+xrn0 gn rn1 vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ 6.8 MOhm in four
 xrn1 rn1 rn2 vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ split so the line capacitance is spread
 xrn2 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ split so the line capacitance is spread
 xrn3 rn3 vb vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ split so the line capacitance is spread
 
-* PEAK LOOP
-* The charger only sources, so the loop holds the crest of the larger input and the
-* divider droops det toward base.
-xm1 oa gp cs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 24, 16 um2 for 0.8 mV offset
-xm2 oa gn cs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches m1, the two give the full-wave maximum
-xm3 ob tap cs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feedback side, matches m1
-xmt0 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, 1 uA in all
-xmt1 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xmt2 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xmt3 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xrla vdd oa vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 MOhm, gain 10 ahead of the second stage
-xrlb vdd ob vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 MOhm
-xq1 go ob cs2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 21, fast decision at the crest
-xq2 vdd oa cs2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches q1
-xqt0 cs2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second-stage tail unit, 1 uA in all
-xqt1 cs2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second-stage tail unit
-xqt2 cs2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second-stage tail unit
-xqt3 cs2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second-stage tail unit
-xqp0 go ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the second-stage tail, so go rests high
-xqp1 go ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-xcd go go sd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ catches go near threshold so the charger turns off fast
-xrsd vdd sd vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm makes the charger gain grow with the error
-xch0 det go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charger, mirrors cd, L 1 for the supply leakage rule
-xch1 det go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charger unit
+* PEAK LOOPS
+* One loop for each side, so that the crest of one side is held with the other side's
+* input device out of the way. The chargers only source, so det holds the larger crest,
+* and the divider droops det toward base. The tap carries the midpoint of the outputs,
+* so each side is held against the midpoint and not against its own average.
+xmpi oap gp csp vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 24, 16 um2 for 0.8 mV offset
+xmpf obp tap csp vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feedback side, matches the input device
+xmpt0 csp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, 0.5 uA in all
+xmpt1 csp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xrpa vdd oap vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm, gain 12 ahead of the second stage
+xrpb vdd obp vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+xqp1 gop obp cs2p vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast decision at the crest
+xqp2 vdd oap cs2p vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the other half
+xqpt0 cs2p nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second-stage tail unit, 0.5 uA in all
+xqpt1 cs2p nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second-stage tail unit
+xqpp gop ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the second-stage tail, so go rests high
+xcdp gop gop sdp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ catches go near threshold so the charger turns off fast
+xrsdp vdd sdp vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm makes the charger gain grow with the error
+xchp0 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charger, four units mirror cd, L 1 for the supply leakage rule
+xchp1 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charger unit
+xchp2 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charger unit
+xchp3 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charger unit
+
+xmni oan gn csn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnf obn tap csn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnt0 csn nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnt1 csn nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrna vdd oan vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xrnb vdd obn vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xqn1 gon obn cs2n vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqn2 vdd oan cs2n vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqnt0 cs2n nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqnt1 cs2n nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqnp gon ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcdn gon gon sdn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsdn vdd sdn vss sky130_fd_pr__res_high_po w=0.35 l=200
+xchn0 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchn1 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchn2 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchn3 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 xchold det vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF hold capacitor
-xra0 det ra1 vss sky130_fd_pr__res_high_po w=0.35 l=1200 $ upper leg 2.4 MOhm, beta 0.7 so k is near 0.56
-xra1 ra1 tap vss sky130_fd_pr__res_high_po w=0.35 l=1200 $ upper leg
-xrb0 tap rb1 vss sky130_fd_pr__res_high_po w=0.35 l=1400 $ lower leg 5.6 MOhm, 8 MOhm on 5 pF droops at 42 us
-xrb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=1400 $ lower leg
-xrb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=1400 $ lower leg
-xrb3 rb3 base vss sky130_fd_pr__res_high_po w=0.35 l=1400 $ lower leg
-xca det tap sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ carries fast steps of det to the tap
-xcb tap base sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ trims the fast tap ratio so a quick charge neither overshoots nor stalls
+xra0 det ra1 vss sky130_fd_pr__res_high_po w=0.35 l=1331 $ upper leg 5.32 MOhm, beta 0.335 so k is near 0.57
+xra1 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=1331 $ upper leg
+xra2 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=1331 $ upper leg
+xra3 ra3 tap vss sky130_fd_pr__res_high_po w=0.35 l=1331 $ upper leg
+xrb0 tap rb1 vss sky130_fd_pr__res_high_po w=0.35 l=669 $ lower leg 2.68 MOhm, 8 MOhm on 5 pF droops at 42 us
+xrb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=669 $ lower leg
+xrb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=669 $ lower leg
+xrb3 rb3 base vss sky130_fd_pr__res_high_po w=0.35 l=669 $ lower leg
+xca det tap sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ fast tap ratio just above beta, so a quick charge neither overshoots nor stalls
+xcmp inp mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ each output reaches the tap with half its share at gp, so a common-mode shift cancels at the crest
+xcmn inn mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcmp
+xrm mid tap vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, keeps supply-edge steps of the outputs from reaching the tap at once
 
 * REPLICA
-* The peak loop amplifier with its inputs at vb, closed on base, so base carries the
+* A peak loop amplifier with its input at vb, closed on base, so base carries the
 * same offsets as det at zero signal.
-xm1r gr vb csr vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches m1
-xm2r gr vss csr vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches m2, held off as a crest leaves one side on
-xm3r dr base csr vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches m3
-xmtr0 csr nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit as in the peak loop
-xmtr1 csr nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit as in the peak loop
-xmtr2 csr nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit as in the peak loop
-xmtr3 csr nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit as in the peak loop
+xm1r gr vb csr vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the input devices
+xm3r dr base csr vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the feedback devices
+xmtr0 csr nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit as in the peak loops
+xmtr1 csr nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit as in the peak loops
 xmpd dr dr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 8, mirror adds 0.6 mV offset
 xmpm gr dr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches mpd
 xswr chr gr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output device, gm 17 uS at 1.25 uA
@@ -118,7 +138,8 @@ xdn11 ns nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xien enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 xiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.35 against off-state leakage
 xoib ib en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, L 0.35 against leakage
-xogo go en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, L 0.35 against leakage
+xogop gop en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, L 0.35 against leakage
+xogon gon en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, L 0.35 against leakage
 xogr gr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, L 0.35 against leakage
 xodr dr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, L 0.35 against leakage
 xonb nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down
