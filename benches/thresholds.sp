@@ -44,7 +44,7 @@ bcn cn 0 v={vdd - 0.75} - 0.5 * sin(2 * pi * 500k * time)
 rcp cp c3p 2k
 rcn cn c3n 2k
 xs3 c3p c3n o3p o3n 0 0 vdd rs3 en ib_s3 vcf vdd 0 sulag_stage
-co3p o3p 0 1.05p $ pad and wire, as in the core
+co3p o3p 0 1.05p $ 1 pF load and 50 fF of wire, as in the core and the loop benches
 co3n o3n 0 1.05p
 
 * DEVICES UNDER TEST
