@@ -127,8 +127,11 @@ xcxn cxn xn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * R2 ARRAY
 * Branches of 1.09 R1, 3.44 R1 and 10.9 R1 per side, which make up what
-* the follower and the R2 loading lose. Each switch scales with its branch to
-* keep Ron/R2 equal.
+* the follower and the R2 loading lose. The 0 and 10 dB switches scale with
+* their branches to keep Ron/R2 equal. The 20 dB switch is as wide as the
+* 10 dB one, because at 0.47 um its threshold spread is about 50 mV and at ss
+* one side's Ron reached a fifth of R2, which left the two sides' gains 26 %
+* apart.
 * An on switch has its isolated p-well on the tap, so the common mode does not
 * raise its threshold at ss. An off switch has its well at vss, because its
 * drain follows the R2 node down to 0.45 V under the tap, and a well left on
@@ -141,10 +144,10 @@ xr10p xp a10p vss sky130_fd_pr__res_high_po_0p35 l=171.7
 xr10n xn a10n vss sky130_fd_pr__res_high_po_0p35 l=171.7
 xs10p a10p g10d tap bw10 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42 $ scaled with its branch
 xs10n a10n g10d tap bw10 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42
-xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=544.8
-xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=544.8
-xs20p a20p g20d tap bw20 sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.136 as=0.136 pd=1.52 ps=1.52 $ scaled with its branch
-xs20n a20n g20d tap bw20 sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.136 as=0.136 pd=1.52 ps=1.52
+xr20p xp a20p vss sky130_fd_pr__res_high_po_0p35 l=551.7 $ 7 kOhm longer for the wider switch
+xr20n xn a20n vss sky130_fd_pr__res_high_po_0p35 l=551.7
+xs20p a20p g20d tap bw20 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42 $ as wide as the 10 dB switch for matching
+xs20n a20n g20d tap bw20 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42
 
 * SWITCH WELLS
 xw0t bw0 g0d tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ well to the tap while on, minimum size, no DC
