@@ -455,3 +455,147 @@ figures in the last column are from the run of 59e35ed, stage 1 extracted.
        fell from 10.8 to 9.5 us extracted, and every ss run but one settles
        in the loop.
      - startup, loop
+
+Review of the chain over mismatch and overload
+----------------------------------------------
+
+With the thd row held over three mismatch seeds, the chain was run again at
+each corner with its seeds, and the loop runs of the last sign-off were read
+plateau by plateau. Three faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - O1
+     - THD rests on the nominal seed. The thd bench with three seeds (commit
+       ee90b6d, stage 1 extracted) gave -34.6, -35.8 and -35.2 dBc at tt,
+       down to -14.1 at ss seed 1 (code 4) and -32.0 at ff, against -42.8 to
+       -46.3 at the nominal seed. Stage 3 lost most of it (tt seed 1, code 1:
+       -43.9 after stage 2, -34.6 after stage 3), and stage 1 alone read
+       -39.5 to -44.0 at code 0.
+     - critical
+     - Open. Traced to replicas that copy at different ratios in the PMOS and
+       NMOS halves, class-AB pairs that idle at the small difference of two
+       larger currents, the 20 dB switch's spread and the IF common mode
+       that grows from stage to stage (design notes). The 20 dB switch of
+       stages 2 and 3 is widened. A rebalanced current follower in stages 2
+       and 3 holds codes 1 to 6 but breaks the active current and the
+       start-up and was not merged; stage 1 has ten recorded attempts and
+       is unchanged.
+     - thd (3 seeds at every corner); pending
+   * - O2
+     - Overload blinds the detector. At ss seed 2 the wake-up at 300 mV left
+       the outputs at the vdd rail for 59 % of each period, each detector
+       input was referred to its own risen average, det - base reached 82 %
+       of the high trip, and the loop held a 1.03 V clipped output with
+       ready high. Two runs of one deck repeat exactly, and a deck with
+       another stop time took the other branch, so the runs part on their
+       time grids at a decision taken at the edge of a trip.
+     - critical
+     - Each side of the detector is referred to the instantaneous midpoint of
+       the outputs (design notes). A second detector in the thresholds bench
+       reads stage 3 clipped at the rails: 1.22 to 1.40 times the high trip
+       at ss over 12 seeds, against 0.87 to 1.10 before.
+     - thresholds (overload_margin); loop (settled_high, wake_strong)
+   * - O3
+     - The loop parks in compression. At ss a wake-up at 300 mV ended at
+       code 1 with a 792 mV fundamental at -28.0 dBc, ready high, because
+       the chain's knee at code 1 sits just above 800 mV while the ss high
+       trip is 864 to 936 mV. The loop runs at tt seed 1 and ss seeds 1 and
+       3 showed the same (code 1 at 300 mV, 678 to 821 mV, -25 to -30 dBc).
+     - serious
+     - Open. The loop bench now prints each plateau's THD and the row
+       loop_thd holds the worst to -40 dBc, which is the figure that shows
+       the trip inside the chain's linear range. A lower ladder cannot fix
+       it, since the trips move about 8 % with the resistor corner and the
+       low trip at ff is already within 9 mV of 150 mV, so the swing of
+       stage 3 at 1.62 V must grow.
+     - loop (loop_thd, pending)
+
+Review of the changed detector
+------------------------------
+
+A fresh reader, with only the specification, the changed plan and the
+detector's netlist, worked cases through the new detector on decks of its
+own (driven through 1 kOhm with 1 pF per side, fixed seeds). Its levels are
+the detector's readings for steady sines, since it had no ladder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - D1
+     - A gain step up that lands the output at 0.6 V from 0.19 V, with the
+       1 us discharge pulse, reads above the 800 mV level for 4.3, 5.8 and
+       4.5 us at tt, ss and ff (11.7 us with the 5 us pulse), which is long
+       enough for above_high to step the gain back down. The 3 uA sink drives
+       det 0.26 V below base and the recharge overshoots, because the 0.4 pF
+       of the midpoint path dilutes the fast det-to-tap path below the
+       divider ratio. Without the midpoint path the same step peaks below
+       the level.
+     - critical
+     - Open. The loop runs step up from about 80 to 250 mV and show no
+       hunting, and the edge bench's plateaus near the low trip land near
+       600 mV after their step up (design notes give their result). A fast
+       path at or above the divider ratio with the midpoint path in place,
+       or a discharge that stops at base, is the fix to try.
+     - edge; pending (detector_step_up)
+   * - D2
+     - Over 12 seeds of its own at tt, a 200 mV sine reads 49.0 to 98.9 mV
+       (sigma 15.1 mV), so one seed trips low below 125 mV.
+     - serious
+     - The thresholds bench, with the real ladder and the project's 12
+       seeds, gives threshold_low of 158.5 mV or more at every corner. The
+       spread is wider than before (design notes), since only 0.42 of the
+       output reaches the gates.
+     - thresholds (threshold_low, threshold_span)
+   * - D3
+     - The plan's gain figures are wrong: 0.334 of the output reaches the
+       gates, and the reading is 0.375 to 0.387 of an 800 mV crest, so a
+       ladder sized for k = 0.57 would trip near 1.16 V.
+     - serious
+     - The plan quoted the ratio at the gate before its own stray
+       capacitance and k as defined by the thresholds bench (det - base
+       over the output crest, 0.550 to 0.578); the trips are taken from the
+       real ladder over 12 seeds and stay at or under 951 mV.
+     - thresholds (threshold_high)
+   * - D4
+     - From power-down at ss the loops read low until about 10 us after en,
+       base settles within 10 mV 17 to 19 us after en, and a 0.3 V output
+       reads 27 % low 28 us after en.
+     - moderate
+     - Open. The wake bench at ss gives 48.1 to 49.8 us with it (49.1 to
+       49.8 before), and no false step was found. Reset switches on the
+       detector's inputs and tap during the bias phase are the fix to try.
+     - wake; pending (wake_budget)
+   * - D5
+     - A +0.2 V common-mode step on a 0.7 V output reads above the 800 mV
+       level for 1.34 us, since gp and the tap recover at different rates.
+     - minor
+     - None. The chain's output common mode is held by each stage's CMFB and
+       moves by tens of millivolts on a gain step; no bench makes a step
+       of 0.2 V.
+     - none
+   * - D6
+     - The detector draws 4.96 uA, not the 4.4 uA of the plan.
+     - minor
+     - The supply bench reads the whole chip: 94.9 uA at 5 mV and 107.7 uA
+       at 300 mV at tt on the work branch.
+     - supply (active_current)
+   * - D7
+     - Headroom: vb is 0.65 to 0.79 V, and the clipped case reads 1.49 to
+       1.56 times the 800 mV level at ss.
+     - none
+     - Recorded, no fault.
+     - thresholds (overload_margin)
