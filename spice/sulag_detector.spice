@@ -78,7 +78,7 @@ xrb0 tap rb1 vss sky130_fd_pr__res_high_po w=0.35 l=669 $ lower leg 2.68 MOhm, 8
 xrb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=669 $ lower leg
 xrb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=669 $ lower leg
 xrb3 rb3 base vss sky130_fd_pr__res_high_po w=0.35 l=669 $ lower leg
-xca det tap sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ fast tap ratio just above beta, so a quick charge neither overshoots nor stalls
+xca det tap sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.37 pF, the fast tap ratio at or above the divider's with the midpoint path on the tap, so the recharge after a discharge does not overshoot
 xcmp inp mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ each output reaches the tap with half its share at gp, so a common-mode shift cancels at the crest
 xcmn inn mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcmp
 xrm mid tap vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, keeps supply-edge steps of the outputs from reaching the tap at once

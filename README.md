@@ -173,7 +173,7 @@ benches.
 |---|---|---|
 | sulag_stage1 | inp inn outp outn g0 g20 rst mute en ib vxcm vcm vdd vss | stage 1: mute shunt, R1 = 12 kOhm, current follower, 0/20 dB R2 array, CMFB, voltage follower |
 | sulag_stage | inp inn outp outn g0 g10 g20 rst en ib vxcm vdd vss | stages 2 and 3: 32 pF input MIMs, R1 = 50 kOhm, 0/10/20 dB R2 array |
-| sulag_detector | inp inn det base discharge en ib vdd vss | AC-coupled full-wave peak detector, hold capacitor, droop, no-signal replica |
+| sulag_detector | inp inn det base discharge en ib vdd vss | AC-coupled full-wave peak detector with each side held against the outputs' midpoint, one peak loop per side, hold capacitor, droop, no-signal replica |
 | sulag_comparator | inp inn out en ib vdd vss | continuous-time comparator with hysteresis, used twice |
 | sulag_bias | iref en base th_high th_low vcm vxcm ib_s1 ib_s2 ib_s3 ib_det ib_cmph ib_cmpl vdd vss | iref mirror, bias lines, threshold ladder on base, vcm replica, R2 common-mode reference |
 | sulag_core | inp inn outp outn vcm iref en, gain lines, mute, rst1 to rst3, discharge, above_high below_low, one supply pin per block, vss | the analog IP |
@@ -245,7 +245,7 @@ printed beside it.
 
 | bench | what it runs | rows |
 |---|---|---|
-| loop | sulag_top, a wake-up at 300 mV, then 10 dB falls to 0.5 mV and 10 dB rises back to 300 mV, 40 uVrms seeded input noise, 3 mismatch seeds | settled_low, settled_high, attack, release, wake_strong |
+| loop | sulag_top, a wake-up at 300 mV, then 10 dB falls to 0.5 mV and 10 dB rises back to 300 mV, 40 uVrms seeded input noise, 3 mismatch seeds | settled_low, settled_high, attack, release, wake_strong, loop_thd |
 | wake | sulag_top, three wake-ups at 5 mV in one run, at IF phases 0, 45 and 90 degrees against en, with 11 us of power-down between them, input noise | wake_up, function_typical, function |
 | edge | sulag_top with 4.2 mV of DC added at the input (three sigma of stage 1's offset), a wake-up at 0.5 mV, 2 dB steps through the high trip at code 6 and the low trips at codes 4 and 0, input noise | edge_settled_low, edge_settled_high |
 | thd | sulag_core with the gain lines driven by the bench, every code at 800 mV output, each stage's THD, each code's gain, follower headroom, saturation margins of the cancellation sources and fvb sinks at code 0 | thd, cancel_headroom |
@@ -256,12 +256,17 @@ printed beside it.
 | step | sulag_core at code 0, the 500 kHz IF switched on at its crest and held there for 400 ns, ringing of each stage | crest_ringing |
 | startup | sulag_core from a supply ramped in 10 us, bias released at 20 us | startup |
 | fvb | a command bench (benches/fvb.py): sulag_core woken from power-down with the controller's reset timing, then each fvb generator opened at the gates fvb drives, .ac by double injection with the resets closed and open | fvb_startup, fvb_settled, fvb_phase_margin |
-| thresholds | a driven source into the detector, comparators and bias, a slow amplitude ramp, and beside them a stage 3 of its own at 20 dB clipped by 1 V peak differential, 12 mismatch seeds | threshold_high, threshold_low, threshold_span, clip_margin |
+| thresholds | a driven source into the detector, comparators and bias, a slow amplitude ramp, and beside them a stage 3 of its own at 20 dB clipped by 1 V peak differential and read by a second detector, 12 mismatch seeds | threshold_high, threshold_low, threshold_span, clip_margin, overload_margin |
 | stage1 (signoff/sulag_stage1.toml) | the drawn stage 1 alone, extracted, at 0 and 20 dB at 800 mV output, loaded by a stage 2, 1 kOhm source per side, mute measured before release | stage1_thd, mute_attenuation |
 
 A plateau of the loop counts as settled when ready is high and the code has
 not changed over its last 40 us. A plateau that never settles prints a failing
-figure, and so does any measure that fails.
+figure, and so does any measure that fails. The THD of each plateau is taken
+over the same 40 us, and the project's own row loop_thd holds the worst of
+them to -40 dBc, so that the loop never settles with a compressed output.
+At the top of the input range (300 mV) the loop must pick code 0, where
+code 1 would put the output near 950 mV, so this row is also the figure that
+shows the high trip inside the chain's linear range.
 
 The transistors make no noise in a transient, so the loop and wake benches add
 a seeded random source in series with the IF. Its 2 MHz samples pass a 1 MHz
@@ -329,7 +334,25 @@ project's own row crest_ringing holds it under 1 mV.
 The thd bench also prints each code's gain error from its nominal 0 to 60 dB,
 which the project's own row gain_accuracy holds within 1 dB. clip_margin, also
 the project's own, is the lower crest of that clipped stage 3 over the high
-trip of the same run and seed, at least 1.05.
+trip of the same run and seed, at least 1.05. The clipped stage 3 spends about
+half of each period at the vdd rail, so its output common mode rises by
+0.3 V or more. A second detector reads it, and overload_margin, also the
+project's own, is that detector's det - base over th_high - base of the same
+run and seed, at least 1.05, so that an overloaded chain trips the high
+comparator.
+
+## Detector
+
+Each output couples through 0.2 pF onto its input gate, with a matched
+0.17 pF to ground, and through another 0.2 pF onto a node that reaches the
+tap of the hold divider through 100 kOhm. The tap therefore carries the
+outputs' common mode at the ratio at which each gate carries its output, and
+at the crest the common mode cancels, so each side is held against the
+instantaneous midpoint of outp and outn and not against its own average. One
+peak loop per side charges the 5 pF hold capacitor, and the 8 MOhm divider
+droops it toward base, the output of a loop with no signal, so its offsets
+cancel. A rail-clipped output whose common mode has risen by 0.3 V reads at
+its differential crest.
 
 ## Documents
 
