@@ -545,12 +545,13 @@ the detector's readings for steady sines, since it had no ladder.
        divider ratio. Without the midpoint path the same step peaks below
        the level.
      - critical
-     - Open. The loop runs step up from about 80 to 250 mV and show no
-       hunting, and the edge bench's plateaus near the low trip land near
-       600 mV after their step up (design notes give their result). A fast
-       path at or above the divider ratio with the midpoint path in place,
-       or a discharge that stops at base, is the fix to try.
-     - edge; pending (detector_step_up)
+     - Confirmed and fixed. In the loop runs of 8f33764 the falls at ss
+       seed 3 (codes 2 to 6) and the 0.5 mV plateau at ff seed 2 never
+       settled. The fast path from det to the tap is now 0.37 pF (was
+       0.17 pF). On the reader's decks the 0.19 to 0.6 V landing then peaks
+       at 0.226 V against 0.217 V settled at ss (0.336 V before), and with
+       the 5 us pulse at 0.232 against 0.226 V at tt (0.406 V before).
+     - loop, edge (settled rows at every seed)
    * - D2
      - Over 12 seeds of its own at tt, a 200 mV sine reads 49.0 to 98.9 mV
        (sigma 15.1 mV), so one seed trips low below 125 mV.
