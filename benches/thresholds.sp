@@ -49,7 +49,7 @@ co3n o3n 0 1.05p
 
 * DEVICES UNDER TEST
 xbias iref en base th_high th_low vcm vcf ib_s1 ib_s2 ib_s3 ib_det ib_cmph ib_cmpl vdd 0 sulag_bias
-xdet outp outn det base discharge en ib_det vdd 0 sulag_detector
+xdet outp outn det base discharge 0 en ib_det vdd 0 sulag_detector
 xhigh det th_high above_high en ib_cmph vdd 0 sulag_comparator
 xlow th_low det below_low en ib_cmpl vdd 0 sulag_comparator
 cdet det 0 20f $ wire load
@@ -64,7 +64,7 @@ cbl below_low 0 5f $ wire load
 * about half of each period, so that their common mode rises by 0.3 V or more.
 * Its reading over th_high - base of the same seed shows whether an overloaded
 * chain trips the high comparator. Its bias copies the two units of ib_det.
-xdet3 o3p o3n det3 base3 discharge en ib_d3 vdd 0 sulag_detector
+xdet3 o3p o3n det3 base3 discharge 0 en ib_d3 vdd 0 sulag_detector
 xbd0 ib_d3 iref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbd1 ib_d3 iref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cdet3 det3 0 20f $ wire load

@@ -15,7 +15,7 @@ cwop outp vss 50f $ wire load, pad side
 cwon outn vss 50f $ wire load, pad side
 
 * LEVEL DETECTION
-xdetector outp outn det base discharge en ibdet vdd_detector vss sulag_detector
+xdetector outp outn det base discharge mute en ibdet vdd_detector vss sulag_detector
 xhigh det th_high above_high en ibch vdd_comparator vss sulag_comparator
 xlow th_low det below_low en ibcl vdd_comparator vss sulag_comparator
 cwdet det vss 20f $ wire load

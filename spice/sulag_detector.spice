@@ -1,4 +1,4 @@
-.subckt sulag_detector inp inn det base discharge en ib vdd vss
+.subckt sulag_detector inp inn det base discharge mute en ib vdd vss
 
 * BIAS
 xpb0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 0.25 uA, gm/ID 10 keeps the mirrors in strong inversion
@@ -27,6 +27,16 @@ xrn0 gn rn1 vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ 6.8 MOhm in four
 xrn1 rn1 rn2 vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ split so the line capacitance is spread
 xrn2 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ split so the line capacitance is spread
 xrn3 rn3 vb vss sky130_fd_pr__res_high_po w=0.35 l=1700 $ split so the line capacitance is spread
+
+* INPUT PRESET
+* While the chain is muted the gates are held at vb, so the 6.8 MOhm lines need not
+* charge them from power-down, which took until 10 us after en at ss.
+xsgpn gp mute vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 1 MOhm at worst is 0.6 us on the gate
+xsgpp gp muteb vb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half, gp near 0.7 V leaves the NMOS weak at ss
+xsgnn gn mute vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the p side
+xsgnp gn muteb vb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the p side
+xmun muteb mute vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xmup muteb mute vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.35 against off-state leakage
 
 * PEAK LOOPS
 * One loop for each side, so that the crest of one side is held with the other side's
