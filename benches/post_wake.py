@@ -11,6 +11,7 @@ import measure
 IF_HZ = 500e3
 SETTLE_S = 40e-6
 PHASES = (0, 45, 90)
+WINDOW_V = (0.150, 1.0)
 NAMES = ["out", "v(en)", "v(ready)", "v(gain_code2)", "v(gain_code1)", "v(gain_code0)"]
 
 
@@ -27,17 +28,37 @@ def enable_spans(time, enable, threshold):
     return spans
 
 
+def ready_time(time, out, code, ready_at, fall):
+    """ready_at if the output is in the window then and the code holds from then to fall.
+
+    A ready that rises before the last gain step, or with the output outside the
+    window over the two IF periods after it, is a false ready and gives infinity.
+    """
+    check_end = ready_at + 2 / IF_HZ
+    if check_end > fall:
+        return float("inf")
+    after = (time >= ready_at) & (time < fall)
+    if np.any(code[after] != code[after][0]):
+        return float("inf")
+    amplitude, _, _ = measure.fundamental(time, out, IF_HZ, ready_at, check_end)
+    if not WINDOW_V[0] <= amplitude <= WINDOW_V[1]:
+        return float("inf")
+    return ready_at
+
+
 def wake_figures(time, data, rise, fall, vdd):
     """Enable-to-ready time and the settled output of the wake-up from rise to fall."""
     threshold = vdd / 2
     span = (time >= rise) & (time < fall)
-    ready_times = time[span][data["v(ready)"][span] > threshold]
-    wake_s = float(ready_times[0] - rise) if ready_times.size else float("inf")
     code = measure.code_from_bits(
         [data["v(gain_code2)"], data["v(gain_code1)"], data["v(gain_code0)"]], threshold)
+    ready_times = time[span][data["v(ready)"][span] > threshold]
+    wake_s = float("inf")
+    if ready_times.size:
+        wake_s = ready_time(time, data["out"], code, float(ready_times[0]), fall) - rise
     result = measure.plateaus(
         time[span], data["out"][span], data["v(ready)"][span], code[span], [rise], IF_HZ, SETTLE_S,
-        window=(0.150, 1.0), threshold=threshold)[0]
+        window=WINDOW_V, threshold=threshold)[0]
     out_v = result["amplitude"] if result["settled"] else float("nan")
     return wake_s, out_v, result["dc"], result["code"]
 
