@@ -240,9 +240,9 @@ xlkop fop rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 p
 xlkon fon rstb vb4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xrsop fop rstd vb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xrson fon rstd vb4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ Miller capacitor, 0.3 pF
+xccvp evp rcvp sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ Miller capacitor, 0.35 pF for 45 deg at 10 dB, ff
 xrcvp rcvp outp vss sky130_fd_pr__res_high_po_0p35 l=69 $ nulling resistor, 70 kOhm
-xccvn evn rcvn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xccvn evn rcvn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xrcvn rcvn outn vss sky130_fd_pr__res_high_po_0p35 l=69
 cwop outp vss 20f $ wire load
 cwon outn vss 20f $ wire load
