@@ -600,3 +600,87 @@ the detector's readings for steady sines, since it had no ladder.
      - none
      - Recorded, no fault.
      - thresholds (overload_margin)
+
+Review of the detector's input preset
+-------------------------------------
+
+The detector now holds its input gates at vb while mute is high (design
+notes, false ready after a power-down). A fresh reader, with only the
+specification, the change and the detector's netlist, worked cases on decks
+of its own: the detector alone, driven through 1 kOhm with 1 pF per side,
+typical resistors and capacitors, tt, ss and ff, no mismatch. Its decks
+pulsed the discharge for 1 to 4 us at the fall of mute; the controller
+holds it from en until the acquire step's hold has ended, and ignores both
+comparators while it is held, so the first finding was checked again on a
+copy of the whole-circuit wake deck at ss (11eafd7, nominal seed, 5 mV in,
+det and base saved).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - M1
+     - While muted, base lags vb by several microseconds, the peak loops
+       see the gates above the tap, and det - base rises to 1.24 to
+       1.44 V; after a 1 us discharge at the fall of mute a 0.2 V output
+       reads 11.5 to 15.1 dB high for tens of microseconds.
+     - critical on the reader's deck
+     - Not a fault of the circuit in its sequence. In the whole-circuit
+       wake at ss, det - base reaches 372 mV while muted (8 us after en),
+       the held discharge takes it to -95 mV by 19 us, mute falls at
+       15.3 us, and the comparators are ignored until the hold ends at
+       about 23 us. The code then steps 6 to 5 at 30 us and 5 to 4 at
+       40 us on a genuinely clipped output, and ready rises at code 4 at
+       48.3 us with the output in the window. A shorter discharge would
+       bring the fault back; the wake bench covers it.
+     - wake (wake_up); loop (wake_strong)
+   * - M2
+     - Releasing the gates at the crest of a 0.8 V output moves their
+       means by -77 and +64 mV, which decays in about 6 us and reads up to
+       2.1 dB high.
+     - serious on the reader's deck
+     - The chain is muted while the gates are held (stage 1's mute, 21.6 dB
+       at least), and the held discharge runs on after the release, so the
+       release sees a small output. A release on a zero crossing is not
+       built.
+     - wake
+   * - M3
+     - The gates and lines load vb while it ramps: 0.29 V 4 us after en,
+       against 0.53 V without the preset; both settle within 10 mV 13 to
+       14 us after en.
+     - moderate
+     - Mute falls 15.3 us after en at ss, after vb and base settle, and
+       the discharge is held until about 23 us.
+     - wake
+   * - M4
+     - At ss, 0 C, 1.62 V the gates conduct about 1 MOhm, so with mute high
+       gp still carries 85 % of the open signal.
+     - minor
+     - The gates set a DC level, which 1 MOhm does in about 0.5 us; they
+       are not a signal mute.
+     - none
+   * - M5
+     - Charge injection at the fall of mute: -1.7 to -2.8 mV on both gates,
+       -6.3 to -7.6 mV with the discharge on the same edge.
+     - none
+     - Equal on both sides and reads low.
+     - none
+   * - M6
+     - Off-state leakage at ff, 85 C: +4.8 uV on the gates, +0.8 uV on
+       the reading.
+     - none
+     - None.
+     - none
+   * - M7
+     - Power-down current of the added devices: 11 pA at ff, 70 C.
+     - none
+     - None.
+     - supply (pd_current)
+
+The reader did not run the loop, mismatch seeds, the cross corners or
+resistor corners other than typical.
