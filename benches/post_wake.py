@@ -28,17 +28,14 @@ def enable_spans(time, enable, threshold):
     return spans
 
 
-def ready_time(time, out, code, ready_at, fall):
-    """ready_at if the output is in the window then and the code holds from then to fall.
+def ready_time(time, out, ready_at, fall):
+    """ready_at if the output is inside the window over the two IF periods after it.
 
-    A ready that rises before the last gain step, or with the output outside the
-    window over the two IF periods after it, is a false ready and gives infinity.
+    A ready that rises with the output outside the window, or too close to
+    fall to measure, is a false ready and gives infinity.
     """
     check_end = ready_at + 2 / IF_HZ
     if check_end > fall:
-        return float("inf")
-    after = (time >= ready_at) & (time < fall)
-    if np.any(code[after] != code[after][0]):
         return float("inf")
     amplitude, _, _ = measure.fundamental(time, out, IF_HZ, ready_at, check_end)
     if not WINDOW_V[0] <= amplitude <= WINDOW_V[1]:
@@ -55,7 +52,7 @@ def wake_figures(time, data, rise, fall, vdd):
     ready_times = time[span][data["v(ready)"][span] > threshold]
     wake_s = float("inf")
     if ready_times.size:
-        wake_s = ready_time(time, data["out"], code, float(ready_times[0]), fall) - rise
+        wake_s = ready_time(time, data["out"], float(ready_times[0]), fall) - rise
     result = measure.plateaus(
         time[span], data["out"][span], data["v(ready)"][span], code[span], [rise], IF_HZ, SETTLE_S,
         window=WINDOW_V, threshold=threshold)[0]

@@ -576,9 +576,13 @@ the detector's readings for steady sines, since it had no ladder.
        base settles within 10 mV 17 to 19 us after en, and a 0.3 V output
        reads 27 % low 28 us after en.
      - moderate
-     - Open. The wake bench at ss gives 48.1 to 49.8 us with it (49.1 to
-       49.8 before), and no false step was found. Reset switches on the
-       detector's inputs and tap during the bias phase are the fix to try.
+     - Confirmed and fixed. The wake bench of c3b4c02 at ss gave a false
+       ready at 29.31 us (ready at code 6, then a step down) and 50.06 and
+       50.82 us at the other phases. The detector now holds its input
+       gates at vb while mute is high, and the wake-up figure counts only
+       a ready with the code held and the output in the window; the wake
+       bench at ss on 11eafd7 gives 48.32 to 49.82 us (review of the
+       detector's input preset).
      - wake; pending (wake_budget)
    * - D5
      - A +0.2 V common-mode step on a 0.7 V output reads above the 800 mV

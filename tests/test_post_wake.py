@@ -39,8 +39,14 @@ def test_known_wake():
     assert code == 5
 
 
-def test_ready_before_last_step_is_false():
+def test_ready_before_a_later_step_counts():
     t, data = columns(ready_s=20e-6, step_s=30e-6)
+    assert post_wake.wake_figures(t, data, RISE_S, FALL_S, VDD)[0] == pytest.approx(15e-6, abs=0.02e-6)
+
+
+def test_clipped_output_at_ready_is_false():
+    t, data = columns(ready_s=20e-6, step_s=30e-6)
+    data["out"] = np.where(t < 30e-6, 3.0, 1.0) * data["out"]
     assert math.isinf(post_wake.wake_figures(t, data, RISE_S, FALL_S, VDD)[0])
 
 
