@@ -51,12 +51,18 @@ xdut inp inn outp outn vcm iref clk rst_n en ready gain_code2 gain_code1 gain_co
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* SOLVER
 * A relative tolerance of 3e-3 cut a 300 us slice at tt by 18 % and moved its
 * plateau amplitudes by under 0.1 %, with the same codes and ready time.
-.options reltol=3e-3
+* ngspice sets trtol to 1 in a deck with XSPICE devices unless xtrtol is set;
+* 7 is its analog default. On a 130 us slice of the loop deck at tt, seed 1,
+* KLU with trtol 7 cut the analysis from 201 s to 159 s, with the same code
+* steps within 30 ns and the plateau amplitude within 0.3 %.
+.options reltol=3e-3 klu
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0) i(vdd)

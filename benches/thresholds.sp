@@ -38,9 +38,13 @@ con outn 0 1p
 * differential at stage 2's output common mode, which it clips as at a
 * wake-up with a strong input. Its output's peak against the high trip of
 * the same seed is the clip margin. Its resets open at 3 us.
+* Its drive starts at 365 us, after the high trip and the low trip and during
+* the low release: clipping from the start on the shared bias lines moved the
+* high trip by 1.6 % at tt, seed 1, and took about half of the run's time.
+* 60 us of clipping is longer than the overload of a wake-up.
 vrs3 rs3 0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
-bcp cp 0 v={vdd - 0.75} + 0.5 * sin(2 * pi * 500k * time)
-bcn cn 0 v={vdd - 0.75} - 0.5 * sin(2 * pi * 500k * time)
+bcp cp 0 v={vdd - 0.75} + 0.5 * sin(2 * pi * 500k * time) * (time > 365u ? 1 : 0)
+bcn cn 0 v={vdd - 0.75} - 0.5 * sin(2 * pi * 500k * time) * (time > 365u ? 1 : 0)
 rcp cp c3p 2k
 rcn cn c3n 2k
 xs3 c3p c3n o3p o3n 0 0 vdd rs3 en ib_s3 vcf vdd 0 sulag_stage
