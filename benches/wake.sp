@@ -4,13 +4,15 @@ SULAG wake-up at 5 mV, IF phases 0, 45 and 90 degrees against en
 .include $ROOT/spice/sulag_top.spice
 
 * Three wake-ups in one run, because the co-simulated controller cannot be
-* restarted within one ngspice process. en rises at 4.2, 110.45 and 216.7 us,
-* where the IF (delayed by 0.2 us) stands at 0, 45 and 90 degrees, stays high
-* for 95 us and is low for about 11 us between them, as in a duty-cycled
-* receiver.
-* No en edge meets a clock edge.
+* restarted within one ngspice process. en rises at 4.201, 110.45 and
+* 216.7 us, where the IF (delayed by 0.2 us) stands at 0, 45 and 90 degrees,
+* stays high for 95 us and is low for about 11 us between them, as in a
+* duty-cycled receiver.
+* No en edge meets a clock edge. With en rising at exactly 4.2 us, the runs
+* at tt and ff stopped there on a timestep too small (2.5e-20 s); 1 ns later
+* they pass.
 .param amp=5m
-.param t1=4.2u t2=110.45u t3=216.7u on=95u
+.param t1=4.201u t2=110.45u t3=216.7u on=95u
 
 * SUPPLY AND CONTROL
 * The clock's edges are tanh-shaped, 2 ns from 10 to 90 %. A pulse source's

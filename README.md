@@ -29,67 +29,73 @@ are not met yet are listed in signoff/pending and under Results.
 
 ## Results
 
-Every figure below comes from one run of `signoff run` on commit 9a94166 (both
-configurations, 8 cores), at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff
-(1.98 V, 70 C), with stage 1 extracted from its layout (capacitance only) in
-every bench but loops, loops_peak and the .ac part of fvb, which read the
-stages' schematics to place their probes. Where a row has mismatch seeds (3
-for the loop, 12 for the thresholds) the range over the seeds is given. A
-failed run prints a failing figure (a plateau that never settles, for
-example), and the table counts those runs.
+Every figure below comes from one run of `signoff run signoff/sulag.toml` on
+commit f588916 (8 runs side by side), at tt (1.8 V, 27 C), ss (1.62 V, 0 C)
+and ff (1.98 V, 70 C), with stage 1 extracted from its layout (capacitance
+only) in every bench but loops, loops_peak and the .ac part of fvb, which
+read the stages' schematics to place their probes. In that run the wake
+runs at tt and ff stopped at their first en edge; their figures come from
+copies of the same run's wake deck with en rising 1 ns later, as the wake
+deck now does (design notes, wake-up and loop runs that do not repeat).
+Where a row has mismatch seeds (3 for the loop and thd, 12 for the
+thresholds) the range over the seeds is given. A run whose plateau never
+settles prints a failing figure, and the table says so.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 240 to 312 | 217 to 296 | 238 to 286 |
-| settled_high | ≤ 1000 | mV | 446 to 779 | 679 to 823, 1069 at seed 2 | 423 to 507 |
-| thd | ≤ -40 | dBc | -46.3 | -45.2 | -42.8 |
-| attack | ≤ 20 | us | 6 to 8 | 6 to 10 | 6 to 8 |
-| wake_up | ≤ 50 | us | 47.1 to 47.8 | 49.1 to 49.8 | 46.1 to 46.8 |
-| release (stretch) | ≤ 100 | us | 34 to 42 | 34 to 50, seed 2 failed | 38 |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 462 to 463 | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 462 to 463 | 436 to 507 | 427 |
-| active_current | ≤ 110 | uA | 95.4 (5 mV), 108.2 (300 mV) | — | — |
+| settled_low | ≥ 150 | mV | 239.6 to 316.6 | 254.2 to 274.6, seed 3 unsettled | 245.9 to 288.5 |
+| settled_high | ≤ 1000 | mV | 531.7 to 824.9 | 491.5 to 826.3, seed 3 unsettled | 441.9 to 766.8 |
+| thd | ≤ -40 | dBc | -35.97 to -34.82 | -34.85 to -27.85 | -36.10 to -32.42 |
+| attack | ≤ 20 | us | 6 to 10 | 6 to 12 | 8 to 10 |
+| wake_up | ≤ 50 | us | 47.82 (copy) | 50.07 to 50.82 | 47.82 (copy) |
+| release (stretch) | ≤ 100 | us | 30 to 46 | 32 to 86 | 36 to 44 |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 466.5 (copy) | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 466.5 (copy) | 419.9 to 490.7 | 433.4 (copy) |
+| active_current | ≤ 110 | uA | 94.9 (5 mV), 107.7 (300 mV) | — | — |
 | pd_current | ≤ 100 | nA | — | — | 8.5 |
 | pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.5 |
 | noise | ≤ 40 | uVrms | 48.4 | 48.0 | 49.3 |
-| vf_phase_margin | ≥ 45 | deg | 52.3 | 54.5 | 47.7 |
-| cf_phase_margin | ≥ 45 | deg | 53.9 | 49.4 | 59.0 |
-| cmfb_phase_margin | ≥ 45 | deg | 66.5 | 67.5 | 66.0 |
-| startup | ≤ 10 | us | 8.7 | 9.4 | 8.3 |
-| threshold_high | ≤ 1000 | mV | 810 to 871 | 864 to 936 | 748 to 804 |
-| threshold_low | ≥ 150 | mV | 181 to 210 | 200 to 227 | 156 to 184 |
-| threshold_span | ≥ 11 | dB | 12.3 to 13.2 | 12.2 to 12.9 | 12.7 to 13.9 |
-| gain_accuracy (own) | ≤ 1 | dB | 0.10 | 0.66 | 0.70 |
-| wake_strong (own) | ≤ 100 | us | 62.3 to 69.3 | 69.3, seed 2 failed | 61.3 to 67.3 |
-| gate_pumping (own) | ≤ 20 | mV | — | — | 1.5 |
-| clip_margin (own) | ≥ 1.05 | | 1.45 to 1.70 | 1.15 to 1.34 | 1.95 to 2.15 |
-| edge_settled_low (own) | ≥ 150 | mV | 223 | two plateaus unsettled | 206 |
-| edge_settled_high (own) | ≤ 1000 | mV | 734 | two plateaus unsettled | 517 |
-| cancel_headroom (own) | ≥ 50 | mV | -71.0 | -88.2 | -16.9 |
+| vf_phase_margin | ≥ 45 | deg | 54.9 | 56.7 | 51.0 |
+| cf_phase_margin | ≥ 45 | deg | 54.2 | 49.6 | 59.4 |
+| cmfb_phase_margin | ≥ 45 | deg | 66.4 | 67.8 | 65.9 |
+| startup | ≤ 10 | us | 8.9 | 9.4 | 8.3 |
+| threshold_high | ≤ 1000 | mV | 791.6 to 864.2 | 857.5 to 935.6 | 730.7 to 797.8 |
+| threshold_low | ≥ 150 | mV | 174.5 to 223.6 | 192.0 to 223.6 | 155.9 to 206.4 |
+| threshold_span | ≥ 11 | dB | 11.74 to 13.28 | 12.37 to 13.07 | 11.74 to 13.62 |
+| gain_accuracy (own) | ≤ 1 | dB | 0.04 | 0.58 | 0.62 |
+| wake_strong (own) | ≤ 100 | us | 66.3 to 70.3 | 69.3, false ready at seeds 1 and 3 | 63.3 to 68.3 |
+| loop_thd (own) | ≤ -40 | dBc | -33.8 to -30.1 | -27.9 to -25.5 | -39.0 to -32.1 |
+| gate_pumping (own) | ≤ 20 | mV | — | — | 2.9 |
+| clip_margin (own) | ≥ 1.05 | | 1.65 to 1.83 | 1.30 to 1.45 | 2.04 to 2.28 |
+| overload_margin (own) | ≥ 1.05 | | 1.53 to 1.71 | 1.16 to 1.32 | 1.95 to 2.22 |
+| edge_settled_low (own) | ≥ 150 | mV | unsettled | unsettled | unsettled |
+| edge_settled_high (own) | ≤ 1000 | mV | unsettled | unsettled | unsettled |
+| cancel_headroom (own) | ≥ 50 | mV | -71.0 | -88.2 | -16.8 |
 | fvb_startup (own) | ≤ 10 | us | stages 2 and 3 not within 1 % at their release | same | same |
-| fvb_settled (own) | ≤ 14 | us | 13.8 | 12.6 | 12.8 |
+| fvb_settled (own) | ≤ 14 | us | 13.8 | 12.6 | 12.9 |
 | fvb_phase_margin (own) | ≥ 45 | deg | 100.2 | 180 (no loop reaches unity) | 97.8 |
-| vf_peak_phase_margin (own) | ≥ 45 | deg | 54.9 | 54.8 | 52.3 |
+| vf_peak_phase_margin (own) | ≥ 45 | deg | 58.3 | 57.9 | 56.0 |
 | cf_peak_phase_margin (own) | ≥ 45 | deg | -5.6 | -12.4 | 22.8 |
-| crest_ringing (own) | ≤ 1 | mV | 0.013 at worst over the corners | | |
-| stage1_thd (drawn stage 1) | ≤ -50 | dBc | -49.3 to -45.4, -45.4 at ff | | |
-| mute_attenuation (drawn stage 1) | ≥ 20 | dB | 21.6 at ss, up to 41.4 | | |
+| crest_ringing (own) | ≤ 1 | mV | 0.014 | 0.19 | 0.002 |
+| stage1_thd (drawn stage 1) | ≤ -50 | dBc | -47.9 | -49.3 | -45.4 |
+| mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.6 | 21.6 | 41.4 |
 
-The drawn stage 1 passes DRC and LVS (157 devices) and covers 66,280 um2.
-Its planted layout fault (a unit left out of each R2 branch) and the planted
-CMFB fault, aimed at the startup row, are both caught.
+The last two rows come from the sign-off run of the sulag_stage1
+configuration on 180400d; the CI run of 5303246 printed the same stage1_thd
+range. The drawn stage 1 passes DRC and LVS
+(157 devices) and covers 66,280 um2. Its planted layout fault (a unit left
+out of each R2 branch) and the planted CMFB fault, aimed at the startup row,
+are both caught.
 
-The loop run now starts with the wake-up at 300 mV. Eight of its nine runs
-settle inside the window on every plateau. At ss seed 2 the wake-up at
-300 mV ends at code 6 with the output clipped to crests of about 1.03 V,
-above every high trip, yet the high comparator never asserts; the design
-notes give what is known. Stage 3's own clip level now clears the high trip
-by 15 % or more at every seed, since a 1 pF capacitor holds fvb of stages 2
-and 3 against the kicks that a clipped input gave it during the reset. At ss
-the edge bench's plateaus next to a trip step late (39.5 and 61.5 us into
-their plateaus) without hunting, so they do not count as settled. Noise is
-48 to 49 uVrms against 40 after three recorded attempts. Every open row is
-listed with its reason in signoff/pending, which CI prints.
+The thd row holds at no seed: the chain's even-order cancellation rests on
+the matching of the class-AB pairs and replicas, and the nominal seed's
+-42.6 to -46.3 dBc falls to -27.8 to -36.1 over the seeds. In the loop the
+300 mV plateaus at codes 0 and 1 carry the same distortion (loop_thd). At ss
+seeds 1 and 3 ready rises during the wake-up at 300 mV while the output is
+clipped, and ss seed 3's plateaus next to the low trip step late. The edge
+bench's plateaus settle at no corner. The wake-up at 5 mV takes 50.07 to
+50.82 us at ss against 50. Every open row is listed with its reason in
+signoff/pending, which CI prints.
 
 The peak rows are measured on the schematics. At the 800 mV peak stage 1's
 class-AB pair carries 33 to 45 uA against 0.8 to 2.2 uA at idle, so its
@@ -98,49 +104,49 @@ the corners, and after a full-swing step at the crest the schematic stage 1
 oscillates at 100 to 110 MHz (`signoff sim signoff/sulag.toml step
 --schematic`, commit d3a99af, a line of 122 mV at tt and 212 mV at ss at its
 current-follower input). With stage 1 extracted, as in every other bench, no
-stage rings by more than 0.013 mV. The extracted stage 1's margin is not
+stage rings by more than 0.19 mV. The extracted stage 1's margin is not
 measured, because the probes are placed by device name.
 
 ### Against the plan's budgets
 
-| budget | plan | this run (tt unless stated) |
+| budget | plan | sign-off run of f588916 (tt unless stated) |
 |---|---|---|
-| current at 5 mV input | 80 uA | 95.4 uA |
-| current at 300 mV input | 92 uA | 108.2 uA (limit 110) |
-| input noise at code 6 | 34 uVrms | 48.0 to 49.3 uVrms (49.3 at ff, 70 C), 41.1 on the schematic at ff |
+| current at 5 mV input | 80 uA | 94.9 uA |
+| current at 300 mV input | 92 uA | 107.7 uA (limit 110) |
+| input noise at code 6 | 34 uVrms | 48.0 to 49.3 uVrms (49.3 at ff, 70 C) |
 | THD of one stage at 800 mV | -53 dBc | stage 1 drawn -45.4 to -49.3 dBc |
 | power-down at ff, 70 C | 20 nA | 8.5 nA (limit 100) |
-| whole run | 150 core-minutes | 361 minutes of bench runs, 53.7 minutes of wall time for .ci/run on 8 cores |
+| whole run | 150 core-minutes | about 620 core-minutes of bench runs, 78.7 minutes of wall time on 8 runs side by side |
 
 ### Run time
 
-Each ngspice run uses one thread. The times are each bench's runs in the CI
-run of aea074a on a clean clone (8 cores, empty HOME), from each run
-folder's first file to its last, with up to 8 runs side by side.
+Each ngspice run uses one thread. The times are each bench's runs in the
+sign-off run of f588916 on this machine, with 8 runs side by side, from each
+run folder's first file to its last. The wake runs at tt and ff stopped at
+their first en edge in that run; alone, their copies took 8.8 and 9.7
+minutes.
 
-| bench | runs | minutes | slowest run |
-|---|---|---|---|
-| loop | 9 | 160.3 | 33.0 (ss seed 2) |
-| thresholds | 36 | 62.9 | 2.1 |
-| edge | 3 | 46.8 | 15.9 |
-| wake | 3 | 22.0 | 7.4 |
-| loops | 3 | 18.1 | 6.8 |
-| thd | 3 | 14.4 | 5.1 |
-| loops_peak | 3 | 13.2 | 6.7 |
-| supply | 2 | 9.1 | 4.5 |
-| step | 3 | 8.2 | 2.9 |
-| fvb | 3 | 3.4 | 1.4 |
-| startup | 3 | 1.8 | 0.6 |
-| noise | 3 | 0.7 | 0.2 |
-| pumping | 1 | 0.1 | 0.1 |
-| all benches | 75 | 361 | |
+| bench | runs | minutes | slowest run | minutes in signoff/sulag.toml |
+|---|---|---|---|---|
+| loop | 9 | 187.2 | 22.2 (ff seed 3) | 45 |
+| thresholds | 36 | 167.8 | 6.3 | 13 |
+| thd | 12 | 72.0 | 7.6 | 16 |
+| loops | 3 | 64.4 | 22.6 | 46 |
+| edge | 3 | 41.1 | 13.9 | 28 |
+| loops_peak | 3 | 20.1 | 8.4 | 17 |
+| wake | 3 | 11.0 (28.8 with the copies) | 10.3 | 21 |
+| step | 3 | 10.9 | 3.8 | 8 |
+| supply | 2 | 10.0 | 5.2 | 11 |
+| fvb | 3 | 6.2 | 2.6 | 6 |
+| startup | 3 | 4.7 | 1.7 | 4 |
+| noise | 3 | 3.0 | 1.3 | 3 |
+| pumping | 1 | 0.4 | 0.4 | 1 |
+| all benches | 81 | about 617 | | |
 
-The whole .ci/run took 53.7 minutes of wall time and 364 minutes of user
-CPU time, against 45 minutes and 150 core-minutes (listed as ci_time in
-signoff/pending). Its figures equal those of the run of 9a94166 above, and it
-ended in SIGNOFF OPEN on both configurations with both planted faults caught.
-Each bench's minutes in signoff/sulag.toml are twice its slowest run in this
-run or in the run of 9a94166, whichever is longer.
+The run took 78.7 minutes of wall time and 573 minutes of user CPU time,
+against 45 minutes and 150 core-minutes (listed as ci_time in
+signoff/pending). Each bench's minutes are twice its slowest run here.
+.ci/run lets signoff take every core that the machine reports.
 
 ## Commands
 
@@ -148,7 +154,7 @@ run or in the run of 9a94166, whichever is longer.
 |---|---|
 | `make wake` | the wake-up bench at tt: prints its figures and writes build/wake_tt.png, the output envelope of the first wake-up with the gain code and ready |
 | `make test` | builds the controller image and the gm/ID tables, then runs the project's tests (pytest). `.ci/run` calls it |
-| `make signoff` | `signoff run signoff/sulag.toml`, every bench at every corner and the planted fault (about 40 minutes on 8 cores) |
+| `make signoff` | `signoff run signoff/sulag.toml`, every bench at every corner and the planted fault (about 80 minutes with 8 runs side by side) |
 | `make gmid` | gm/ID, current density, ft and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff in build/gmid |
 | `make layout` | draws stage 1 into build/layout/sulag_stage1.gds, prints its area and redraws doc/sulag_stage1_layout.png |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss devices with low R and C, ff devices with high R and C), from build/crossings.toml, log in build/crossings.log |
