@@ -68,8 +68,8 @@ settles prints a failing figure, and the table says so.
 | gate_pumping (own) | ≤ 20 | mV | — | — | 2.9 |
 | clip_margin (own) | ≥ 1.05 | | 1.65 to 1.83 | 1.30 to 1.45 | 2.04 to 2.28 |
 | overload_margin (own) | ≥ 1.05 | | 1.53 to 1.71 | 1.16 to 1.32 | 1.95 to 2.22 |
-| edge_settled_low (own) | ≥ 150 | mV | unsettled | unsettled | unsettled |
-| edge_settled_high (own) | ≤ 1000 | mV | unsettled | unsettled | unsettled |
+| edge_settled_low (own) | ≥ 150 | mV | one plateau steps late | one plateau steps late | one plateau steps late |
+| edge_settled_high (own) | ≤ 1000 | mV | one plateau steps late | one plateau steps late | one plateau steps late |
 | cancel_headroom (own) | ≥ 50 | mV | -71.0 | -88.2 | -16.8 |
 | fvb_startup (own) | ≤ 10 | us | stages 2 and 3 not within 1 % at their release | same | same |
 | fvb_settled (own) | ≤ 14 | us | 13.8 | 12.6 | 12.9 |
@@ -93,7 +93,7 @@ the matching of the class-AB pairs and replicas, and the nominal seed's
 300 mV plateaus at codes 0 and 1 carry the same distortion (loop_thd). At ss
 seeds 1 and 3 ready rises during the wake-up at 300 mV while the output is
 clipped, and ss seed 3's plateaus next to the low trip step late. The edge
-bench's plateaus settle at no corner. The wake-up at 5 mV takes 50.07 to
+bench has one plateau at each corner that steps inside its last 40 us. The wake-up at 5 mV takes 50.07 to
 50.82 us at ss against 50. Every open row is listed with its reason in
 signoff/pending, which CI prints.
 
