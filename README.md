@@ -29,17 +29,16 @@ are not met yet are listed in signoff/pending and under Results.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/sulag.toml` on
-commit f588916 (8 runs side by side), at tt (1.8 V, 27 C), ss (1.62 V, 0 C)
-and ff (1.98 V, 70 C), with stage 1 extracted from its layout (capacitance
-only) in every bench but loops, loops_peak and the .ac part of fvb, which
-read the stages' schematics to place their probes. In that run the wake
-runs at tt and ff stopped at their first en edge; their figures come from
-copies of the same run's wake deck with en rising 1 ns later, as the wake
-deck now does (design notes, wake-up and loop runs that do not repeat).
-Where a row has mismatch seeds (3 for the loop and thd, 12 for the
-thresholds) the range over the seeds is given. A run whose plateau never
-settles prints a failing figure, and the table says so.
+Every figure below comes from the CI run of 42767ec on a clean clone (this
+machine, empty HOME, `.ci/run`, 8 runs side by side), at tt (1.8 V, 27 C), ss
+(1.62 V, 0 C) and ff (1.98 V, 70 C), with stage 1 extracted from its layout
+(capacitance only) in every bench but loops, loops_peak and the .ac part of
+fvb, which read the stages' schematics to place their probes. The sign-off
+run of f588916 gave the same figures in every row but the three wake rows,
+whose runs at tt and ff stopped at their first en edge there. Where a row
+has mismatch seeds (3 for the loop and thd, 12 for the thresholds) the range
+over the seeds is given. A run whose plateau never settles prints a failing
+figure, and the table says so.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -47,10 +46,10 @@ settles prints a failing figure, and the table says so.
 | settled_high | ≤ 1000 | mV | 531.7 to 824.9 | 491.5 to 826.3, seed 3 unsettled | 441.9 to 766.8 |
 | thd | ≤ -40 | dBc | -35.97 to -34.82 | -34.85 to -27.85 | -36.10 to -32.42 |
 | attack | ≤ 20 | us | 6 to 10 | 6 to 12 | 8 to 10 |
-| wake_up | ≤ 50 | us | 47.82 (copy) | 50.07 to 50.82 | 47.82 (copy) |
+| wake_up | ≤ 50 | us | 47.07 to 47.82 | 50.07 to 50.82 | 47.07 to 47.82 |
 | release (stretch) | ≤ 100 | us | 30 to 46 | 32 to 86 | 36 to 44 |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 466.5 (copy) | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 466.5 (copy) | 419.9 to 490.7 | 433.4 (copy) |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 465.0 to 465.9 | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 465.0 to 465.9 | 419.9 to 490.7 | 431.7 to 432.6 |
 | active_current | ≤ 110 | uA | 94.9 (5 mV), 107.7 (300 mV) | — | — |
 | pd_current | ≤ 100 | nA | — | — | 8.5 |
 | pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.5 |
@@ -109,44 +108,45 @@ measured, because the probes are placed by device name.
 
 ### Against the plan's budgets
 
-| budget | plan | sign-off run of f588916 (tt unless stated) |
+| budget | plan | CI run of 42767ec (tt unless stated) |
 |---|---|---|
 | current at 5 mV input | 80 uA | 94.9 uA |
 | current at 300 mV input | 92 uA | 107.7 uA (limit 110) |
 | input noise at code 6 | 34 uVrms | 48.0 to 49.3 uVrms (49.3 at ff, 70 C) |
 | THD of one stage at 800 mV | -53 dBc | stage 1 drawn -45.4 to -49.3 dBc |
 | power-down at ff, 70 C | 20 nA | 8.5 nA (limit 100) |
-| whole run | 150 core-minutes | about 620 core-minutes of bench runs, 78.7 minutes of wall time on 8 runs side by side |
+| whole run | 150 core-minutes | about 589 core-minutes of bench runs, 83.0 minutes of wall time for .ci/run |
 
 ### Run time
 
-Each ngspice run uses one thread. The times are each bench's runs in the
-sign-off run of f588916 on this machine, with 8 runs side by side, from each
-run folder's first file to its last. The wake runs at tt and ff stopped at
-their first en edge in that run; alone, their copies took 8.8 and 9.7
-minutes.
+Each ngspice run uses one thread. The times are each bench's runs in the CI
+run of 42767ec on a clean clone (this machine, empty HOME, 8 runs side by
+side), from each run folder's first file to its last.
 
 | bench | runs | minutes | slowest run | minutes in signoff/sulag.toml |
 |---|---|---|---|---|
-| loop | 9 | 187.2 | 22.2 (ff seed 3) | 45 |
-| thresholds | 36 | 167.8 | 6.3 | 13 |
-| thd | 12 | 72.0 | 7.6 | 16 |
-| loops | 3 | 64.4 | 22.6 | 46 |
-| edge | 3 | 41.1 | 13.9 | 28 |
-| loops_peak | 3 | 20.1 | 8.4 | 17 |
-| wake | 3 | 11.0 (28.8 with the copies) | 10.3 | 21 |
-| step | 3 | 10.9 | 3.8 | 8 |
-| supply | 2 | 10.0 | 5.2 | 11 |
-| fvb | 3 | 6.2 | 2.6 | 6 |
-| startup | 3 | 4.7 | 1.7 | 4 |
-| noise | 3 | 3.0 | 1.3 | 3 |
-| pumping | 1 | 0.4 | 0.4 | 1 |
-| all benches | 81 | about 617 | | |
+| loop | 9 | 184.7 | 22.5 (ss seed 2) | 45 |
+| thresholds | 36 | 156.0 | 5.0 | 13 |
+| thd | 12 | 67.3 | 7.1 | 16 |
+| loops | 3 | 51.1 | 18.3 | 46 |
+| edge | 3 | 47.2 | 16.2 | 33 |
+| wake | 3 | 25.0 | 8.5 | 21 |
+| loops_peak | 3 | 21.4 | 9.6 | 20 |
+| step | 3 | 11.7 | 4.0 | 8 |
+| supply | 2 | 10.1 | 5.3 | 11 |
+| fvb | 3 | 7.5 | 3.5 | 7 |
+| startup | 3 | 4.1 | 1.4 | 4 |
+| noise | 3 | 2.4 | 1.0 | 3 |
+| pumping | 1 | 0.6 | 0.6 | 2 |
+| all benches | 81 | 589.2 | | |
 
-The run took 78.7 minutes of wall time and 573 minutes of user CPU time,
-against 45 minutes and 150 core-minutes (listed as ci_time in
-signoff/pending). Each bench's minutes are twice its slowest run here.
-.ci/run lets signoff take every core that the machine reports.
+The whole .ci/run took 83.0 minutes of wall time and 596 minutes of user CPU
+time, against 45 minutes and 150 core-minutes (listed as ci_time in
+signoff/pending); 143 tests passed, and both configurations ended in
+SIGNOFF OPEN with both planted faults caught. Each bench's minutes are twice
+its slowest run in this run or in the sign-off run of f588916, whichever is
+longer (loops 22.6 minutes there). .ci/run lets signoff take every core that
+the machine reports.
 
 ## Commands
 
