@@ -442,10 +442,11 @@ figures in the last column are from the run of 59e35ed, stage 1 extracted.
      - The long hold after the acquire step adds 4 us, and the wake-up at
        5 mV comes to 50 us by count.
      - serious
-     - Open. The wake bench gives 46.1 to 49.8 us, the worst at ss, so the
-       row holds with 0.2 us to spare. Saving a cycle in the sequence needs
-       its own review.
-     - wake (wake_up); pending (wake_budget)
+     - Open. The wake bench gave 46.1 to 49.8 us, the worst at ss, so the
+       row held with 0.2 us to spare; in the CI run of 42767ec it gives
+       50.07 to 50.82 us at ss, so the row misses. Saving a cycle in the
+       sequence needs its own review.
+     - wake (wake_up); pending (sulag:spec:wake_up)
    * - R4
      - A minimum transmission gate is 0.5 to 2.4 MOhm at ss, 1.62 V, 0 C
        for gates near 0.8 V, and leaves a 1 pF gate 28 to 49 mV off its bias
@@ -582,8 +583,10 @@ the detector's readings for steady sines, since it had no ladder.
        gates at vb while mute is high, and the wake-up figure counts only
        a ready with the code held and the output in the window; the wake
        bench at ss on 11eafd7 gives 48.32 to 49.82 us (review of the
-       detector's input preset).
-     - wake; pending (wake_budget)
+       detector's input preset). In the CI run of 42767ec it gives 50.07
+       to 50.82 us at ss with no false ready, so the wake_up row misses
+       there (R3).
+     - wake; pending (sulag:spec:wake_up)
    * - D5
      - A +0.2 V common-mode step on a 0.7 V output reads above the 800 mV
        level for 1.34 us, since gp and the tap recover at different rates.
