@@ -54,10 +54,8 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * SOLVER
-* ngspice sets trtol to 1 in a deck with XSPICE devices unless xtrtol is set;
-* 7 is its analog default. On a 130 us slice of the loop deck at tt, seed 1,
-* KLU with trtol 7 cut the analysis from 201 s to 159 s, with the same code
-* steps within 30 ns and the plateau amplitude within 0.3 %.
+* KLU, and trtol 7 in place of the 1 that ngspice forces in a deck with XSPICE
+* devices (set xtrtol); measured in the design notes, run time of the loop bench.
 .options reltol=3e-3 klu
 
 .control
