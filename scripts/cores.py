@@ -1,0 +1,45 @@
+"""Cores that run side by side at full speed, for signoff run -j."""
+import math
+import os
+import subprocess
+import sys
+import time
+
+SPIN = "n = 0\nfor i in range(12_000_000):\n    n += i\n"
+
+
+def usable(alone_s, together_s, reported):
+    """Cores implied by one spin alone against `reported` spins side by side.
+
+    A machine that reports more cores than it runs at once stretches the
+    spins that share a core, so the ratio of the two times scales the count.
+    """
+    if reported < 1:
+        raise ValueError(f"reported cores must be 1 or more, got {reported}")
+    if not (alone_s > 0 and together_s > 0) or not math.isfinite(alone_s + together_s):
+        raise ValueError(f"spin times must be positive, got {alone_s} and {together_s}")
+    return max(1, min(reported, math.floor(reported * alone_s / together_s + 0.5)))
+
+
+def spin(count):
+    """Wall time of `count` spins started together."""
+    start = time.perf_counter()
+    children = [subprocess.Popen([sys.executable, "-c", SPIN]) for _ in range(count)]
+    codes = [child.wait() for child in children]
+    if any(codes):
+        raise RuntimeError(f"a spin process failed: exit codes {codes}")
+    return time.perf_counter() - start
+
+
+def main():
+    reported = len(os.sched_getaffinity(0))
+    alone = spin(1)
+    together = spin(reported)
+    cores = usable(alone, together, reported)
+    print(f"cores: {reported} reported, one spin {alone:.2f} s alone and "
+          f"{together:.2f} s with {reported} side by side, {cores} usable", file=sys.stderr)
+    print(cores)
+
+
+if __name__ == "__main__":
+    main()
