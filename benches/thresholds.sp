@@ -78,7 +78,9 @@ cbase3 base3 0 20f $ wire load
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(det) v(base) v(above_high) v(below_low) v(o3p) v(o3n)
 + v(det3) v(base3) v(th_high)
-tran 20n 425u
+* A 40 ns step moved the trips by 0.1 % and the high release by 0.8 % against 20 ns
+* (tt, seeds 1 and 2), for 25 % less time.
+tran 40n 425u
 meas tran supply find v(vdd) at=1u
 let held = v(det) - v(base)
 let out = v(outp) - v(outn)
