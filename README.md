@@ -355,7 +355,7 @@ tap of the hold divider through 100 kOhm. The tap therefore carries the
 outputs' common mode at the ratio at which each gate carries its output, and
 at the crest the common mode cancels, so each side is held against the
 instantaneous midpoint of outp and outn and not against its own average. One
-peak loop per side charges the 5 pF hold capacitor, and the 8 MOhm divider
+peak loop per side charges the 5 pF hold capacitor, and the 5 MOhm divider
 droops it toward base, the output of a loop with no signal, so its offsets
 cancel. A rail-clipped output whose common mode has risen by 0.3 V reads at
 its differential crest.
