@@ -13,18 +13,19 @@ xs2 ib_s2 ib_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * AMPLIFIER OUTPUT
 * The envelope is in volts peak differential. Each plateau (150, 200 and 800 mV) is entered from
 * 10 % above, so the held value arrives by droop, and is followed by a 5 us gap for the droop figure.
-* The ramps run at 0.8 %/us, well inside the 1.9 to 2.9 %/us droop. The high comparator is seen from 640 mV
-* to 1.02 V and back, and the low one from 250 down to 145 mV and up to 280 mV.
+* The ramps run at 0.8 %/us, well inside the 3.0 to 4.5 %/us droop. The high comparator is seen from 640 mV
+* to 1.02 V and back, and the low one from 300 down to 145 mV and up to 320 mV.
 venv env 0 pwl(
 + 0.0u 0.1650 4.0u 0.1650 12.0u 0.1500 30.0u 0.1500 31.0u 0.0000 36.0u 0.0000
 + 40.0u 0.2200 46.0u 0.2000 62.0u 0.2000 63.0u 0.0000 68.0u 0.0000 72.0u 0.8800
 + 78.0u 0.8000 94.0u 0.8000 95.0u 0.0000 100.0u 0.0000 104.0u 0.6400 110.0u 0.6400
 + 119.7u 0.6917 129.4u 0.7476 139.1u 0.8080 148.8u 0.8732 158.6u 0.9438 168.3u 1.0200
 + 169.3u 1.0200 179.0u 0.9438 188.7u 0.8732 198.4u 0.8080 208.1u 0.7476 217.8u 0.6917
-+ 227.5u 0.6400 227.6u 0.2500 272.5u 0.2500 282.2u 0.2313 292.0u 0.2140 301.7u 0.1979
-+ 311.4u 0.1831 321.2u 0.1694 330.9u 0.1567 340.6u 0.1450 341.6u 0.1450 351.9u 0.1574
-+ 362.2u 0.1709 372.5u 0.1856 382.7u 0.2015 393.0u 0.2188 403.3u 0.2375 413.6u 0.2579
-+ 423.9u 0.2800 424.9u 0.2800
++ 227.5u 0.6400 227.6u 0.3000 272.5u 0.3000 282.2u 0.2776 292.0u 0.2568 301.7u 0.2376
++ 311.4u 0.2198 321.1u 0.2034 330.9u 0.1882 340.6u 0.1741 350.3u 0.1611 360.1u 0.1490
++ 363.5u 0.1450 364.5u 0.1450 374.8u 0.1574 385.1u 0.1709 395.4u 0.1856 405.6u 0.2015
++ 415.9u 0.2188 426.2u 0.2375 436.5u 0.2579 446.8u 0.2800 457.1u 0.3041 463.4u 0.3200
++ 464.4u 0.3200
 + )
 bsp sp 0 v=0.9+0.5*v(env)*sin(2*pi*500k*time)
 bsn sn 0 v=0.9-0.5*v(env)*sin(2*pi*500k*time)
@@ -80,7 +81,7 @@ save v(vdd) v(outp) v(outn) v(det) v(base) v(above_high) v(below_low) v(o3p) v(o
 + v(det3) v(base3) v(th_high)
 * A 40 ns step moved the trips by 0.1 % and the high release by 0.8 % against 20 ns
 * (tt, seeds 1 and 2), for 25 % less time.
-tran 40n 425u
+tran 40n 465u
 meas tran supply find v(vdd) at=1u
 let held = v(det) - v(base)
 let out = v(outp) - v(outn)
@@ -138,11 +139,11 @@ meas tran fall_h0 find v(above_high) at=170u
 meas tran fall_h1 find v(above_high) at=227u
 meas tran fall_hi integ v(above_high) from=170u to=227u
 meas tran fall_l0 find v(below_low) at=273u
-meas tran fall_l1 find v(below_low) at=340u
-meas tran fall_li integ v(below_low) from=273u to=340u
-meas tran rise_l0 find v(below_low) at=342u
-meas tran rise_l1 find v(below_low) at=423u
-meas tran rise_li integ v(below_low) from=342u to=423u
+meas tran fall_l1 find v(below_low) at=363u
+meas tran fall_li integ v(below_low) from=273u to=363u
+meas tran rise_l0 find v(below_low) at=365u
+meas tran rise_l1 find v(below_low) at=463u
+meas tran rise_li integ v(below_low) from=365u to=463u
 let half = supply/2
 let high_mv = 9999
 let low_mv = -1
@@ -166,14 +167,14 @@ if (fall_h0 > half) & (fall_h1 < half)
   let high_release_mv = 1000*max(peak_rp, -peak_rn)
 end
 if (fall_l0 < half) & (fall_l1 > half)
-  let t1 = 340u - fall_li/supply
+  let t1 = 363u - fall_li/supply
   let t0 = t1 - 1u
   meas tran peak_lp max out from=$&t0 to=$&t1
   meas tran peak_ln min out from=$&t0 to=$&t1
   let low_mv = 1000*max(peak_lp, -peak_ln)
 end
 if (rise_l0 > half) & (rise_l1 < half)
-  let t1 = 342u + rise_li/supply
+  let t1 = 365u + rise_li/supply
   let t0 = t1 - 1u
   meas tran peak_sp max out from=$&t0 to=$&t1
   meas tran peak_sn min out from=$&t0 to=$&t1

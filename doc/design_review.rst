@@ -691,3 +691,70 @@ det and base saved).
 
 The reader did not run the loop, mismatch seeds, the cross corners or
 resistor corners other than typical.
+
+Review of the faster droop
+--------------------------
+
+The hold capacitor's divider fell from 8 to 5 MOhm, so the droop time
+constant fell from about 40 to 25 us (design notes, plateaus next to the low
+trip at ss). A fresh reader, with only the specification and the plan with
+that change, worked cases on paper and in a behavioural loop of its own in
+Python (ideal rectifier and comparators, 40 uVrms of input noise, no
+transistors). Its figures are from that loop and overstate how often a real
+detector follows a noise peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - P1
+     - A droop referred to vss instead of the baseline makes the ripple at
+       the 200 mV trip grow with the baseline: 7.8 % at a 100 mV baseline,
+       which lifts the low trip by 0.7 dB and lets an 11 dB span hunt.
+     - serious on the plan's words
+     - Not a fault of the circuit. The divider runs from det to base, the
+       no-signal replica's output, so the droop follows det - base.
+     - thresholds (trips read through the detector with its ripple)
+   * - P2
+     - The ripple of 3.9 % sits 1.1 points under a 5 % hysteresis, so a
+       rectifier offset of 0.92 mV makes below_low toggle once per IF period
+       in a narrow band over the low trip, and a wake-up that lands there
+       keeps ready low.
+     - moderate
+     - The ladder's low hysteresis is 15 to 19 % over the 12 seeds at ss
+       (thresholds runs of the change), far over the 5.7 % ripple that the
+       same runs read at 200 mV. The faster droop does cost trip level at
+       ss: the held value at 300 mV reads lower, the low trip rises from
+       192.0 to 223.6 mV to 196.2 to 246.1 mV, and the span falls from 12.37
+       to 11.74 dB at worst.
+     - thresholds, loop
+   * - P3
+     - With 40 uVrms of input noise, 40 mVrms at the output at code 6, an 11
+       dB span hunts between codes 5 and 6 for inputs near 0.70 mV, at either
+       droop time constant.
+     - moderate
+     - Not from this change. The edge bench rises in 2 dB steps through code
+       6's high trip with the noise on; its late plateau at ff is a listed
+       miss (edge_settled_low and edge_settled_high).
+     - edge
+   * - P4
+     - In the behavioural loop a 10 dB fall that lands at 200 mV at code 5
+       steps up 108 to 197 us later, and one seed in six is undecided after
+       400 us, so a 100 us plateau can still read unsettled.
+     - moderate
+     - Open. In the loop runs of the change at ss the steps after the falls
+       come 54.5 to 58.5 us into each plateau, 1.5 to 5.5 us before its last
+       40 us, and the runs at tt and ff settle every plateau. The margin is
+       thin and rests on three seeds.
+     - loop (settled_low, settled_high), edge
+   * - P5
+     - The plan's constant-droop fallback of 4 mV/us was not rescaled with
+       the faster proportional droop.
+     - minor
+     - The fallback is not built; the proportional droop stands.
+     - none
