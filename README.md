@@ -29,46 +29,44 @@ are not met yet are listed in signoff/pending and under Results.
 
 ## Results
 
-Every figure below comes from the CI run of 42767ec on a clean clone (this
-machine, empty HOME, `.ci/run`, 8 runs side by side), at tt (1.8 V, 27 C), ss
+Every figure below comes from the CI run of e74aa98 on a clean clone (this
+machine, empty HOME, `.ci/run`, 7 runs side by side), at tt (1.8 V, 27 C), ss
 (1.62 V, 0 C) and ff (1.98 V, 70 C), with stage 1 extracted from its layout
 (capacitance only) in every bench but loops, loops_peak and the .ac part of
-fvb, which read the stages' schematics to place their probes. The sign-off
-run of f588916 gave the same figures in every row but the three wake rows,
-whose runs at tt and ff stopped at their first en edge there. Where a row
+fvb, which read the stages' schematics to place their probes. Where a row
 has mismatch seeds (3 for the loop and thd, 12 for the thresholds) the range
 over the seeds is given. A run whose plateau never settles prints a failing
 figure, and the table says so.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 239.6 to 316.6 | 254.2 to 274.6, seed 3 unsettled | 245.9 to 288.5 |
-| settled_high | ≤ 1000 | mV | 531.7 to 824.9 | 491.5 to 826.3, seed 3 unsettled | 441.9 to 766.8 |
-| thd | ≤ -40 | dBc | -35.97 to -34.82 | -34.85 to -27.85 | -36.10 to -32.42 |
+| settled_low | ≥ 150 | mV | 243.2 to 316.6 | 273.9 to 329.8 | 245.9 to 288.5 |
+| settled_high | ≤ 1000 | mV | 531.7 to 826.6 | 490.8 to 694.8 | 441.8 to 766.7 |
+| thd | ≤ -40 | dBc | -35.97 to -34.84 | -34.85 to -27.85 | -36.10 to -32.41 |
 | attack | ≤ 20 | us | 6 to 10 | 6 to 12 | 8 to 10 |
-| wake_up | ≤ 50 | us | 47.07 to 47.82 | 50.07 to 50.82 | 47.07 to 47.82 |
-| release (stretch) | ≤ 100 | us | 30 to 46 | 32 to 86 | 36 to 44 |
+| wake_up | ≤ 50 | us | 47.07 to 47.82 | 49.07 to 50.32 | 47.07 to 47.82 |
+| release (stretch) | ≤ 100 | us | 26 to 38 | 34 to 60 | 30 to 36 |
 | function_typical | ≥ 150 and ≤ 1000 | mV | 465.0 to 465.9 | — | — |
 | function | ≥ 150 and ≤ 1000 | mV | 465.0 to 465.9 | 419.9 to 490.7 | 431.7 to 432.6 |
 | active_current | ≤ 110 | uA | 94.9 (5 mV), 107.7 (300 mV) | — | — |
 | pd_current | ≤ 100 | nA | — | — | 8.5 |
 | pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.5 |
-| noise | ≤ 40 | uVrms | 48.4 | 48.0 | 49.3 |
+| noise | ≤ 40 | uVrms | 48.5 | 48.0 | 49.3 |
 | vf_phase_margin | ≥ 45 | deg | 54.9 | 56.7 | 51.0 |
 | cf_phase_margin | ≥ 45 | deg | 54.2 | 49.6 | 59.4 |
 | cmfb_phase_margin | ≥ 45 | deg | 66.4 | 67.8 | 65.9 |
 | startup | ≤ 10 | us | 8.9 | 9.4 | 8.3 |
-| threshold_high | ≤ 1000 | mV | 791.6 to 864.2 | 857.5 to 935.6 | 730.7 to 797.8 |
-| threshold_low | ≥ 150 | mV | 174.5 to 223.6 | 192.0 to 223.6 | 155.9 to 206.4 |
-| threshold_span | ≥ 11 | dB | 11.74 to 13.28 | 12.37 to 13.07 | 11.74 to 13.62 |
+| threshold_high | ≤ 1000 | mV | 791.7 to 878.1 | 856.5 to 950.7 | 729.8 to 797.9 |
+| threshold_low | ≥ 150 | mV | 178.3 to 228.6 | 196.2 to 246.1 | 159.6 to 210.8 |
+| threshold_span | ≥ 11 | dB | 11.69 to 13.08 | 11.74 to 12.96 | 11.56 to 13.42 |
 | gain_accuracy (own) | ≤ 1 | dB | 0.04 | 0.58 | 0.62 |
-| wake_strong (own) | ≤ 100 | us | 66.3 to 70.3 | 69.3, false ready at seeds 1 and 3 | 63.3 to 68.3 |
-| loop_thd (own) | ≤ -40 | dBc | -33.8 to -30.1 | -27.9 to -25.5 | -39.0 to -32.1 |
+| wake_strong (own) | ≤ 100 | us | 65.3 to 70.3 | 68.3 to 74.3 | 63.3 to 68.3 |
+| loop_thd (own) | ≤ -40 | dBc | -33.8 to -30.4 | -29.6 to -25.2 | -39.0 to -32.1 |
 | gate_pumping (own) | ≤ 20 | mV | — | — | 2.9 |
-| clip_margin (own) | ≥ 1.05 | | 1.65 to 1.83 | 1.30 to 1.45 | 2.04 to 2.28 |
-| overload_margin (own) | ≥ 1.05 | | 1.53 to 1.71 | 1.16 to 1.32 | 1.95 to 2.22 |
-| edge_settled_low (own) | ≥ 150 | mV | one plateau steps late | one plateau steps late | one plateau steps late |
-| edge_settled_high (own) | ≤ 1000 | mV | one plateau steps late | one plateau steps late | one plateau steps late |
+| clip_margin (own) | ≥ 1.05 | | 1.65 to 1.86 | 1.28 to 1.47 | 2.04 to 2.29 |
+| overload_margin (own) | ≥ 1.05 | | 1.51 to 1.71 | 1.16 to 1.32 | 1.95 to 2.20 |
+| edge_settled_low (own) | ≥ 150 | mV | 222.1 | 320.1 | one plateau steps late |
+| edge_settled_high (own) | ≤ 1000 | mV | 738.4 | 812.3 | one plateau steps late |
 | cancel_headroom (own) | ≥ 50 | mV | -71.0 | -88.2 | -16.8 |
 | fvb_startup (own) | ≤ 10 | us | stages 2 and 3 not within 1 % at their release | same | same |
 | fvb_settled (own) | ≤ 14 | us | 13.8 | 12.6 | 12.9 |
@@ -79,9 +77,8 @@ figure, and the table says so.
 | stage1_thd (drawn stage 1) | ≤ -50 | dBc | -47.9 | -49.3 | -45.4 |
 | mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.6 | 21.6 | 41.4 |
 
-The last two rows come from the sign-off run of the sulag_stage1
-configuration on 180400d; the CI run of 5303246 printed the same stage1_thd
-range. The drawn stage 1 passes DRC and LVS
+The last two rows come from the sulag_stage1 configuration in the same CI
+run. The drawn stage 1 passes DRC and LVS
 (157 devices) and covers 66,280 um2. Its planted layout fault (a unit left
 out of each R2 branch) and the planted CMFB fault, aimed at the startup row,
 are both caught.
@@ -89,12 +86,14 @@ are both caught.
 The thd row holds at no seed: the chain's even-order cancellation rests on
 the matching of the class-AB pairs and replicas, and the nominal seed's
 -42.6 to -46.3 dBc falls to -27.8 to -36.1 over the seeds. In the loop the
-300 mV plateaus at codes 0 and 1 carry the same distortion (loop_thd). At ss
-seeds 1 and 3 ready rises during the wake-up at 300 mV while the output is
-clipped, and ss seed 3's plateaus next to the low trip step late. The edge
-bench has one plateau at each corner that steps inside its last 40 us. The wake-up at 5 mV takes 50.07 to
-50.82 us at ss against 50. Every open row is listed with its reason in
-signoff/pending, which CI prints.
+300 mV plateaus at codes 0 and 1 carry the same distortion (loop_thd). The
+detector's droop of 25 us (design notes, plateaus next to the low trip at ss)
+lets every loop plateau settle and keeps ready low until the strong wake-up
+has left the clip, at the cost of 0.6 dB of threshold span at ss. The edge
+bench still has one plateau at ff, within 1 dB of the high trip, that steps
+inside its last 40 us, and the wake-up at 5 mV takes 49.07 to 50.32 us at ss
+against 50. Every open row is listed with its reason in signoff/pending,
+which CI prints.
 
 The peak rows are measured on the schematics. At the 800 mV peak stage 1's
 class-AB pair carries 33 to 45 uA against 0.8 to 2.2 uA at idle, so its
@@ -108,45 +107,48 @@ measured, because the probes are placed by device name.
 
 ### Against the plan's budgets
 
-| budget | plan | CI run of 42767ec (tt unless stated) |
+| budget | plan | CI run of e74aa98 (tt unless stated) |
 |---|---|---|
 | current at 5 mV input | 80 uA | 94.9 uA |
 | current at 300 mV input | 92 uA | 107.7 uA (limit 110) |
 | input noise at code 6 | 34 uVrms | 48.0 to 49.3 uVrms (49.3 at ff, 70 C) |
 | THD of one stage at 800 mV | -53 dBc | stage 1 drawn -45.4 to -49.3 dBc |
 | power-down at ff, 70 C | 20 nA | 8.5 nA (limit 100) |
-| whole run | 150 core-minutes | about 589 core-minutes of bench runs, 83.0 minutes of wall time for .ci/run |
+| whole run | 150 core-minutes | 224.7 core-minutes of bench runs, 35.4 minutes of wall time for .ci/run with 7 runs side by side |
 
 ### Run time
 
 Each ngspice run uses one thread. The times are each bench's runs in the CI
-run of 42767ec on a clean clone (this machine, empty HOME, 8 runs side by
-side), from each run folder's first file to its last.
+run of e74aa98 on a clean clone (this machine, empty HOME, 7 runs side by
+side), from the start of each run's log to the last file that the run wrote.
 
 | bench | runs | minutes | slowest run | minutes in signoff/sulag.toml |
 |---|---|---|---|---|
-| loop | 9 | 184.7 | 22.5 (ss seed 2) | 45 |
-| thresholds | 36 | 156.0 | 5.0 | 13 |
-| thd | 12 | 67.3 | 7.1 | 16 |
-| loops | 3 | 51.1 | 18.3 | 46 |
-| edge | 3 | 47.2 | 16.2 | 33 |
-| wake | 3 | 25.0 | 8.5 | 21 |
-| loops_peak | 3 | 21.4 | 9.6 | 20 |
-| step | 3 | 11.7 | 4.0 | 8 |
-| supply | 2 | 10.1 | 5.3 | 11 |
-| fvb | 3 | 7.5 | 3.5 | 7 |
-| startup | 3 | 4.1 | 1.4 | 4 |
-| noise | 3 | 2.4 | 1.0 | 3 |
-| pumping | 1 | 0.6 | 0.6 | 2 |
-| all benches | 81 | 589.2 | | |
+| loop | 9 | 88.2 | 10.6 (ff seed 3) | 22 |
+| thresholds | 36 | 33.2 | 1.1 | 3 |
+| thd | 12 | 27.6 | 3.2 | 7 |
+| edge | 3 | 22.8 | 7.6 | 16 |
+| wake | 3 | 14.8 | 5.0 | 10 |
+| loops | 3 | 14.7 | 5.2 | 11 |
+| loops_peak | 3 | 6.3 | 3.1 | 7 |
+| supply | 2 | 5.6 | 2.9 | 6 |
+| step | 3 | 5.6 | 1.9 | 4 |
+| fvb | 3 | 2.5 | 1.0 | 2 |
+| startup | 3 | 2.2 | 0.8 | 2 |
+| noise | 3 | 1.1 | 0.4 | 1 |
+| pumping | 1 | 0.1 | 0.1 | 1 |
+| all benches | 81 | 224.7 | | |
 
-The whole .ci/run took 83.0 minutes of wall time and 596 minutes of user CPU
-time, against 45 minutes and 150 core-minutes (listed as ci_time in
-signoff/pending); 143 tests passed, and both configurations ended in
+The stage1 bench of signoff/sulag_stage1.toml took 0.6 minutes at worst (2 in
+that file). The whole .ci/run took 35.4 minutes of wall time and 224 minutes
+of user CPU time, against 45 minutes and 150 core-minutes (listed as ci_time
+in signoff/pending); 151 tests passed, and both configurations ended in
 SIGNOFF OPEN with both planted faults caught. Each bench's minutes are twice
-its slowest run in this run or in the sign-off run of f588916, whichever is
-longer (loops 22.6 minutes there). .ci/run lets signoff take every core that
-the machine reports.
+its slowest run, rounded up. .ci/run measures how many runs the machine can
+take side by side (scripts/cores.py: one short spin alone and as many as the
+machine reports at once) and passes that count to `signoff run -j`; this
+machine reported 8 cores and gave 7 in that run. On a machine with 2 usable
+cores the bench runs alone would take about 113 minutes.
 
 ## Commands
 
@@ -154,7 +156,7 @@ the machine reports.
 |---|---|
 | `make wake` | the wake-up bench at tt: prints its figures and writes build/wake_tt.png, the output envelope of the first wake-up with the gain code and ready |
 | `make test` | builds the controller image and the gm/ID tables, then runs the project's tests (pytest). `.ci/run` calls it |
-| `make signoff` | `signoff run signoff/sulag.toml`, every bench at every corner and the planted fault (about 80 minutes with 8 runs side by side) |
+| `make signoff` | `signoff run signoff/sulag.toml`, every bench at every corner and the planted fault (about 35 minutes with 7 runs side by side) |
 | `make gmid` | gm/ID, current density, ft and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff in build/gmid |
 | `make layout` | draws stage 1 into build/layout/sulag_stage1.gds, prints its area and redraws doc/sulag_stage1_layout.png |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss devices with low R and C, ff devices with high R and C), from build/crossings.toml, log in build/crossings.log |
