@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 CTRL_SOURCES = rtl/sulag_ctrl_cosim.sv rtl/sulag_ctrl.sv
 
-.PHONY: all test clean gmid wake signoff layout crossings
+.PHONY: all test clean gmid wake signoff layout crossings flow routed-tb cosim-routed
 
 all: build/sulag_ctrl.vvp gmid layout
 
@@ -36,6 +36,29 @@ wake: all
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# The controller through the stock OpenROAD flow, and its routed netlist at
+# zero delay in the controller bench and in the wake-up co-simulation
+HD_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+ROUTED = build/flow/flow/results/sky130hd/sulag_ctrl/base/6_final.v
+ROUTED_SOURCES = $(ROUTED) $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=build/flow $(PYTHON) benches/flow.py
+
+$(ROUTED):
+	$(MAKE) flow
+
+routed-tb: $(ROUTED)
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ctrl_tb -o build/ctrl_tb_routed.vvp benches/ctrl_tb.sv $(ROUTED_SOURCES)
+	vvp -n build/ctrl_tb_routed.vvp | tail -3
+
+# The co-simulation image is swapped for the routed one for one wake run, then rebuilt from RTL.
+cosim-routed: all $(ROUTED)
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sulag_ctrl_cosim -o build/sulag_ctrl.vvp rtl/sulag_ctrl_cosim.sv $(ROUTED_SOURCES)
+	signoff sim signoff/sulag.toml wake --corner tt; status=$$?; \
+	$(IVERILOG) -g2012 -Wall -s sulag_ctrl_cosim -o build/sulag_ctrl.vvp $(CTRL_SOURCES); exit $$status
 
 signoff: all
 	signoff run signoff/sulag.toml

@@ -2,7 +2,7 @@ import pathlib
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "tests" / "ctrl_tb.sv", ROOT / "rtl" / "sulag_ctrl.sv"]
+SOURCES = [ROOT / "benches" / "ctrl_tb.sv", ROOT / "rtl" / "sulag_ctrl.sv"]
 
 
 def figures(text):

@@ -78,7 +78,14 @@ module ctrl_tb;
       $display("FAIL at %0t, sample %0d: %s", $realtime, sample_count, what);
   endtask
 
+  function automatic int unknown_bits(input logic [17:0] value);
+    unknown_bits = 0;
+    for (int i = 0; i < 18; i++)
+      if (value[i] !== 1'b0 && value[i] !== 1'b1) unknown_bits++;
+  endfunction
+
   task automatic expect_outputs(input logic [17:0] wanted, input string where);
+    unknown_outputs += unknown_bits(outputs);
     if (outputs !== wanted)
       fail($sformatf("%s: outputs %b, expected %b", where, outputs, wanted));
   endtask
@@ -254,7 +261,7 @@ module ctrl_tb;
     sample_count++;
     if (checking) begin
       if ($isunknown(outputs)) begin
-        unknown_outputs++;
+        unknown_outputs += unknown_bits(outputs);
         fail($sformatf("unknown output %b", outputs));
       end
       check_arrays("sample");

@@ -159,6 +159,9 @@ cores the bench runs alone would take about 113 minutes.
 | `make signoff` | `signoff run signoff/sulag.toml`, every bench at every corner and the planted fault (about 35 minutes with 7 runs side by side) |
 | `make gmid` | gm/ID, current density, ft and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff in build/gmid |
 | `make layout` | draws stage 1 into build/layout/sulag_stage1.gds, prints its area and redraws doc/sulag_stage1_layout.png |
+| `make flow` | the controller through the stock OpenROAD flow into build/flow, with its figures |
+| `make routed-tb` | the controller bench on the routed netlist at zero delay |
+| `make cosim-routed` | the wake-up bench at tt with the routed netlist in the co-simulation image, which is rebuilt from RTL afterwards |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss devices with low R and C, ff devices with high R and C), from build/crossings.toml, log in build/crossings.log |
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
@@ -242,6 +245,35 @@ node of each bracket the most significant bit, so the A-device lists
 The input adc_bridge has both thresholds at vdd/2, because an unknown level on
 clk would count as a second rising edge.
 
+The controller bench (benches/ctrl_tb.sv) drives the comparator inputs from a
+script: wake-ups, steps up and down, both comparators at once, en dropped in
+every phase and the clock stopped with en low and high. It checks the phase
+order, the code map, make-before-break, the lower-first order between codes 4
+and 5, the persistence and ready, and counts every output bit that is X or Z.
+The logic bench (benches/logic.py) runs it in Icarus and prints that count for
+logic_reset. Its comparator inputs do not come from the loop model yet, so it
+prints no failures figure for logic_bench.
+
+The flow bench (benches/flow.py) takes the controller through the kit's stock
+OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) with the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a 5 %
+derate, 1 ns of setup uncertainty and a 0.1 ns hold margin, and reads the
+routing violations and worst slacks from the flow's metrics. The 1 MHz clock
+gives 200 ns to each of the inputs and outputs, so setup slack is large. The
+routed netlist passes the controller bench at zero delay (`make routed-tb`)
+and can replace the RTL in the co-simulation (`make cosim-routed`), where the
+wake bench at tt gave the RTL's figures (47.07 to 47.82 us, 465.0 to 465.9 mV).
+
+| figure | value |
+|---|---|
+| routing and antenna violations | 0 |
+| worst setup slack | 597.1 ns |
+| worst hold slack | 0.10 ns |
+
+The figures are from `signoff sim signoff/sulag.toml logic flow` on the
+commit that added the flow bench; the logic bench printed 0 unknown output
+bits in the same run.
+
 ## Benches
 
 All benches are plain ngspice decks in benches/, run by signoff at tt (1.8 V,
@@ -265,6 +297,8 @@ printed beside it.
 | startup | sulag_core from a supply ramped in 10 us, bias released at 20 us | startup |
 | fvb | a command bench (benches/fvb.py): sulag_core woken from power-down with the controller's reset timing, then each fvb generator opened at the gates fvb drives, .ac by double injection with the resets closed and open | fvb_startup, fvb_settled, fvb_phase_margin |
 | thresholds | a driven source into the detector, comparators and bias, a slow amplitude ramp, and beside them a stage 3 of its own at 20 dB clipped by 1 V peak differential and read by a second detector, 12 mismatch seeds | threshold_high, threshold_low, threshold_span, clip_margin, overload_margin |
+| logic | a command bench (benches/logic.py): the controller bench in Icarus on the RTL, no corners | logic_reset |
+| flow | a command bench (benches/flow.py): the stock OpenROAD flow on sky130hd at its slow and fast corners, no analog corners | flow_routed, flow_setup_slack, flow_hold_slack |
 | stage1 (signoff/sulag_stage1.toml) | the drawn stage 1 alone, extracted, at 0 and 20 dB at 800 mV output, loaded by a stage 2, 1 kOhm source per side, mute measured before release | stage1_thd, mute_attenuation |
 
 A plateau of the loop counts as settled when ready is high and the code has
