@@ -274,6 +274,11 @@ The figures are from `signoff sim signoff/sulag.toml logic flow` on the
 commit that added the flow bench; the logic bench printed 0 unknown output
 bits in the same run.
 
+A planted logic fault (tests/faults/settled_without_reset.patch) leaves the
+settled register out of the sequencer's reset, so ready is unknown after reset;
+the logic bench counted 33 unknown output bits with it, where the design gives
+none.
+
 ## Benches
 
 All benches are plain ngspice decks in benches/, run by signoff at tt (1.8 V,
