@@ -15,6 +15,8 @@ import measure  # noqa: E402
 import post_loop  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
+COLOURS = {"tt": "C0", "ss": "C3", "ff": "C2"}
+LABELS = {corner: f"corner {corner}" for corner in CORNERS}
 VDD = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
 IF_HZ = 500e3
 CODES = range(7)
@@ -74,13 +76,12 @@ def plot_thd(run, path):
     for corner, marker in zip(CORNERS, "osd"):
         for index, folder in enumerate(samples(run, "thd", corner)):
             values = figures(folder / "post.log")
-            label = corner if index == 0 else None
-            gain.plot(CODES, [values[f"gain_code{code}_db"] for code in CODES], marker,
-                      label=label, markersize=4, fillstyle="none")
-            thd.plot(CODES, [values[f"thd_code{code}_dbc"] for code in CODES], marker,
-                     label=label, markersize=4, fillstyle="none")
+            label = LABELS[corner] if index == 0 else None
+            style = dict(color=COLOURS[corner], label=label, markersize=4, fillstyle="none")
+            gain.plot(CODES, [values[f"gain_code{code}_db"] for code in CODES], marker, **style)
+            thd.plot(CODES, [values[f"thd_code{code}_dbc"] for code in CODES], marker, **style)
     gain.set_xlabel("code")
-    gain.set_ylabel("gain error, dB")
+    gain.set_ylabel("gain, dB")
     thd.axhline(-40, color="0.5", linewidth=0.8)
     thd.set_xlabel("code")
     thd.set_ylabel("THD at 800 mV, dBc")
@@ -100,7 +101,6 @@ def plot_thresholds(run, path):
         axis.plot(spread, high, "^", color="C3", markersize=4, label="high trip" if position == 0 else None)
         axis.plot(spread, low, "v", color="C0", markersize=4, label="low trip" if position == 0 else None)
     axis.axhspan(150, 1000, color="0.93")
-    axis.set_yscale("log")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylabel("trip, mV peak output")
     axis.legend(fontsize=7)
@@ -122,7 +122,7 @@ def plot_settled(run, path):
                 points.append((float(np.median(data["v(env)"][middle])), values[f"plateau{plateau}_mv"]))
             inputs, outputs = zip(*points)
             axis.plot(np.array(inputs) * 1e3, outputs, marker, markersize=4, fillstyle="none",
-                      label=corner if index == 0 else None)
+                      color=COLOURS[corner], label=LABELS[corner] if index == 0 else None)
     axis.axhspan(150, 1000, color="0.93")
     axis.set_xscale("log")
     axis.set_xlabel("input, mV peak")
