@@ -27,6 +27,10 @@ with its R1 and R2 array is also drawn by a gdstk script (layout/), extracted
 with its capacitance and simulated in every whole-circuit bench. The rows that
 are not met yet are listed in signoff/pending and under Results.
 
+The datasheet, with the pins, the operating conditions, the electrical
+characteristics over the corners and seeds and the main curves, is
+doc/datasheet.rst.
+
 ## Results
 
 Every figure below comes from the CI run of e74aa98 on a clean clone (this
@@ -36,7 +40,9 @@ machine, empty HOME, `.ci/run`, 7 runs side by side), at tt (1.8 V, 27 C), ss
 fvb, which read the stages' schematics to place their probes. Where a row
 has mismatch seeds (3 for the loop and thd, 12 for the thresholds) the range
 over the seeds is given. A run whose plateau never settles prints a failing
-figure, and the table says so.
+figure, and the table says so. The CI run of 66ef66e, which added the logic
+and flow benches, repeated every figure and gave the last four rows of the
+table.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -76,12 +82,16 @@ figure, and the table says so.
 | crest_ringing (own) | ≤ 1 | mV | 0.014 | 0.19 | 0.002 |
 | stage1_thd (drawn stage 1) | ≤ -50 | dBc | -47.9 | -49.3 | -45.4 |
 | mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.6 | 21.6 | 41.4 |
+| logic_reset | ≤ 0 | bits | 0 (RTL, no corners) | — | — |
+| flow_routed | ≤ 0 | | 0 (routed, slow and fast Liberty) | — | — |
+| flow_setup_slack | ≥ 0 | ns | 597.1 | — | — |
+| flow_hold_slack | ≥ 0 | ns | 0.10 | — | — |
 
-The last two rows come from the sulag_stage1 configuration in the same CI
-run. The drawn stage 1 passes DRC and LVS
-(157 devices) and covers 66,280 um2. Its planted layout fault (a unit left
-out of each R2 branch) and the planted CMFB fault, aimed at the startup row,
-are both caught.
+The two stage 1 rows come from the sulag_stage1 configuration in the same CI
+run. The drawn stage 1 passes DRC and LVS (157 devices) and covers
+66,280 um2. Its planted layout fault (a unit left out of each R2 branch), the
+planted CMFB fault aimed at the startup row and the planted logic fault
+aimed at logic_reset are all caught in the CI run of 66ef66e.
 
 The thd row holds at no seed: the chain's even-order cancellation rests on
 the matching of the class-AB pairs and replicas, and the nominal seed's
@@ -149,6 +159,12 @@ take side by side (scripts/cores.py: one short spin alone and as many as the
 machine reports at once) and passes that count to `signoff run -j`; this
 machine reported 8 cores and gave 7 in that run. On a machine with 2 usable
 cores the bench runs alone would take about 113 minutes.
+
+The CI run of 66ef66e, with the logic and flow benches added (flow 1.8
+minutes, logic under 0.1), took 29.9 minutes of wall time with 8 runs side by
+side, 212.7 minutes of user CPU and 214.4 core-minutes of bench runs; 162
+tests passed, and both configurations ended in SIGNOFF OPEN with the three
+planted faults caught. No bench's slowest run there exceeded half its minutes.
 
 ## Commands
 
@@ -270,14 +286,13 @@ wake bench at tt gave the RTL's figures (47.07 to 47.82 us, 465.0 to 465.9 mV).
 | worst setup slack | 597.1 ns |
 | worst hold slack | 0.10 ns |
 
-The figures are from `signoff sim signoff/sulag.toml logic flow` on the
-commit that added the flow bench; the logic bench printed 0 unknown output
-bits in the same run.
+The figures are from the CI run of 66ef66e, where the logic bench counted no
+unknown output bit.
 
 A planted logic fault (tests/faults/settled_without_reset.patch) leaves the
-settled register out of the sequencer's reset, so ready is unknown after reset;
-the logic bench counted 33 unknown output bits with it, where the design gives
-none.
+settled register out of the sequencer's reset, so ready is unknown after
+reset. A run of benches/logic.py on a patched copy counted 33 unknown output
+bits, and the CI run of 66ef66e caught the fault through logic_reset.
 
 ## Benches
 
