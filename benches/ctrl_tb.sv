@@ -202,7 +202,7 @@ module ctrl_tb;
         last_to       = gain_code;
         steps_done++;
         in_step       = 1'b0;
-        hold_expected = (code_lines(last_from) >> 6 != code_lines(last_to) >> 6) ? 5 : 1;
+        hold_expected = (code_lines(last_from) >> 6 != code_lines(last_to) >> 6) ? 4 : 1;
         acquired      = 1'b1;
         hold_active   = 1'b1;
         hold_count    = 0;
@@ -291,7 +291,7 @@ module ctrl_tb;
     plan_add(pack(1, 1, 3'b000, code_lines(0), 1, 0, 0), 1);                     // stage 3 released
     plan_add(pack(1, 0, 3'b000, code_lines(0), 1, 0, 0), 1);                     // unmute
     plan_add(pack(1, 0, 3'b000, code_lines(0) | code_lines(6), 1, 0, 0), 1);     // acquire overlap
-    plan_add(pack(1, 0, 3'b000, code_lines(6), 1, 0, 6), 5);                     // acquire discharge, long hold
+    plan_add(pack(1, 0, 3'b000, code_lines(6), 1, 0, 6), 4);                     // acquire discharge, long hold
     plan_add(pack(1, 0, 3'b000, code_lines(6), 0, 0, 6), 6);                     // wait, four quiet
     plan_add(pack(1, 0, 3'b000, code_lines(6), 0, 1, 6), 4);                     // ready
     for (int i = 0; i < plan_length; i++)

@@ -27,7 +27,7 @@ module sulag_ctrl (
   localparam logic [3:0] BIAS_CYCLES    = 4'd10;
   localparam logic [3:0] RELEASE_CYCLES = 4'd1;
   localparam logic [3:0] SHORT_HOLD     = 4'd1;
-  localparam logic [3:0] LONG_HOLD      = 4'd5;
+  localparam logic [3:0] LONG_HOLD      = 4'd4;
   localparam logic [3:0] BLIND_CYCLES   = 4'd3;
   localparam logic [3:0] PERSISTENCE    = 4'd15;   // one less than the 16 samples needed
   localparam logic [1:0] QUIET_CYCLES   = 2'd3;    // one less than the 4 samples needed

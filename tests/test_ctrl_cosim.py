@@ -27,23 +27,23 @@ EVENTS = [
     (18.5, "mute", 0),
     (19.5, "s1_g20", 1), (19.5, "s2_g20", 1), (19.5, "s3_g20", 1),
     (20.5, "s1_g0", 0), (20.5, "s2_g0", 0), (20.5, "s3_g0", 0), (20.5, "gain_code", 6),
-    (25.5, "discharge", 0),
+    (24.5, "discharge", 0),
     # above_high from 20.2 to 37.2 us
-    (28.5, "s2_g10", 1),
-    (29.5, "s2_g20", 0), (29.5, "gain_code", 5), (29.5, "discharge", 1),
-    (30.5, "discharge", 0),
-    (33.5, "s1_g0", 1),
-    (34.5, "s1_g20", 0),
-    (35.5, "s2_g20", 1),
-    (36.5, "s2_g10", 0), (36.5, "gain_code", 4), (36.5, "discharge", 1),
-    (41.5, "discharge", 0),
-    (47.5, "ready", 1),
+    (27.5, "s2_g10", 1),
+    (28.5, "s2_g20", 0), (28.5, "gain_code", 5), (28.5, "discharge", 1),
+    (29.5, "discharge", 0),
+    (32.5, "s1_g0", 1),
+    (33.5, "s1_g20", 0),
+    (34.5, "s2_g20", 1),
+    (35.5, "s2_g10", 0), (35.5, "gain_code", 4), (35.5, "discharge", 1),
+    (39.5, "discharge", 0),
+    (45.5, "ready", 1),
     # below_low from 60.2 to 85.2 us
     (77.5, "s2_g10", 1),
     (78.5, "s2_g20", 0),
     (79.5, "s1_g20", 1),
     (80.5, "s1_g0", 0), (80.5, "gain_code", 5), (80.5, "discharge", 1),
-    (85.5, "discharge", 0),
+    (84.5, "discharge", 0),
     # below_low from 95.2 us, then ignored at code 6
     (112.5, "s2_g20", 1),
     (113.5, "s2_g10", 0), (113.5, "gain_code", 6), (113.5, "discharge", 1),
@@ -163,7 +163,7 @@ def test_check_trace_catches_break_before_make():
 def test_check_trace_catches_short_hold():
     table = synthetic_table()
     time = table["time"]
-    table["discharge"][(time > 40.5e-6) & (time < 41.6e-6)] = 0.0
+    table["discharge"][(time > 38.5e-6) & (time < 39.6e-6)] = 0.0
     assert any("discharge" in problem for problem in check_trace(table))
 
 

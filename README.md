@@ -249,7 +249,7 @@ The wake-up runs off (2 cycles after en), bias (10), reset release of stages
 1, 2 and 3 (1 each), unmute (1), then code 6 with a discharge pulse and a
 3-cycle wait. above_high steps the code down and below_low held for 16 cycles
 steps it up. After a step that changes stage 1 (between codes 4 and 5) the
-discharge is held for 5 cycles instead of 1, so that stage 1's offset step dies
+discharge is held for 4 cycles instead of 1, so that stage 1's offset step dies
 in the couplings before the comparators are believed again. Between codes 4
 and 5 the stage that lowers the gain switches first, and each branch change is
 make-before-break. ready rises after 4 cycles with no comparator asserted.
