@@ -445,7 +445,8 @@ figures in the last column are from the run of 59e35ed, stage 1 extracted.
      - Open. The wake bench gave 46.1 to 49.8 us, the worst at ss, so the
        row held with 0.2 us to spare; in the CI run of 42767ec it gives
        50.07 to 50.82 us at ss, so the row misses. Saving a cycle in the
-       sequence needs its own review.
+       sequence needs its own review. The 4-cycle hold (review of the
+       shorter stage-1 hold) brings it to 47.07 to 47.82 us at ss.
      - wake (wake_up); pending (sulag:spec:wake_up)
    * - R4
      - A minimum transmission gate is 0.5 to 2.4 MOhm at ss, 1.62 V, 0 C
@@ -758,3 +759,77 @@ detector follows a noise peak.
      - minor
      - The fallback is not built; the proportional droop stands.
      - none
+
+Review of the shorter stage-1 hold
+----------------------------------
+
+After a step that changes stage 1 (the acquire step and any step between
+codes 4 and 5) the controller now holds the discharge 4 cycles instead of 5,
+so that the wake-up at 5 mV meets its 50 us at ss (design notes, wake-up at
+5 mV with a 4-cycle hold). A fresh reader, with only the specification and
+the plan with that change, worked cases on paper and in a numpy model of the
+two stage couplings, the detector coupling and the 25 us droop, with coupling
+corners at the plan's upper bound. Its model puts the residual that the
+detector holds at the release at 10.8 % of the output offset step with 4
+cycles against 5.6 % with 5, so it halves the stage-1 offset that each case
+below tolerates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - H1
+     - The hold is sized on one coupling's decay, but the cascade of three
+       couplings undershoots and the peak hold keeps what it sees at the
+       release; with slower couplings (corners near 70 kHz) 2 mV of offset
+       breaks the 5 mV wake-up.
+     - serious
+     - Open on paper. The coupling corners are not bounded from below in the
+       plan; the transistor runs below stand in for them.
+     - edge, wake with offset
+   * - H2
+     - Above 3.1 mV of stage-1 offset (1.8 mV with the high trip at its
+       limit) the 5 to 4 step of the 5 mV wake-up reads a false above_high,
+       steps to code 3 and takes about 73 us.
+     - serious
+     - Not seen on transistors. Copies of the wake bench at ss with 4.2 mV
+       of DC difference at the source (three sigma of stage 1's offset) in
+       both polarities end at code 4 in all three IF phases, 46.07 to
+       47.82 us; the same copies with the 5-cycle hold give 49.07 to
+       50.32 us. The reader's proposal (stage 1 at 20 dB from code 3 up) is
+       a change of the code map, not taken.
+     - wake copies with offset (design notes)
+   * - H3
+     - Hunting between codes 4 and 5 near 2 mV input above 5.4 mV of offset
+       (2.8 mV at the 11 dB ratio floor).
+     - serious
+     - The edge bench runs this transition with 4.2 mV of offset at every
+       corner.
+     - edge
+   * - H4
+     - Stage 1 may switch last in a step from 4 to 5, so the hold would
+       start before its change.
+     - moderate
+     - Not a fault of the controller. The hold starts when the step's last
+       branch opens, and the controller bench checks the hold length from
+       that cycle.
+     - logic (controller bench)
+   * - H5
+     - A 10 dB rise from 1.26 to 4 mV at code 5 lands at code 4, and above
+       4.1 mV of offset a false step to code 3 leaves the output at 126 mV
+       with ready high.
+     - serious
+     - Open. No bench has that rise with the offset applied.
+     - none yet
+   * - H6
+     - Only the edge bench applies an offset, in one polarity, and the wake
+       bench has no mismatch.
+     - serious
+     - Open as a bench gap; the wake copies above cover the 5 mV wake-up at
+       ss in both polarities by hand.
+     - edge, wake copies
