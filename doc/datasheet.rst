@@ -103,7 +103,7 @@ capacitors) and ff (1.98 V, 70 C, low resistors and capacitors).
 Electrical characteristics
 --------------------------
 
-Every figure is from the CI run of 66ef66e on a clean clone (this machine,
+Every figure is from the CI run of 56acd80 on a clean clone (this machine,
 empty HOME, `.ci/run`). Min and max are
 taken over the three corners and, where a row has them, the mismatch seeds
 (3 for the loop and thd benches, 12 for the thresholds); typical is the range
@@ -124,8 +124,8 @@ built.
      - Limit
      - Bench, source
    * - Settled output, 0.5 to 300 mV input (mV peak)
-     - 243.2
-     - 243.2 to 826.6
+     - 243.5
+     - 243.5 to 826.6
      - 826.6
      - 150 to 1000
      - loop, extracted
@@ -160,15 +160,15 @@ built.
      - 100 (stretch)
      - loop, extracted
    * - Wake-up to ready at 5 mV input (us)
-     - 47.07
-     - 47.07 to 47.82
-     - 50.32
-     - 50 (missed at ss)
+     - 45.07
+     - 45.07 to 45.82
+     - 47.82
+     - 50
      - wake, extracted
    * - Wake-up to ready at 300 mV input (us)
-     - 63.3
-     - 65.3 to 70.3
-     - 74.3
+     - 61.3
+     - 64.3 to 68.3
+     - 71.3
      - 100
      - loop, extracted
    * - Output after wake-up at 5 mV input (mV peak)
@@ -257,7 +257,7 @@ built.
      - flow, routed
    * - Controller setup and hold slack, slow and fast corners (ns)
      -
-     - 597.1 and 0.10
+     - 597.1 and 0.09
      -
      - 0
      - flow, routed

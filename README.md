@@ -33,24 +33,23 @@ doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from the CI run of e74aa98 on a clean clone (this
-machine, empty HOME, `.ci/run`, 7 runs side by side), at tt (1.8 V, 27 C), ss
+Every figure below comes from the CI run of 56acd80 on a clean clone (this
+machine, empty HOME, `.ci/run`, 5 runs side by side), at tt (1.8 V, 27 C), ss
 (1.62 V, 0 C) and ff (1.98 V, 70 C), with stage 1 extracted from its layout
 (capacitance only) in every bench but loops, loops_peak and the .ac part of
 fvb, which read the stages' schematics to place their probes. Where a row
 has mismatch seeds (3 for the loop and thd, 12 for the thresholds) the range
 over the seeds is given. A run whose plateau never settles prints a failing
-figure, and the table says so. The CI run of 66ef66e, which added the logic
-and flow benches, repeated every figure and gave the last four rows of the
-table.
+figure, and the table says so. The CI run of 3156dac gave the same figures
+in every row.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 243.2 to 316.6 | 273.9 to 329.8 | 245.9 to 288.5 |
-| settled_high | ≤ 1000 | mV | 531.7 to 826.6 | 490.8 to 694.8 | 441.8 to 766.7 |
+| settled_low | ≥ 150 | mV | 243.5 to 316.5 | 273.9 to 329.9 | 245.8 to 288.5 |
+| settled_high | ≤ 1000 | mV | 531.7 to 826.6 | 490.8 to 695.7 | 441.8 to 766.7 |
 | thd | ≤ -40 | dBc | -35.97 to -34.84 | -34.85 to -27.85 | -36.10 to -32.41 |
 | attack | ≤ 20 | us | 6 to 10 | 6 to 12 | 8 to 10 |
-| wake_up | ≤ 50 | us | 47.07 to 47.82 | 49.07 to 50.32 | 47.07 to 47.82 |
+| wake_up | ≤ 50 | us | 45.07 to 45.82 | 47.07 to 47.82 | 45.07 to 45.82 |
 | release (stretch) | ≤ 100 | us | 26 to 38 | 34 to 60 | 30 to 36 |
 | function_typical | ≥ 150 and ≤ 1000 | mV | 465.0 to 465.9 | — | — |
 | function | ≥ 150 and ≤ 1000 | mV | 465.0 to 465.9 | 419.9 to 490.7 | 431.7 to 432.6 |
@@ -66,7 +65,7 @@ table.
 | threshold_low | ≥ 150 | mV | 178.3 to 228.6 | 196.2 to 246.1 | 159.6 to 210.8 |
 | threshold_span | ≥ 11 | dB | 11.69 to 13.08 | 11.74 to 12.96 | 11.56 to 13.42 |
 | gain_accuracy (own) | ≤ 1 | dB | 0.04 | 0.58 | 0.62 |
-| wake_strong (own) | ≤ 100 | us | 65.3 to 70.3 | 68.3 to 74.3 | 63.3 to 68.3 |
+| wake_strong (own) | ≤ 100 | us | 64.3 to 68.3 | 65.3 to 71.3 | 61.3 to 66.3 |
 | loop_thd (own) | ≤ -40 | dBc | -33.8 to -30.4 | -29.6 to -25.2 | -39.0 to -32.1 |
 | gate_pumping (own) | ≤ 20 | mV | — | — | 2.9 |
 | clip_margin (own) | ≥ 1.05 | | 1.65 to 1.86 | 1.28 to 1.47 | 2.04 to 2.29 |
@@ -85,13 +84,13 @@ table.
 | logic_reset | ≤ 0 | bits | 0 (RTL, no corners) | — | — |
 | flow_routed | ≤ 0 | | 0 (routed, slow and fast Liberty) | — | — |
 | flow_setup_slack | ≥ 0 | ns | 597.1 | — | — |
-| flow_hold_slack | ≥ 0 | ns | 0.10 | — | — |
+| flow_hold_slack | ≥ 0 | ns | 0.09 | — | — |
 
 The two stage 1 rows come from the sulag_stage1 configuration in the same CI
 run. The drawn stage 1 passes DRC and LVS (157 devices) and covers
 66,280 um2. Its planted layout fault (a unit left out of each R2 branch), the
 planted CMFB fault aimed at the startup row and the planted logic fault
-aimed at logic_reset are all caught in the CI run of 66ef66e.
+aimed at logic_reset are all caught in the CI run of 56acd80.
 
 The thd row holds at no seed: the chain's even-order cancellation rests on
 the matching of the class-AB pairs and replicas, and the nominal seed's
@@ -101,8 +100,9 @@ detector's droop of 25 us (design notes, plateaus next to the low trip at ss)
 lets every loop plateau settle and keeps ready low until the strong wake-up
 has left the clip, at the cost of 0.6 dB of threshold span at ss. The edge
 bench still has one plateau at ff, within 1 dB of the high trip, that steps
-inside its last 40 us, and the wake-up at 5 mV takes 49.07 to 50.32 us at ss
-against 50. Every open row is listed with its reason in signoff/pending,
+inside its last 40 us. The stage-1 discharge hold of 4 cycles (design notes,
+wake-up at 5 mV with a 4-cycle hold) brings the wake-up at 5 mV to 47.82 us
+at ss at worst. Every open row is listed with its reason in signoff/pending,
 which CI prints.
 
 The peak rows are measured on the schematics. At the 800 mV peak stage 1's
@@ -117,54 +117,53 @@ measured, because the probes are placed by device name.
 
 ### Against the plan's budgets
 
-| budget | plan | CI run of e74aa98 (tt unless stated) |
+| budget | plan | CI run of 56acd80 (tt unless stated) |
 |---|---|---|
 | current at 5 mV input | 80 uA | 94.9 uA |
 | current at 300 mV input | 92 uA | 107.7 uA (limit 110) |
 | input noise at code 6 | 34 uVrms | 48.0 to 49.3 uVrms (49.3 at ff, 70 C) |
 | THD of one stage at 800 mV | -53 dBc | stage 1 drawn -45.4 to -49.3 dBc |
 | power-down at ff, 70 C | 20 nA | 8.5 nA (limit 100) |
-| whole run | 150 core-minutes | 224.7 core-minutes of bench runs, 35.4 minutes of wall time for .ci/run with 7 runs side by side |
+| whole run | 150 core-minutes | 222.5 core-minutes of bench runs, 47.1 minutes of wall time for .ci/run with 5 runs side by side |
 
 ### Run time
 
 Each ngspice run uses one thread. The times are each bench's runs in the CI
-run of e74aa98 on a clean clone (this machine, empty HOME, 7 runs side by
+run of 56acd80 on a clean clone (this machine, empty HOME, 5 runs side by
 side), from the start of each run's log to the last file that the run wrote.
 
 | bench | runs | minutes | slowest run | minutes in signoff/sulag.toml |
 |---|---|---|---|---|
-| loop | 9 | 88.2 | 10.6 (ff seed 3) | 22 |
-| thresholds | 36 | 33.2 | 1.1 | 3 |
-| thd | 12 | 27.6 | 3.2 | 7 |
-| edge | 3 | 22.8 | 7.6 | 16 |
-| wake | 3 | 14.8 | 5.0 | 10 |
-| loops | 3 | 14.7 | 5.2 | 11 |
-| loops_peak | 3 | 6.3 | 3.1 | 7 |
-| supply | 2 | 5.6 | 2.9 | 6 |
-| step | 3 | 5.6 | 1.9 | 4 |
-| fvb | 3 | 2.5 | 1.0 | 2 |
-| startup | 3 | 2.2 | 0.8 | 2 |
-| noise | 3 | 1.1 | 0.4 | 1 |
+| loop | 9 | 91.5 | 10.7 (ss seed 2) | 23 |
+| thresholds | 36 | 30.2 | 1.1 | 3 |
+| thd | 12 | 27.0 | 2.9 | 7 |
+| edge | 3 | 20.8 | 7.1 | 18 |
+| wake | 3 | 15.4 | 5.2 | 11 |
+| loops | 3 | 14.9 | 5.3 | 11 |
+| supply | 2 | 5.8 | 3.0 | 6 |
+| loops_peak | 3 | 5.1 | 2.6 | 7 |
+| step | 3 | 4.2 | 1.5 | 5 |
+| fvb | 3 | 2.8 | 1.1 | 3 |
+| startup | 3 | 2.0 | 0.8 | 2 |
+| flow | 1 | 1.9 | 1.9 | 4 |
+| noise | 3 | 0.8 | 0.4 | 1 |
 | pumping | 1 | 0.1 | 0.1 | 1 |
-| all benches | 81 | 224.7 | | |
+| logic | 1 | under 0.1 | under 0.1 | 2 |
+| all benches | 83 | 222.5 | | |
 
 The stage1 bench of signoff/sulag_stage1.toml took 0.6 minutes at worst (2 in
-that file). The whole .ci/run took 35.4 minutes of wall time and 224 minutes
+that file). The whole .ci/run took 47.1 minutes of wall time and 219 minutes
 of user CPU time, against 45 minutes and 150 core-minutes (listed as ci_time
-in signoff/pending); 151 tests passed, and both configurations ended in
-SIGNOFF OPEN with both planted faults caught. Each bench's minutes are twice
-its slowest run, rounded up. .ci/run measures how many runs the machine can
-take side by side (scripts/cores.py: one short spin alone and as many as the
-machine reports at once) and passes that count to `signoff run -j`; this
-machine reported 8 cores and gave 7 in that run. On a machine with 2 usable
-cores the bench runs alone would take about 113 minutes.
-
-The CI run of 66ef66e, with the logic and flow benches added (flow 1.8
-minutes, logic under 0.1), took 29.9 minutes of wall time with 8 runs side by
-side, 212.7 minutes of user CPU and 214.4 core-minutes of bench runs; 162
-tests passed, and both configurations ended in SIGNOFF OPEN with the three
-planted faults caught. No bench's slowest run there exceeded half its minutes.
+in signoff/pending); 162 tests passed, and both configurations ended in
+SIGNOFF OPEN with the three planted faults caught. Each bench's minutes are
+twice its slowest run in this run or in the CI runs of e74aa98, 66ef66e and
+3156dac (loop 11.2, edge 8.6, step 2.2 there, each beside other runs), rounded
+up. .ci/run measures how many runs the machine can take side by side
+(scripts/cores.py: one short spin alone and as many as the machine reports at
+once) and passes that count to `signoff run -j`; this machine reported 8 cores
+and gave 5 in this run, and 7 and 8 in the CI runs of e74aa98 and 66ef66e,
+which took 35.4 and 29.9 minutes. On a machine with 2 usable cores the bench
+runs alone would take about 111 minutes.
 
 ## Commands
 
@@ -172,7 +171,7 @@ planted faults caught. No bench's slowest run there exceeded half its minutes.
 |---|---|
 | `make wake` | the wake-up bench at tt: prints its figures and writes build/wake_tt.png, the output envelope of the first wake-up with the gain code and ready |
 | `make test` | builds the controller image and the gm/ID tables, then runs the project's tests (pytest). `.ci/run` calls it |
-| `make signoff` | `signoff run signoff/sulag.toml`, every bench at every corner and the planted fault (about 35 minutes with 7 runs side by side) |
+| `make signoff` | `signoff run signoff/sulag.toml`, every bench at every corner and the planted faults (about 30 to 47 minutes with 8 to 5 runs side by side) |
 | `make gmid` | gm/ID, current density, ft and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff in build/gmid |
 | `make layout` | draws stage 1 into build/layout/sulag_stage1.gds, prints its area and redraws doc/sulag_stage1_layout.png |
 | `make flow` | the controller through the stock OpenROAD flow into build/flow, with its figures |
@@ -284,15 +283,16 @@ wake bench at tt gave the RTL's figures (47.07 to 47.82 us, 465.0 to 465.9 mV).
 |---|---|
 | routing and antenna violations | 0 |
 | worst setup slack | 597.1 ns |
-| worst hold slack | 0.10 ns |
+| worst hold slack | 0.09 ns |
 
-The figures are from the CI run of 66ef66e, where the logic bench counted no
-unknown output bit.
+The figures are from the CI run of 56acd80, where the logic bench counted no
+unknown output bit; the hold slack was 0.10 ns before the stage-1 hold went
+from 5 to 4 cycles.
 
 A planted logic fault (tests/faults/settled_without_reset.patch) leaves the
 settled register out of the sequencer's reset, so ready is unknown after
 reset. A run of benches/logic.py on a patched copy counted 33 unknown output
-bits, and the CI run of 66ef66e caught the fault through logic_reset.
+bits, and the CI run of 56acd80 caught the fault through logic_reset.
 
 ## Benches
 
