@@ -52,7 +52,10 @@ $(ROUTED):
 
 routed-tb: $(ROUTED)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ctrl_tb -o build/ctrl_tb_routed.vvp benches/ctrl_tb.sv $(ROUTED_SOURCES)
-	vvp -n build/ctrl_tb_routed.vvp | tail -3
+	vvp -n build/ctrl_tb_routed.vvp > build/ctrl_tb_routed.log
+	tail -3 build/ctrl_tb_routed.log
+	grep -qx "failures = 0" build/ctrl_tb_routed.log
+	grep -qx "unknown_outputs = 0" build/ctrl_tb_routed.log
 
 # The co-simulation image is swapped for the routed one for one wake run, then rebuilt from RTL.
 cosim-routed: all $(ROUTED)
