@@ -41,8 +41,8 @@ Pins
      - IF output, 150 mV to 1.0 V peak differential, 1 pF per side
    * - vcm
      - out
-     - input common-mode reference (0.97 V at tt) for the IF source's
-       common-mode loop
+     - input common-mode reference (0.97 V at tt, about 40 kOhm), to be
+       sensed without load by the IF source's common-mode loop
    * - iref
      - in
      - 1 uA reference current, off in power-down

@@ -833,3 +833,83 @@ below tolerates.
      - Open as a bench gap; the wake copies above cover the 5 mV wake-up at
        ss in both polarities by hand.
      - edge, wake copies
+
+Review of stage 1's input common mode
+-------------------------------------
+
+Stage 1's CMFB now also drives sources at the current follower's input node,
+its tap capacitor has a series resistor, and vcm is a replica of the drawn
+5 um input fingers (design notes, stage 1 lost its common mode with the IF
+common mode off vcm). A fresh reader, with only the specification and the
+plan with that change, built a stage-1 common-mode model of its own from the
+kit's devices, with sizes of its choosing, and ran it in ngspice; the plan it
+read had no pair degeneration and 100 kOhm at the tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - C0
+     - The IF common mode 10 mV above vcm, sensed without load, collapsed
+       stage 1 in 8 of 9 seeded runs (0.0 to 291.1 mV settled): vcm sat
+       11 mV above the drawn input node.
+     - serious
+     - Replica of the drawn fingers, CMFB sources at the input node.
+     - common
+   * - R1
+     - With an output mirror that the input-node current leaves, the
+       trims and the input-node copies oppose, so the loop gain is
+       negative after the release and the R2 common mode latches.
+     - critical in the reader's model
+     - Not a fault of the stage. Its replicas copy the class-AB currents,
+       so current pushed into the input node lowers the replicas' current
+       into xp and xn, the same way as the trims. The loop gain at 1 kHz
+       is 420 with 28 degrees of lag, so the feedback is negative.
+     - loops, common
+   * - R2
+     - While the resets are closed only the trims act, so 10 mV of IF
+       common mode moves the R2 common mode by 61 to 113 mV, which the
+       follower level shifts store at the release.
+     - serious in the reader's model
+     - Not seen. The resets hold the class-AB gates and with them the
+       replica currents, so the input's common-mode current does not reach
+       xp and xn. Over 8 seeds at each corner with 10 mV either side the
+       tap ends the reset -1 to +85 mV from vxcm and sits -58 to +99 mV from
+       it after the release.
+     - common
+   * - R3
+     - vcm at 1.035 V at ss leaves a W/L 250 mute 8.5 dB at most.
+     - serious on the plan's words
+     - Not a fault of the stage, whose mute is W/L 600 (NMOS) and 667
+       (PMOS) with bodies at vcm; vcm fell by 10 mV with the change.
+     - stage1 (mute_attenuation 21.7 dB at ss)
+   * - R4
+     - 100 kOhm in series with the tap capacitor pushes the crossover to
+       10 to 15 MHz, with 35 to 43 degrees and 7 to 8 dB of gain margin.
+     - moderate
+     - Taken in part. On the stage, 100 kOhm gave 61.3 deg or more but
+       9.1 dB of gain margin at codes 0 to 4. The pair is now degenerated and
+       the resistor is 30 kOhm: 64.3 deg and 18.7 dB at worst, where the
+       copies alone left 22.3 deg at code 6.
+     - loops
+   * - R5
+     - The input-node sources are missing from the noise budget; NMOS
+       copies of 1/2 would take the total to 40 to 41.5 uVrms.
+     - moderate
+     - The copies are PMOS 2/2 at 0.5 uA. Noise went from 48.45, 48.00 and
+       49.30 to 48.95, 49.32 and 49.27 uVrms (tt, ss, ff); the row stays
+       open for other reasons.
+     - noise
+   * - R6
+     - The plan's input-node currents (1 + 2 uA) do not add up to the
+       input device's 4 uA.
+     - moderate
+     - The plan left out the class-AB pair's net 1 uA, which equals the
+       trims' idle current. With the IF at vcm the tap sits 7 to 27 mV over
+       vxcm.
+     - common, loops

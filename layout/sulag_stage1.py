@@ -351,18 +351,19 @@ ROWS = [
      ("mos", "n", "tap", "deep", ["s0p", "s0n", "s20p", "s20n"]),
      ("mos", "n", "vcm", "deep", ["mute"]),
      ("res", ["rcr", "rnbq", "rppq", "rcn", "rcp", "rqp", "rqn", "rbcp", "rbcn", "rtp", "rtn",
-              "rcfd", "rfr", "rmvp", "rmvn", "rcvp", "rcvn"])],
+              "rcfd", "rfr", "rmvp", "rmvn", "rcvp", "rcvn", "rz", "rcfa", "rcfb"])],
     [("mos", "p", "vcm", "plain", ["mutep"]),
      ("mos", "p", "scp", "plain", ["pcp"]),
      ("mos", "p", "sfr", "plain", ["mfr"]),
-     ("mos", "p", "vdd", "plain", ["scp", "scn", "ppq", "pb", "pbn", "pbc", "pbq", "pb2c", "pcn",
+     ("mos", "p", "vdd", "plain", ["scp", "scn", "sgp0", "sgp1", "sgp2", "sgp3", "sgn0", "sgn1",
+                                   "sgn2", "sgn3", "ppq", "pb", "pbn", "pbc", "pbq", "pb2c", "pcn",
                                    "pbfp", "pbfn", "pfv", "pfr", "mpvp", "mpvn", "p3", "p3c",
                                    "cfla", "cflb", "cflc"]),
      ("mos", "n", "vss", "plain", ["inven", "pdnq", "pdnb", "pdvc", "pdcn", "pdb2c", "pdop", "pdon",
                                    "pdcm", "rs1n", "rs2n", "mtan", "mtbn", "g0an", "g0bn", "g20an",
                                    "g20bn"]),
      ("mos", "p", "vdd", "plain", ["invep", "pdib", "pdpq", "pdcp", "pdb4c", "pdb4", "rs1p", "rs2p",
-                                   "mtap", "mtbp", "g0ap", "g0bp", "g20ap", "g20bp"])],
+                                   "mtap", "mtbp", "g0ap", "g0bp", "g20ap", "g20bp", "pdcg"])],
 ]
 
 
@@ -439,7 +440,8 @@ def build_group(spec, devices, used):
         chains = []
         for name in spec[1]:
             length = devices[name]["l"]
-            count = math.ceil(length / MAX_RES_UNIT - 1e-9)
+            # A lone unit would put both pins in one riser column
+            count = max(2, math.ceil(length / MAX_RES_UNIT - 1e-9))
             first, second = devices[name]["nets"][:2]
             chains.append(res_chain([snap(length / count)] * count, first, second))
             used[name] = 1

@@ -57,16 +57,20 @@ xcl th_low base sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ absorbs comparator kickba
 xch th_high base sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ absorbs comparator kickback
 
 * STAGE REFERENCES
-* vcm copies the input level of stage 1's current follower, one PMOS
-* source-gate drop above ground at 1 uA, so the source's common-mode loop can
-* match it within a few millivolts.
+* vcm copies the input level of stage 1's current follower with three of the
+* input device's 5 um fingers at its current density. The kit's threshold
+* moves with the finger width, and a single 16 um replica sat 11 mV above the
+* drawn input node. The source's common-mode loop must sense vcm without
+* loading it, since vcm is a source follower of about 40 kOhm.
 xvcn0 vcmg iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units, 1 uA
 xvcn1 vcmg iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcn2 vcmg iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcn3 vcmg iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvcpd vcmg vcmg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvcp vcm vcmg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvcf vcmd vss vcm vcm sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of the stage 1 input device
+xvcpd vcmg vcmg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, since its error moves vcm
+xvcp vcm vcmg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvcf0 vcmd vss vcm vcm sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA in three fingers, as the input device's 4 uA in twelve
+xvcf1 vcmd vss vcm vcm sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvcf2 vcmd vss vcm vcm sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xvcd vcmd vcmd vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ stands for the follower's shunt device
 xvcog vcmg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvcpd0 vcm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -75,15 +75,21 @@ xr1n inn cfn vss sky130_fd_pr__res_high_po_0p35 l=9.11
 * The input node sits one PMOS source-gate drop above ground, at vcm. The
 * input devices' n-wells are tied to vcm rather than to their sources, which
 * sits at the same DC level, so the input node drives gm plus gmb, about 1.4
-* times gm, for the same current and noise. Most of
-* the input device's current comes from a quiet PMOS source at the input
-* node, so the class-AB pair and its replica idle at 2 and 0.6 uA and add
-* little noise. Sense and replica devices share cascodes, so each replica sees
-* its sense device's drain voltage. The replicas are cross-coupled, so the
+* times gm, for the same current and noise. Most of the input device's
+* current comes from PMOS sources at the input node, so the class-AB pair and
+* its replica idle at 2 and 0.6 uA and add little noise. One source copies the
+* quiet reference, and the CMFB drives the other, so the R1 current that an IF
+* common mode off vcm drives (0.9 uA at 10 mV) is taken there and never reaches
+* the class-AB pair. Sense and replica devices share cascodes, so each replica
+* sees its sense device's drain voltage. The replicas are cross-coupled, so the
 * stage does not invert.
-xm1cp dcp vss cfp vcm sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ own n-well on vcm, 4 uA at the density of the vcm replica
-xscp cfp vpq sscp vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 uA, 1 uA short of the input device, which the trims take back
-xrqp vdd sscp vss sky130_fd_pr__res_high_po_0p35 l=46 $ 0.14 V, as its reference
+xm1cp dcp vss cfp vcm sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ own n-well on vcm, twelve 5 um fingers at 4 uA, as the three of the vcm replica at 1 uA
+xscp cfp vpq sscp vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, a copy of the quiet reference
+xrqp vdd sscp vss sky130_fd_pr__res_high_po_0p35 l=139
+xsgp0 cfp cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB share, four copies of its load diode, 2 uA idle, 0 to 4 uA
+xsgp1 cfp cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgp2 cfp cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgp3 cfp cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbcp dcp vnbq sbcp vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 uA, wide for a low saturation voltage
 xrbcp sbcp vss vss sky130_fd_pr__res_high_po_0p35 l=46 $ 0.2 V, as vnbq
 xm2cp ycp dcp vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ 0.6 uA idle, 40 uA peak, 12 um2 against 1/f noise
@@ -102,9 +108,13 @@ xm4rp zrp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.
 xk4rp xn vcp zrp zrp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmtp xp vcmfb stp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB trim, 1 uA, degenerated against 1/f noise
 xrtp stp vss vss sky130_fd_pr__res_high_po_0p35 l=150
-xm1cn dcn vss cfn vcm sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xscn cfn vpq sscn vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrqn vdd sscn vss sky130_fd_pr__res_high_po_0p35 l=46
+xm1cn dcn vss cfn vcm sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xscn cfn vpq sscn vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrqn vdd sscn vss sky130_fd_pr__res_high_po_0p35 l=139
+xsgn0 cfn cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgn1 cfn cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgn2 cfn cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgn3 cfn cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbcn dcn vnbq sbcn vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrbcn sbcn vss vss sky130_fd_pr__res_high_po_0p35 l=46
 xm2cn ycn dcn vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.7 ad=4.93 as=4.93 pd=34.58 ps=34.58
@@ -160,10 +170,18 @@ xg20bn g20d g20b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xg20bp g20d g20b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * COMMON-MODE FEEDBACK
-* The tap carries no DC, so it reads the R2 common mode directly. Both loads
-* are diodes, which leaves the tap capacitor as the loop's one slow pole.
-xcfa cma tap cmt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 20 for CM accuracy
-xcfb cmb vxcm cmt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The tap carries no DC, so it reads the R2 common mode directly. A rise in
+* the tap-side current lowers xp and xn twice over: the trims sink more, and
+* the input-node copies push more into cfp and cfn, which the replicas then
+* take out of xp and xn. The copies hold the R2 common mode for -3 to +3 uA of
+* common-mode R1 current. While the resets hold the class-AB gates only the
+* trims act. The copies triple the loop gain, so the pair is degenerated and
+* the tap capacitor has a series resistor: at 20 dB the R2 branch and the
+* capacitance at xp and xn put a second pole near the crossover.
+xcfa cma tap sca vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 20 for CM accuracy
+xrcfa sca cmt vss sky130_fd_pr__res_high_po_0p35 l=92 $ 100 kOhm, halves the pair's gm
+xcfb cmb vxcm scb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrcfb scb cmt vss sky130_fd_pr__res_high_po_0p35 l=92
 xcfla cma cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcflb cmb cmb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcflc vcmfb cma vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the tap side
@@ -171,13 +189,15 @@ xcfd vcmfb vcmfb scfd vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xrcfd scfd vss vss sky130_fd_pr__res_high_po_0p35 l=300
 * The tap is a virtual ground for the signal, so its capacitor leaves the
 * differential path alone.
-xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF
+xctap ztap vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF
+xrz tap ztap vss sky130_fd_pr__res_high_po_0p35 l=27.5 $ 30 kOhm, a zero near 1.3 MHz
 * vxcm comes from a divider of about 0.5 MOhm shared by all stages. The
 * pair's gate capacitance kicked it by 4 mV on every common-mode step, and
 * the stage followed its own kick, so the reference is held locally.
 xcxcm vxcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 25x the pair's gate
 xcft cmt vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA tail
 xpdcm vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdcg cma en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * VOLTAGE FOLLOWER
 * The input is level-shifted onto a quasi-floating gate held at fvb, so the

@@ -197,7 +197,7 @@ benches.
 
 | block | ports | contents |
 |---|---|---|
-| sulag_stage1 | inp inn outp outn g0 g20 rst mute en ib vxcm vcm vdd vss | stage 1: mute shunt, R1 = 12 kOhm, current follower, 0/20 dB R2 array, CMFB, voltage follower |
+| sulag_stage1 | inp inn outp outn g0 g20 rst mute en ib vxcm vcm vdd vss | stage 1: mute shunt, R1 = 10 kOhm, current follower, 0/20 dB R2 array, CMFB on the output trims and the input-node sources, voltage follower |
 | sulag_stage | inp inn outp outn g0 g10 g20 rst en ib vxcm vdd vss | stages 2 and 3: 32 pF input MIMs, R1 = 50 kOhm, 0/10/20 dB R2 array |
 | sulag_detector | inp inn det base discharge en ib vdd vss | AC-coupled full-wave peak detector with each side held against the outputs' midpoint, one peak loop per side, hold capacitor, droop, no-signal replica |
 | sulag_comparator | inp inn out en ib vdd vss | continuous-time comparator with hysteresis, used twice |
@@ -221,8 +221,12 @@ metal 3.
 ![Stage 1 layout](doc/sulag_stage1_layout.png)
 
 Stage 1's inputs must sit within 10 mV of vcm, which is a replica of the
-current follower's input level (0.97 V at tt). The IF source's common-mode
-loop should follow vcm.
+current follower's input level (0.97 V at tt) built of three of the drawn
+input device's 5 um fingers. The IF source's common-mode loop should sense
+vcm without loading it, because vcm is a source follower of about 40 kOhm.
+A difference between the IF common mode and the input node drives a
+common-mode current through the source and R1 (0.9 uA per side at 10 mV),
+which stage 1's CMFB takes at the input node for up to 3 uA per side.
 
 ## Controller
 
