@@ -248,6 +248,30 @@ def time_to_window(t_env, env, t_step, t_end, low, high):
     return float(entry - t_step)
 
 
+def after_ready(t, out, ready, code, rise, fall, f0, *, threshold):
+    """What the output does from ready on, within one en span from rise to fall.
+
+    Returns the time from rise to ready, the lowest and highest one-period
+    amplitude from ready to fall, and the number of code changes after
+    ready. Where ready never rises, or rises less than two periods before
+    fall, the time and amplitudes are NaN and the count is 0.
+    """
+    t = np.asarray(t, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    code = np.asarray(code)
+    if not (t.shape == np.shape(out) == ready.shape == code.shape):
+        raise ValueError("time, output, ready and code must have the same length")
+    span = (t >= rise) & (t < fall)
+    ready_times = t[span][ready[span] > threshold]
+    if not ready_times.size or fall - ready_times[0] < 2 / f0:
+        return math.nan, math.nan, math.nan, 0
+    ready_at = float(ready_times[0])
+    after = (t >= ready_at) & (t <= fall)
+    _, amplitude = envelope(t[after], np.asarray(out)[after], f0)
+    steps = int(np.count_nonzero(np.diff(code[after & span]) != 0))
+    return ready_at - rise, float(amplitude.min()), float(amplitude.max()), steps
+
+
 # FIGURES
 
 def print_figure(name, value, kind):

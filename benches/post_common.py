@@ -33,14 +33,8 @@ def span_figures(time, data, rise, fall, vdd):
         window=WINDOW_V, threshold=threshold)[0]
     settled_v = result["amplitude"] if result["settled"] else math.nan
 
-    ready_times = time[span][data["v(ready)"][span] > threshold]
-    low_v = high_v = ready_s = math.nan
-    if ready_times.size and fall - ready_times[0] >= 2 / IF_HZ:
-        ready_at = float(ready_times[0])
-        after = (time >= ready_at) & (time <= fall)
-        _, envelope = measure.envelope(time[after], data["out"][after], IF_HZ)
-        low_v, high_v = float(envelope.min()), float(envelope.max())
-        ready_s = ready_at - rise
+    ready_s, low_v, high_v, _ = measure.after_ready(
+        time, data["out"], data["v(ready)"], code, rise, fall, IF_HZ, threshold=threshold)
     offset_v = float(np.mean(data["offset"][span]))
     return {"settled": settled_v, "low": low_v, "high": high_v, "ready_s": ready_s,
             "code": result["code"], "dc": result["dc"], "offset": offset_v}

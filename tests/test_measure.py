@@ -220,3 +220,52 @@ def test_print_figure(capsys):
     ]
     with pytest.raises(ValueError):
         measure.print_figure("attack", 1.0, "worst")
+
+
+def ready_record(peak_before=1.2, peak_after=0.4, change=40e-6, ready_at=30e-6, step=10e-9):
+    """One en span from 0 to 100 us: the output falls from peak_before to peak_after at change,
+    when the code steps from 5 to 4, and ready rises at ready_at."""
+    t = np.arange(0, 100e-6 + step / 2, step)
+    out = np.where(t < change, peak_before, peak_after) * np.sin(OMEGA * t)
+    code = np.where(t < change, 5, 4)
+    ready = np.where(t >= ready_at, 1.8, 0.0)
+    return t, out, ready, code
+
+
+def test_after_ready_known_signal():
+    t, out, ready, code = ready_record()
+    ready_s, low, high, steps = measure.after_ready(t, out, ready, code, 0.0, 100e-6, F0,
+                                                    threshold=0.9)
+    assert ready_s == pytest.approx(30e-6, abs=20e-9)
+    assert low == pytest.approx(0.4, rel=0.01)
+    assert high == pytest.approx(1.2, rel=0.01)
+    assert steps == 1
+
+
+def test_after_ready_ignores_what_comes_before_ready():
+    t, out, ready, code = ready_record(ready_at=50e-6)
+    ready_s, low, high, steps = measure.after_ready(t, out, ready, code, 0.0, 100e-6, F0,
+                                                    threshold=0.9)
+    assert ready_s == pytest.approx(50e-6, abs=20e-9)
+    assert high == pytest.approx(0.4, rel=0.01)
+    assert steps == 0
+
+
+@pytest.mark.parametrize("peaks", [(0.3, 0.9), (0.9, 0.3)])
+def test_after_ready_lowest_and_highest_in_either_order(peaks):
+    t, out, ready, code = ready_record(*peaks)
+    _, low, high, _ = measure.after_ready(t, out, ready, code, 0.0, 100e-6, F0, threshold=0.9)
+    assert low == pytest.approx(0.3, rel=0.01)
+    assert high == pytest.approx(0.9, rel=0.01)
+
+
+def test_after_ready_never_ready():
+    t, out, ready, code = ready_record(ready_at=1.0)
+    figures = measure.after_ready(t, out, ready, code, 0.0, 100e-6, F0, threshold=0.9)
+    assert all(math.isnan(value) for value in figures[:3])
+
+
+def test_after_ready_unequal_lengths_fail():
+    t, out, ready, code = ready_record()
+    with pytest.raises(ValueError):
+        measure.after_ready(t, out[:-1], ready, code, 0.0, 100e-6, F0, threshold=0.9)
