@@ -56,10 +56,14 @@ xqpt1 cs2p nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 xqpp gop ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the second-stage tail, so go rests high
 xcdp gop gop sdp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ catches go near threshold so the charger turns off fast
 xrsdp vdd sdp vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm makes the charger gain grow with the error
-xchp0 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charger, four units mirror cd, L 1 for the supply leakage rule
+xchp0 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charger, eight units mirror cd, L 1 for the supply leakage rule
 xchp1 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charger unit
 xchp2 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charger unit
 xchp3 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charger unit
+xchp4 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four more than the first cut, so det is back at the crest before the controller reads it
+xchp5 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchp6 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchp7 det gop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xmni oan gn csn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnf obn tap csn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -78,17 +82,21 @@ xchn0 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 xchn1 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xchn2 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xchn3 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchn4 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchn5 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchn6 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchn7 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xchold det vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF hold capacitor
-xra0 det ra1 vss sky130_fd_pr__res_high_po w=0.35 l=825 $ upper leg 3.30 MOhm, beta 0.335 so k is near 0.57
+xra0 det ra1 vss sky130_fd_pr__res_high_po w=0.35 l=825 $ upper leg 3.30 MOhm, beta 0.348 so k is near 0.55
 xra1 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=825 $ upper leg
 xra2 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=825 $ upper leg
 xra3 ra3 tap vss sky130_fd_pr__res_high_po w=0.35 l=825 $ upper leg
-xrb0 tap rb1 vss sky130_fd_pr__res_high_po w=0.35 l=415 $ lower leg 1.66 MOhm, 5 MOhm on 5 pF droops at 25 us so a plateau at a trip decides early
-xrb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=415 $ lower leg
-xrb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=415 $ lower leg
-xrb3 rb3 base vss sky130_fd_pr__res_high_po w=0.35 l=415 $ lower leg
-xca det tap sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.37 pF, the fast tap ratio at or above the divider's with the midpoint path on the tap, so the recharge after a discharge does not overshoot
+xrb0 tap rb1 vss sky130_fd_pr__res_high_po w=0.35 l=440 $ lower leg 1.76 MOhm, 5.1 MOhm on 5 pF droops at 26 us so a plateau at a trip decides early; raised with the chargers, which lifted det at a given crest
+xrb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=440 $ lower leg
+xrb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=440 $ lower leg
+xrb3 rb3 base vss sky130_fd_pr__res_high_po w=0.35 l=440 $ lower leg
+xca det tap sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.37 pF, the fast tap ratio near the divider's with the midpoint path on the tap, so the recharge after a discharge does not overshoot
 xcmp inp mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ each output reaches the tap with half its share at gp, so a common-mode shift cancels at the crest
 xcmn inn mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcmp
 xrm mid tap vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, keeps supply-edge steps of the outputs from reaching the tap at once
