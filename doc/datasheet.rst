@@ -57,7 +57,8 @@ Pins
      - enable; low clears the controller and powers the analog blocks down
    * - ready
      - out
-     - output inside the window after the last step; high until en falls
+     - output inside the window; at strong inputs the code can still step
+       down once after ready rises; high until en falls
    * - gain_code2 to gain_code0
      - out
      - gain code 0 (0 dB) to 6 (60 dB), usable as a coarse RSSI
@@ -96,6 +97,10 @@ Operating conditions
      -
      - 1 uA
      -
+   * - IF source impedance, 1 kOhm per side, as in every whole-circuit bench
+     -
+     - 1 kOhm
+     -
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and
 capacitors) and ff (1.98 V, 70 C, low resistors and capacitors).
@@ -129,7 +134,9 @@ built.
      - 826.6
      - 150 to 1000
      - loop, extracted
-   * - Gain error of a code from 0 to 60 dB in 10 dB steps (dB)
+   * - Gain error of a code from 0 to 60 dB in 10 dB steps, with the bias
+       settled before the floating-gate reset (thd bench); after a wake-up
+       through the controller the gains at ff are lower (dB)
      -
      - 0.04
      - 0.62

@@ -92,6 +92,9 @@ run. The drawn stage 1 passes DRC and LVS (157 devices) and covers
 planted CMFB fault aimed at the startup row and the planted logic fault
 aimed at logic_reset are all caught in the CI run of 56acd80.
 
+The mute's attenuation holds for the bench's IF source of 1 kOhm per side; a
+lower source impedance gives less, since the mute is a shunt across the input.
+
 The thd row holds at no seed: the chain's even-order cancellation rests on
 the matching of the class-AB pairs and replicas, and the nominal seed's
 -42.6 to -46.3 dBc falls to -27.8 to -36.1 over the seeds. In the loop the
@@ -245,7 +248,7 @@ wrapper rtl/sulag_ctrl_cosim.sv, and the decks load it through d_cosim.
 | fg_reset[2:0] | out | floating-gate resets closed, bit 0 for stage 1 |
 | s1_g0, s1_g20, s2_g0, s2_g10, s2_g20, s3_g0, s3_g10, s3_g20 | out | branch switches on |
 | discharge | out | detector hold capacitor emptied |
-| ready | out | output in the window after the last step, high until en falls |
+| ready | out | output inside the window; at strong inputs the code can still step down once after ready rises. High until en falls |
 | gain_code[2:0] | out | code held, 0 to 6, usable as a coarse RSSI |
 
 The wake-up runs off (2 cycles after en), bias (10), reset release of stages
@@ -400,7 +403,8 @@ ringing that has not died in about 20 periods of the follower loops. The
 project's own row crest_ringing holds it under 1 mV.
 
 The thd bench also prints each code's gain error from its nominal 0 to 60 dB,
-which the project's own row gain_accuracy holds within 1 dB. clip_margin, also
+which the project's own row gain_accuracy holds within 1 dB. Its conditions are
+those of the datasheet's gain error row. clip_margin, also
 the project's own, is the lower crest of that clipped stage 3 over the high
 trip of the same run and seed, at least 1.05. The clipped stage 3 spends about
 half of each period at the vdd rail, so its output common mode rises by
