@@ -316,6 +316,7 @@ printed beside it.
 | wake | sulag_top, three wake-ups at 5 mV in one run, at IF phases 0, 45 and 90 degrees against en, with 11 us of power-down between them, input noise | wake_up, function_typical, function |
 | common | sulag_top, two wake-ups at 0.5 mV from an IF source whose common-mode loop senses vcm and sits 10 mV above it, then 10 mV below it, input noise, 3 mismatch seeds | input_cm_low, input_cm_high |
 | ready | sulag_top, wake-ups at 5 mV and then 300 mV from an IF source that senses vcm, input noise, 8 mismatch seeds at tt and ss, the output from ready on | ready_low, ready_high |
+| stress | a command bench (benches/stress.py): every MOSFET of sulag_top through a wake-up at 300 mV, and of sulag_core with the gain lines held at code 6 and 5 mV in, the largest voltage across any two terminals | device_stress |
 | edge | sulag_top with 4.2 mV of DC added at the input (three sigma of stage 1's offset), a wake-up at 0.5 mV, 2 dB steps through the high trip at code 6 and the low trips at codes 4 and 0, input noise | edge_settled_low, edge_settled_high |
 | thd | sulag_core with the gain lines driven by the bench, every code at 800 mV output, each stage's THD, each code's gain, follower headroom, saturation margins of the cancellation sources and fvb sinks at code 0 | thd, cancel_headroom |
 | supply | sulag_top settled at 5 mV, then 300 mV, then en low with the clock stopped, one supply source per block | active_current, pd_current, pd_current_stretch |
