@@ -5,7 +5,7 @@ SULAG holds the 500 kHz IF of a wearable health monitor's low-IF receiver
 between 150 mV and 1.0 V peak differential while its input moves from 0.5 to
 300 mV peak. Three class-AB quasi-floating-gate stages give 0 to 60 dB in
 10 dB steps (stage 1 0 or 20 dB, stages 2 and 3 0, 10 or 20 dB). A full-wave
-peak detector with a 5 pF hold capacitor and a 25 us proportional droop feeds
+peak detector with a 5 pF hold capacitor and a 21 us proportional droop feeds
 two comparators with hysteresis against a ladder on the detector's no-signal
 replica. A controller clocked at 1 MHz runs the wake-up (bias, floating-gate
 reset, unmute, maximum gain with a detector discharge) and then steps the gain

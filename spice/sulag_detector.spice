@@ -88,14 +88,14 @@ xchn6 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 xchn7 det gon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xchold det vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF hold capacitor
-xra0 det ra1 vss sky130_fd_pr__res_high_po w=0.35 l=825 $ upper leg 3.30 MOhm, beta 0.348 so k is near 0.55
-xra1 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=825 $ upper leg
-xra2 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=825 $ upper leg
-xra3 ra3 tap vss sky130_fd_pr__res_high_po w=0.35 l=825 $ upper leg
-xrb0 tap rb1 vss sky130_fd_pr__res_high_po w=0.35 l=440 $ lower leg 1.76 MOhm, 5.1 MOhm on 5 pF droops at 26 us so a plateau at a trip decides early; raised with the chargers, which lifted det at a given crest
-xrb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=440 $ lower leg
-xrb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=440 $ lower leg
-xrb3 rb3 base vss sky130_fd_pr__res_high_po w=0.35 l=440 $ lower leg
+xra0 det ra1 vss sky130_fd_pr__res_high_po w=0.35 l=679 $ upper leg 2.72 MOhm, beta 0.348 so k is near 0.55
+xra1 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=679 $ upper leg
+xra2 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=679 $ upper leg
+xra3 ra3 tap vss sky130_fd_pr__res_high_po w=0.35 l=679 $ upper leg
+xrb0 tap rb1 vss sky130_fd_pr__res_high_po w=0.35 l=362.5 $ lower leg 1.45 MOhm, 4.2 MOhm on 5 pF droops at 21 us so a release step comes well inside a plateau
+xrb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=362.5 $ lower leg
+xrb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=362.5 $ lower leg
+xrb3 rb3 base vss sky130_fd_pr__res_high_po w=0.35 l=362.5 $ lower leg
 xca det tap sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.37 pF, the fast tap ratio near the divider's with the midpoint path on the tap, so the recharge after a discharge does not overshoot
 xcmp inp mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ each output reaches the tap with half its share at gp, so a common-mode shift cancels at the crest
 xcmn inn mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcmp

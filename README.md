@@ -99,12 +99,11 @@ The thd row holds at no seed: the chain's even-order cancellation rests on
 the matching of the class-AB pairs and replicas, and the nominal seed's
 -42.6 to -46.3 dBc falls to -27.8 to -36.1 over the seeds. In the loop the
 300 mV plateaus at codes 0 and 1 carry the same distortion (loop_thd). The
-detector's droop of 25 us (design notes, plateaus next to the low trip at ss)
-lets every loop plateau settle and keeps ready low until the strong wake-up
-has left the clip, at the cost of 0.6 dB of threshold span at ss. The edge
-bench still has one plateau at ff, within 1 dB of the high trip, that steps
-inside its last 40 us. The stage-1 discharge hold of 4 cycles (design notes,
-wake-up at 5 mV with a 4-cycle hold) brings the wake-up at 5 mV to 47.82 us
+detector's droop of 21 us (design notes, a release that came late in its
+plateau at ss) lets every loop plateau settle, and its eight chargers per
+side keep ready low until det is back at the crest (design notes, ready
+before the detector had recovered). The stage-1 discharge hold of 4 cycles
+(design notes, wake-up at 5 mV with a 4-cycle hold) brings the wake-up at 5 mV to 47.82 us
 at ss at worst. Every open row is listed with its reason in signoff/pending,
 which CI prints.
 
@@ -422,7 +421,7 @@ tap of the hold divider through 100 kOhm. The tap therefore carries the
 outputs' common mode at the ratio at which each gate carries its output, and
 at the crest the common mode cancels, so each side is held against the
 instantaneous midpoint of outp and outn and not against its own average. One
-peak loop per side charges the 5 pF hold capacitor, and the 5 MOhm divider
+peak loop per side charges the 5 pF hold capacitor, and the 4.2 MOhm divider
 droops it toward base, the output of a loop with no signal, so its offsets
 cancel. A rail-clipped output whose common mode has risen by 0.3 V reads at
 its differential crest.
