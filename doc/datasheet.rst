@@ -108,15 +108,17 @@ capacitors) and ff (1.98 V, 70 C, low resistors and capacitors).
 Electrical characteristics
 --------------------------
 
-Every figure is from the CI run of 56acd80 on a clean clone (this machine,
+Every figure is from the CI run of e5451a2 on a clean clone (this machine,
 empty HOME, `.ci/run`). Min and max are
 taken over the three corners and, where a row has them, the mismatch seeds
-(3 for the loop and thd benches, 12 for the thresholds); typical is the range
-at tt. "Extracted" marks benches that simulate the drawn stage 1 from its
-extracted netlist (capacitance only) with the other blocks on their
-schematics; "schematic" marks the loop-probe benches, whose probes need the
-schematics. No figure comes from a model yet, since the loop model is not
-built.
+(3 for the loop, thd and common benches, 8 at tt and ss for the ready bench,
+12 for the thresholds); typical is the range at tt. "Extracted" marks benches
+that simulate the drawn stage 1 from its extracted netlist (capacitance only)
+with the other blocks on their schematics; "schematic" marks the loop-probe
+benches, whose probes need the schematics. No figure comes from a model yet,
+since the loop model is not built. Two thd seeds, at tt and ss, print no THD:
+the chain's gain at code 0 moved with the drive level, so the bench's second
+drive missed 800 mV by more than 20 %.
 
 .. list-table::
    :header-rows: 1
@@ -129,64 +131,76 @@ built.
      - Limit
      - Bench, source
    * - Settled output, 0.5 to 300 mV input (mV peak)
-     - 243.5
-     - 243.5 to 826.6
-     - 826.6
+     - 202.0
+     - 256.2 to 828.6
+     - 828.6
      - 150 to 1000
      - loop, extracted
+   * - Settled output at 0.5 mV input, IF common mode 10 mV above and below vcm (mV peak)
+     - 252.8
+     - 252.8 to 541.0
+     - 541.0
+     - 150 to 1000
+     - common, extracted
+   * - Output from ready on, wake-ups at 5 and 300 mV, tt and ss (mV peak)
+     - 245.6
+     - 245.6 to 935.6
+     - 995.7
+     - 150 to 1000
+     - ready, extracted
    * - Gain error of a code from 0 to 60 dB in 10 dB steps, with the bias
        settled before the floating-gate reset (thd bench); after a wake-up
        through the controller the gains at ff are lower (dB)
      -
-     - 0.04
-     - 0.62
+     - 0.05
+     - 0.61
      - 1
      - thd, extracted
    * - THD at 800 mV output, worst code (dBc)
-     - -36.10
-     - -35.97 to -34.84
-     - -27.85
+     - -37.61
+     - -36.62 to -32.04
+     - -26.18
      - -40 (missed)
      - thd, extracted
    * - THD of the settled loop output (dBc)
-     - -39.0
-     - -33.8 to -30.4
-     - -25.2
+     - -35.63
+     - -29.95 to -23.57
+     - -8.64
      - -40 (missed)
      - loop, extracted
    * - Attack after a 10 dB rise (us)
      - 6
-     - 6 to 10
+     - 6 to 8
      - 12
      - 20
      - loop, extracted
    * - Release after a 10 dB fall (us)
-     - 26
-     - 26 to 38
-     - 60
+     - 28
+     - 30 to 50
+     - 56
      - 100 (stretch)
      - loop, extracted
    * - Wake-up to ready at 5 mV input (us)
-     - 45.07
-     - 45.07 to 45.82
-     - 47.82
+     - 42.07
+     - 42.07 to 42.82
+     - 42.82
      - 50
      - wake, extracted
    * - Wake-up to ready at 300 mV input (us)
-     - 61.3
-     - 64.3 to 68.3
-     - 71.3
+     - 57.31
+     - 57.31
+     - 58.31
      - 100
      - loop, extracted
    * - Output after wake-up at 5 mV input (mV peak)
-     - 419.9
-     - 465.0 to 465.9
-     - 490.7
+     - 419.4
+     - 466.0 to 466.4
+     - 492.9
      - 150 to 1000
      - wake, extracted
    * - Supply current, loop settled at 5 and 300 mV, tt only (uA)
      -
-     - 94.9 to 107.7
+     - 95.3 to 108.0
      -
      - 110
      - supply, extracted
@@ -197,59 +211,66 @@ built.
      - 100 (20 stretch)
      - supply, extracted
    * - Input noise, 100 kHz to 1 MHz, code 6, from .noise (uVrms)
-     - 48.0
-     - 48.5
-     - 49.3
+     - 48.95
+     - 48.95
+     - 49.32
      - 40 (missed)
      - noise, extracted
    * - High trip, output (mV peak)
      - 729.8
-     - 791.7 to 878.1
-     - 950.7
+     - 804.1 to 863.2
+     - 935.7
      - 1000
      - thresholds, schematic
    * - Low trip, output (mV peak)
-     - 159.6
-     - 178.3 to 228.6
-     - 246.1
+     - 158.4
+     - 185.6 to 215.8
+     - 235.7
      - 150
      - thresholds, schematic
    * - Ratio of the trips (dB)
-     - 11.56
-     - 11.69 to 13.08
-     - 13.42
+     - 11.83
+     - 11.83 to 13.08
+     - 13.63
      - 11
      - thresholds, schematic
    * - Clipped stage 3 over the high trip
-     - 1.28
-     - 1.65 to 1.86
+     - 1.31
+     - 1.67 to 1.82
      - 2.29
      - 1.05
      - thresholds, schematic
    * - Detector reading of a clipped output over the high trip
-     - 1.16
-     - 1.51 to 1.71
-     - 2.20
+     - 1.14
+     - 1.51 to 1.67
+     - 2.17
      - 1.05
      - thresholds, schematic
    * - Follower and common-mode loop phase margins (deg)
      - 49.6
-     - 54.2 to 66.4
-     - 67.8
+     - 54.2 to 64.0
+     - 67.4
      - 45
      - loops, schematic
    * - Current-follower margin at the 800 mV peak (deg)
-     - -12.4
-     - -5.6
-     - 22.8
+     - -9.2
+     - -0.2
+     - 23.3
      - 45 (missed)
      - loops_peak, schematic
    * - Start-up from bias release (us)
-     - 8.3
-     - 8.9
-     - 9.4
+     - 8.1
+     - 9.0
+     - 9.1
      - 10
      - startup, extracted
+   * - Largest voltage across two terminals of a MOSFET, wake-up at 300 mV
+       and chain clipped at code 6 (V)
+     - 2.48
+     - 2.97
+     - 3.49
+     - 1.98 (missed)
+     - stress, extracted
    * - Controller outputs unknown after reset (bits)
      -
      - 0
@@ -270,7 +291,7 @@ built.
      - flow, routed
    * - Stage 1 area (um2)
      -
-     - 66,280
+     - 65,050
      -
      -
      - layout
@@ -296,7 +317,8 @@ of the same CI run.
 
 .. figure:: datasheet_thd.png
 
-   Gain and THD of each code at 800 mV output, every corner and seed.
+   Gain and THD of each code at 800 mV output, every corner and seed; a
+   code whose measure the bench rejected has no THD point.
 
 .. figure:: datasheet_thresholds.png
 

@@ -740,18 +740,17 @@ detector follows a noise peak.
        droop time constant.
      - moderate
      - Not from this change. The edge bench rises in 2 dB steps through code
-       6's high trip with the noise on; its late plateau at ff is a listed
-       miss (edge_settled_low and edge_settled_high).
+       6's high trip with the noise on, and settles at every corner in the CI
+       run of e5451a2.
      - edge
    * - P4
      - In the behavioural loop a 10 dB fall that lands at 200 mV at code 5
        steps up 108 to 197 us later, and one seed in six is undecided after
        400 us, so a 100 us plateau can still read unsettled.
      - moderate
-     - Open. In the loop runs of the change at ss the steps after the falls
-       come 54.5 to 58.5 us into each plateau, 1.5 to 5.5 us before its last
-       40 us, and the runs at tt and ff settle every plateau. The margin is
-       thin and rests on three seeds.
+     - Seen at ss seed 2 (CI run of 114707a): steps 57.5 to 63.5 us after
+       two falls. The divider is now 4.2 MOhm, a 21 us droop; every plateau
+       settles, release 28 to 56 us (CI run of e5451a2).
      - loop (settled_low, settled_high), edge
    * - P5
      - The plan's constant-droop fallback of 4 mV/us was not rescaled with

@@ -1,5 +1,6 @@
 """Main curves of the datasheet, drawn from the run folders of one sign-off run."""
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -33,6 +34,11 @@ def figures(path):
     if not values:
         raise ValueError(f"{path}: no figures")
     return values
+
+
+def measured(values):
+    """The values with each failing figure that a post script prints (rejected measure) as NaN."""
+    return [math.nan if value in (measure.FAIL_HIGH, measure.FAIL_LOW) else value for value in values]
 
 
 def samples(run, bench, corner):
@@ -79,7 +85,8 @@ def plot_thd(run, path):
             label = LABELS[corner] if index == 0 else None
             style = dict(color=COLOURS[corner], label=label, markersize=4, fillstyle="none")
             gain.plot(CODES, [values[f"gain_code{code}_db"] for code in CODES], marker, **style)
-            thd.plot(CODES, [values[f"thd_code{code}_dbc"] for code in CODES], marker, **style)
+            thd.plot(CODES, measured([values[f"thd_code{code}_dbc"] for code in CODES]), marker,
+                     **style)
     gain.set_xlabel("code")
     gain.set_ylabel("gain, dB")
     thd.axhline(-40, color="0.5", linewidth=0.8)

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -27,3 +28,9 @@ def test_figure_that_is_not_a_number_fails():
 def test_missing_runs_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         datasheet_plots.samples(tmp_path, "thd", "tt")
+
+
+def test_failing_figures_are_left_out():
+    values = datasheet_plots.measured([-40.5, 1e9, -1e9, -20.0])
+    assert values[0] == -40.5 and values[3] == -20.0
+    assert math.isnan(values[1]) and math.isnan(values[2])

@@ -33,139 +33,151 @@ doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from the CI run of 56acd80 on a clean clone (this
-machine, empty HOME, `.ci/run`, 5 runs side by side), at tt (1.8 V, 27 C), ss
+Every figure below comes from the CI run of e5451a2 on a clean clone (this
+machine, empty HOME, `.ci/run`, 7 runs side by side), at tt (1.8 V, 27 C), ss
 (1.62 V, 0 C) and ff (1.98 V, 70 C), with stage 1 extracted from its layout
 (capacitance only) in every bench but loops, loops_peak and the .ac part of
-fvb, which read the stages' schematics to place their probes. Where a row
-has mismatch seeds (3 for the loop and thd, 12 for the thresholds) the range
-over the seeds is given. A run whose plateau never settles prints a failing
-figure, and the table says so. The CI run of 3156dac gave the same figures
-in every row.
+fvb, which read the stages' schematics to place their probes. Where a
+row has mismatch seeds (3 for the loop, thd and common benches, 8 at tt and ss
+for the ready bench, 12 for the thresholds) the range over the seeds is given.
+A run whose plateau never settles prints a failing figure, and the table says
+so.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 243.5 to 316.5 | 273.9 to 329.9 | 245.8 to 288.5 |
-| settled_high | ≤ 1000 | mV | 531.7 to 826.6 | 490.8 to 695.7 | 441.8 to 766.7 |
-| thd | ≤ -40 | dBc | -35.97 to -34.84 | -34.85 to -27.85 | -36.10 to -32.41 |
-| attack | ≤ 20 | us | 6 to 10 | 6 to 12 | 8 to 10 |
-| wake_up | ≤ 50 | us | 45.07 to 45.82 | 47.07 to 47.82 | 45.07 to 45.82 |
-| release (stretch) | ≤ 100 | us | 26 to 38 | 34 to 60 | 30 to 36 |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 465.0 to 465.9 | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 465.0 to 465.9 | 419.9 to 490.7 | 431.7 to 432.6 |
-| active_current | ≤ 110 | uA | 94.9 (5 mV), 107.7 (300 mV) | — | — |
+| settled_low | ≥ 150 | mV | 256.2 to 338.9 | 282.9 to 345.3 | 202.0 to 255.8 |
+| settled_high | ≤ 1000 | mV | 494.8 to 828.6 | 683.2 to 802.4 | 441.6 to 751.6 |
+| thd | ≤ -40 | dBc | -36.62 to -32.04, one seed rejected | -31.92 to -31.43, one seed rejected | -37.61 to -26.18 |
+| attack | ≤ 20 | us | 6 to 8 | 8 to 12 | 6 to 8 |
+| wake_up | ≤ 50 | us | 42.07 to 42.82 | 42.07 to 42.82 | 42.07 to 42.82 |
+| release (stretch) | ≤ 100 | us | 30 to 50 | 32 to 56 | 28 to 46 |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 466.0 to 466.4 | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 466.0 to 466.4 | 419.4 to 492.9 | 432.6 to 433.7 |
+| active_current | ≤ 110 | uA | 95.3 (5 mV), 108.0 (300 mV) | — | — |
 | pd_current | ≤ 100 | nA | — | — | 8.5 |
 | pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.5 |
-| noise | ≤ 40 | uVrms | 48.5 | 48.0 | 49.3 |
+| noise | ≤ 40 | uVrms | 48.95 | 49.32 | 49.27 |
 | vf_phase_margin | ≥ 45 | deg | 54.9 | 56.7 | 51.0 |
 | cf_phase_margin | ≥ 45 | deg | 54.2 | 49.6 | 59.4 |
-| cmfb_phase_margin | ≥ 45 | deg | 66.4 | 67.8 | 65.9 |
-| startup | ≤ 10 | us | 8.9 | 9.4 | 8.3 |
-| threshold_high | ≤ 1000 | mV | 791.7 to 878.1 | 856.5 to 950.7 | 729.8 to 797.9 |
-| threshold_low | ≥ 150 | mV | 178.3 to 228.6 | 196.2 to 246.1 | 159.6 to 210.8 |
-| threshold_span | ≥ 11 | dB | 11.69 to 13.08 | 11.74 to 12.96 | 11.56 to 13.42 |
-| gain_accuracy (own) | ≤ 1 | dB | 0.04 | 0.58 | 0.62 |
-| wake_strong (own) | ≤ 100 | us | 64.3 to 68.3 | 65.3 to 71.3 | 61.3 to 66.3 |
-| loop_thd (own) | ≤ -40 | dBc | -33.8 to -30.4 | -29.6 to -25.2 | -39.0 to -32.1 |
+| cmfb_phase_margin | ≥ 45 | deg | 64.0 | 67.4 | 61.7 |
+| startup | ≤ 10 | us | 9.0 | 9.1 | 8.1 |
+| threshold_high | ≤ 1000 | mV | 804.1 to 863.2 | 869.9 to 935.7 | 729.8 to 791.7 |
+| threshold_low | ≥ 150 | mV | 185.6 to 215.8 | 204.0 to 235.7 | 158.4 to 193.1 |
+| threshold_span | ≥ 11 | dB | 11.83 to 13.08 | 11.91 to 12.96 | 12.12 to 13.63 |
+| gain_accuracy (own) | ≤ 1 | dB | 0.05 | 0.60 | 0.61 |
+| wake_strong (own) | ≤ 100 | us | 57.31 | 57.31 to 58.31 | 57.31 |
+| loop_thd (own) | ≤ -40 | dBc | -29.95 to -23.57 | -26.38 to -8.64 | -35.63 to -25.20 |
 | gate_pumping (own) | ≤ 20 | mV | — | — | 2.9 |
-| clip_margin (own) | ≥ 1.05 | | 1.65 to 1.86 | 1.28 to 1.47 | 2.04 to 2.29 |
-| overload_margin (own) | ≥ 1.05 | | 1.51 to 1.71 | 1.16 to 1.32 | 1.95 to 2.20 |
-| edge_settled_low (own) | ≥ 150 | mV | 222.1 | 320.1 | one plateau steps late |
-| edge_settled_high (own) | ≤ 1000 | mV | 738.4 | 812.3 | one plateau steps late |
-| cancel_headroom (own) | ≥ 50 | mV | -71.0 | -88.2 | -16.8 |
+| clip_margin (own) | ≥ 1.05 | | 1.67 to 1.82 | 1.31 to 1.44 | 2.06 to 2.29 |
+| overload_margin (own) | ≥ 1.05 | | 1.51 to 1.67 | 1.14 to 1.28 | 1.92 to 2.17 |
+| edge_settled_low (own) | ≥ 150 | mV | 222.6 | 322.8 | 206.5 |
+| edge_settled_high (own) | ≤ 1000 | mV | 734.1 | 813.8 | 517.4 |
+| input_cm_low (own) | ≥ 150 | mV | 252.8 to 405.5 | 254.6 to 305.1 | 280.1 to 375.2 |
+| input_cm_high (own) | ≤ 1000 | mV | 387.7 to 541.0 | 370.4 to 530.4 | 433.4 to 518.2 |
+| ready_low (own) | ≥ 150 | mV | 245.6 to 437.6 | 262.3 to 467.6 | — |
+| ready_high (own) | ≤ 1000 | mV | 462.7 to 935.6 | 409.9 to 995.7 | — |
+| cancel_headroom (own) | ≥ 50 | mV | -71.3 | -88.4 | -17.2 |
 | fvb_startup (own) | ≤ 10 | us | stages 2 and 3 not within 1 % at their release | same | same |
-| fvb_settled (own) | ≤ 14 | us | 13.8 | 12.6 | 12.9 |
+| fvb_settled (own) | ≤ 14 | us | 13.8 | 12.6 | 13.1 |
 | fvb_phase_margin (own) | ≥ 45 | deg | 100.2 | 180 (no loop reaches unity) | 97.8 |
 | vf_peak_phase_margin (own) | ≥ 45 | deg | 58.3 | 57.9 | 56.0 |
-| cf_peak_phase_margin (own) | ≥ 45 | deg | -5.6 | -12.4 | 22.8 |
-| crest_ringing (own) | ≤ 1 | mV | 0.014 | 0.19 | 0.002 |
-| stage1_thd (drawn stage 1) | ≤ -50 | dBc | -47.9 | -49.3 | -45.4 |
-| mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.6 | 21.6 | 41.4 |
+| cf_peak_phase_margin (own) | ≥ 45 | deg | -0.2 | -9.2 | 23.3 |
+| crest_ringing (own) | ≤ 1 | mV | 0.043 | 0.42 | 0.006 |
+| device_stress (own) | ≤ 1.98 | V | 2.97 | 2.48 | 3.49 |
+| stage1_thd (drawn stage 1) | ≤ -50 | dBc | -48.3 | -49.7 | -45.9 |
+| mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.5 | 21.7 | 41.3 |
 | logic_reset | ≤ 0 | bits | 0 (RTL, no corners) | — | — |
 | flow_routed | ≤ 0 | | 0 (routed, slow and fast Liberty) | — | — |
 | flow_setup_slack | ≥ 0 | ns | 597.1 | — | — |
 | flow_hold_slack | ≥ 0 | ns | 0.09 | — | — |
 
-The two stage 1 rows come from the sulag_stage1 configuration in the same CI
-run. The drawn stage 1 passes DRC and LVS (157 devices) and covers
-66,280 um2. Its planted layout fault (a unit left out of each R2 branch), the
-planted CMFB fault aimed at the startup row and the planted logic fault
-aimed at logic_reset are all caught in the CI run of 56acd80.
+A rejected thd seed is one where the chain's gain at code 0 moves with the
+drive level, so that the bench's second drive misses 800 mV by more than
+20 %; it prints a failing figure. The two stage 1 rows come from the
+sulag_stage1 configuration in the same CI run. The drawn stage 1 passes DRC
+and LVS (169 devices) and covers 65,050 um2. Its planted layout fault (a
+unit left out of each R2 branch), the planted CMFB fault aimed at the
+startup row and the planted logic fault aimed at logic_reset are all caught
+in the CI run of e5451a2.
 
 The mute's attenuation holds for the bench's IF source of 1 kOhm per side; a
 lower source impedance gives less, since the mute is a shunt across the input.
 
 The thd row holds at no seed: the chain's even-order cancellation rests on
 the matching of the class-AB pairs and replicas, and the nominal seed's
--42.6 to -46.3 dBc falls to -27.8 to -36.1 over the seeds. In the loop the
+-43.0 to -46.5 dBc falls to -26.2 to -37.6 over the seeds. In the loop the
 300 mV plateaus at codes 0 and 1 carry the same distortion (loop_thd). The
 detector's droop of 21 us (design notes, a release that came late in its
 plateau at ss) lets every loop plateau settle, and its eight chargers per
 side keep ready low until det is back at the crest (design notes, ready
-before the detector had recovered). The stage-1 discharge hold of 4 cycles
-(design notes, wake-up at 5 mV with a 4-cycle hold) brings the wake-up at 5 mV to 47.82 us
-at ss at worst. Every open row is listed with its reason in signoff/pending,
+before the detector had recovered). With the stage-1 discharge hold of 4
+cycles (design notes, wake-up at 5 mV with a 4-cycle hold) the wake-up at
+5 mV takes 42.82 us at worst. Every open row is listed with its reason in signoff/pending,
 which CI prints.
 
 The peak rows are measured on the schematics. At the 800 mV peak stage 1's
 class-AB pair carries 33 to 45 uA against 0.8 to 2.2 uA at idle, so its
-current follower crosses unity near 120 MHz with -12.4 to 22.8 degrees over
+current follower crosses unity near 120 MHz with -9.2 to 23.3 degrees over
 the corners, and after a full-swing step at the crest the schematic stage 1
 oscillates at 100 to 110 MHz (`signoff sim signoff/sulag.toml step
 --schematic`, commit d3a99af, a line of 122 mV at tt and 212 mV at ss at its
 current-follower input). With stage 1 extracted, as in every other bench, no
-stage rings by more than 0.19 mV. The extracted stage 1's margin is not
+stage rings by more than 0.42 mV. The extracted stage 1's margin is not
 measured, because the probes are placed by device name.
 
 ### Against the plan's budgets
 
-| budget | plan | CI run of 56acd80 (tt unless stated) |
+| budget | plan | CI run of e5451a2 (tt unless stated) |
 |---|---|---|
-| current at 5 mV input | 80 uA | 94.9 uA |
-| current at 300 mV input | 92 uA | 107.7 uA (limit 110) |
-| input noise at code 6 | 34 uVrms | 48.0 to 49.3 uVrms (49.3 at ff, 70 C) |
-| THD of one stage at 800 mV | -53 dBc | stage 1 drawn -45.4 to -49.3 dBc |
+| current at 5 mV input | 80 uA | 95.3 uA |
+| current at 300 mV input | 92 uA | 108.0 uA (limit 110) |
+| input noise at code 6 | 34 uVrms | 48.95 to 49.32 uVrms (49.32 at ss) |
+| THD of one stage at 800 mV | -53 dBc | stage 1 drawn -45.9 to -49.7 dBc |
 | power-down at ff, 70 C | 20 nA | 8.5 nA (limit 100) |
-| whole run | 150 core-minutes | 222.5 core-minutes of bench runs, 47.1 minutes of wall time for .ci/run with 5 runs side by side |
+| whole run | 150 core-minutes | 485.1 core-minutes of bench runs, 72.3 minutes of wall time for .ci/run with 7 runs side by side |
 
 ### Run time
 
 Each ngspice run uses one thread. The times are each bench's runs in the CI
-run of 56acd80 on a clean clone (this machine, empty HOME, 5 runs side by
+run of e5451a2 on a clean clone (this machine, empty HOME, 7 runs side by
 side), from the start of each run's log to the last file that the run wrote.
+For about ten minutes of that run, while the loop and thd benches ran, up to
+16 other ngspice runs shared the machine, so those two benches' times are
+high.
 
 | bench | runs | minutes | slowest run | minutes in signoff/sulag.toml |
 |---|---|---|---|---|
-| loop | 9 | 91.5 | 10.7 (ss seed 2) | 23 |
-| thresholds | 36 | 30.2 | 1.1 | 3 |
-| thd | 12 | 27.0 | 2.9 | 7 |
-| edge | 3 | 20.8 | 7.1 | 18 |
-| wake | 3 | 15.4 | 5.2 | 11 |
-| loops | 3 | 14.9 | 5.3 | 11 |
-| supply | 2 | 5.8 | 3.0 | 6 |
-| loops_peak | 3 | 5.1 | 2.6 | 7 |
-| step | 3 | 4.2 | 1.5 | 5 |
-| fvb | 3 | 2.8 | 1.1 | 3 |
-| startup | 3 | 2.0 | 0.8 | 2 |
-| flow | 1 | 1.9 | 1.9 | 4 |
-| noise | 3 | 0.8 | 0.4 | 1 |
+| loop | 9 | 153.6 | 19.3 (ss seed 3) | 39 |
+| ready | 16 | 69.0 | 5.0 | 10 |
+| thresholds | 36 | 56.3 | 2.1 | 5 |
+| thd | 12 | 44.8 | 5.1 | 11 |
+| common | 9 | 34.5 | 4.1 | 9 |
+| edge | 3 | 32.8 | 11.3 | 23 |
+| loops | 3 | 26.6 | 10.2 | 21 |
+| wake | 3 | 19.8 | 6.9 | 14 |
+| loops_peak | 3 | 12.0 | 6.5 | 13 |
+| step | 3 | 7.7 | 2.6 | 6 |
+| supply | 2 | 7.6 | 3.8 | 8 |
+| stress | 3 | 7.4 | 2.6 | 6 |
+| fvb | 3 | 3.9 | 1.6 | 4 |
+| startup | 3 | 2.9 | 1.0 | 2 |
+| flow | 1 | 2.3 | 2.3 | 5 |
+| noise | 3 | 1.5 | 0.6 | 2 |
 | pumping | 1 | 0.1 | 0.1 | 1 |
 | logic | 1 | under 0.1 | under 0.1 | 2 |
-| all benches | 83 | 222.5 | | |
+| all benches | 114 | 482.6 | | |
 
-The stage1 bench of signoff/sulag_stage1.toml took 0.6 minutes at worst (2 in
-that file). The whole .ci/run took 47.1 minutes of wall time and 219 minutes
-of user CPU time, against 45 minutes and 150 core-minutes (listed as ci_time
-in signoff/pending); 162 tests passed, and both configurations ended in
-SIGNOFF OPEN with the three planted faults caught. Each bench's minutes are
-twice its slowest run in this run or in the CI runs of e74aa98, 66ef66e and
-3156dac (loop 11.2, edge 8.6, step 2.2 there, each beside other runs), rounded
-up. .ci/run measures how many runs the machine can take side by side
+The stage1 bench of signoff/sulag_stage1.toml took 2.5 minutes in 3 runs, 0.9
+at worst (2 in that file). The whole .ci/run took 72.3 minutes of wall time
+and 450 minutes of user CPU time, against 45 minutes and 150 core-minutes
+(listed as ci_time in signoff/pending); 197 tests passed, and both
+configurations ended in SIGNOFF OPEN with the three planted faults caught.
+Each bench's minutes are twice its slowest run in this run, rounded up.
+.ci/run measures how many runs the machine can take side by side
 (scripts/cores.py: one short spin alone and as many as the machine reports at
 once) and passes that count to `signoff run -j`; this machine reported 8 cores
-and gave 5 in this run, and 7 and 8 in the CI runs of e74aa98 and 66ef66e,
-which took 35.4 and 29.9 minutes. On a machine with 2 usable cores the bench
-runs alone would take about 111 minutes.
+and gave 7 in this run. On a machine with 2 usable cores the bench runs alone
+would take about 243 minutes.
 
 ## Commands
 
@@ -283,7 +295,8 @@ routing violations and worst slacks from the flow's metrics. The 1 MHz clock
 gives 200 ns to each of the inputs and outputs, so setup slack is large. The
 routed netlist passes the controller bench at zero delay (`make routed-tb`)
 and can replace the RTL in the co-simulation (`make cosim-routed`), where the
-wake bench at tt gave the RTL's figures (47.07 to 47.82 us, 465.0 to 465.9 mV).
+wake bench at tt on e5451a2 gave the RTL's figures (42.07 to 42.82 us, 466.0
+to 466.5 mV, against 466.0 to 466.4 mV with the RTL).
 
 | figure | value |
 |---|---|
@@ -291,14 +304,14 @@ wake bench at tt gave the RTL's figures (47.07 to 47.82 us, 465.0 to 465.9 mV).
 | worst setup slack | 597.1 ns |
 | worst hold slack | 0.09 ns |
 
-The figures are from the CI run of 56acd80, where the logic bench counted no
+The figures are from the CI run of e5451a2, where the logic bench counted no
 unknown output bit; the hold slack was 0.10 ns before the stage-1 hold went
 from 5 to 4 cycles.
 
 A planted logic fault (tests/faults/settled_without_reset.patch) leaves the
 settled register out of the sequencer's reset, so ready is unknown after
 reset. A run of benches/logic.py on a patched copy counted 33 unknown output
-bits, and the CI run of 56acd80 caught the fault through logic_reset.
+bits, and the CI run of e5451a2 caught the fault through logic_reset.
 
 ## Benches
 
