@@ -149,11 +149,11 @@ high.
 |---|---|---|---|---|
 | loop | 9 | 153.6 | 19.3 (ss seed 3) | 39 |
 | ready | 16 | 69.0 | 5.0 | 10 |
-| thresholds | 36 | 56.3 | 2.1 | 5 |
+| thresholds | 36 | 56.3 | 2.1 | 6 |
 | thd | 12 | 44.8 | 5.1 | 11 |
 | common | 9 | 34.5 | 4.1 | 9 |
 | edge | 3 | 32.8 | 11.3 | 23 |
-| loops | 3 | 26.6 | 10.2 | 21 |
+| loops | 3 | 26.6 | 10.2 | 26 |
 | wake | 3 | 19.8 | 6.9 | 14 |
 | loops_peak | 3 | 12.0 | 6.5 | 13 |
 | step | 3 | 7.7 | 2.6 | 6 |
@@ -172,7 +172,12 @@ at worst (2 in that file). The whole .ci/run took 72.3 minutes of wall time
 and 450 minutes of user CPU time, against 45 minutes and 150 core-minutes
 (listed as ci_time in signoff/pending); 197 tests passed, and both
 configurations ended in SIGNOFF OPEN with the three planted faults caught.
-Each bench's minutes are twice its slowest run in this run, rounded up.
+Each bench's minutes are twice its slowest run in this run or in the CI run
+of 53ffb31 (loops 12.6, thresholds 2.6 there), rounded up. The CI run of
+53ffb31, the same circuit and benches, on a clean clone with 6 runs
+side by side and no other runs on the machine, took 76.6 minutes of wall
+time and 440.0 core-minutes of bench runs (loop 123.5 in 9 runs, slowest
+14.8) and gave the same figure in every row.
 .ci/run measures how many runs the machine can take side by side
 (scripts/cores.py: one short spin alone and as many as the machine reports at
 once) and passes that count to `signoff run -j`; this machine reported 8 cores
