@@ -108,8 +108,9 @@ capacitors) and ff (1.98 V, 70 C, low resistors and capacitors).
 Electrical characteristics
 --------------------------
 
-Every figure is from the CI run of e5451a2 on a clean clone (this machine,
-empty HOME, `.ci/run`). Min and max are
+Every figure but the device stress row is from the CI run of e5451a2 on a
+clean clone (this machine, empty HOME, `.ci/run`), which came before the
+overload repair of stages 2 and 3. Min and max are
 taken over the three corners and, where a row has them, the mismatch seeds
 (3 for the loop, thd and common benches, 8 at tt and ss for the ready bench,
 12 for the thresholds); typical is the range at tt. "Extracted" marks benches
@@ -266,11 +267,12 @@ drive missed 800 mV by more than 20 %.
      - startup, extracted
    * - Largest voltage across two terminals of a MOSFET, wake-up at 300 mV
        and chain clipped at code 6 (V)
-     - 2.48
+     - 2.49
      - 2.97
-     - 3.49
+     - 3.48
      - 1.98 (missed)
-     - stress, extracted
+     - stress, extracted; the bench's decks on the overload repair of
+       stages 2 and 3
    * - Controller outputs unknown after reset (bits)
      -
      - 0

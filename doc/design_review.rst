@@ -912,3 +912,23 @@ read had no pair degeneration and 100 kOhm at the tap.
        trims' idle current. With the IF at vcm the tap sits 7 to 27 mV over
        vxcm.
      - common, loops
+
+Overload stress of stages 2 and 3
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - S1
+     - Clipped R2 nodes drove the cancellation plates and follower gates
+       under ground: 2.81 V across 1.8 V devices.
+     - moderate
+     - An NMOS shorts each off capacitor; leakage devices sit on fvs;
+       1.995 V clipped at ff.
+     - stress

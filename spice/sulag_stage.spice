@@ -30,6 +30,8 @@ xpdnb vnb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xpdvc vcg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpdb4c vb4c en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpdb4 vb4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpddp dbp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the cancellation follower's own n-well, left floating in power-down, sat 0.23 V under ground at ff
+xpddn dbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpdop outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpdon outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -113,17 +115,21 @@ cwxn xn vss 20f $ wire load
 * copies dcp and drives an equal capacitor into the other R2 node, which
 * removes that current from the differential output. At 10 and 20 dB the
 * capacitor would load R2 into a pole near the IF (2 dB lost at 20 dB), and
-* the gate current is small there, so a switch cuts it off.
+* the gate current is small there, so a switch cuts it off. While it is
+* off, an NMOS shorts the capacitor, since its floating plate followed a
+* clipped R2 node up to 0.8 V under ground.
 xpbfp dbp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 1 uA
 xpbfp2 dbp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbfp vss dcp dbp dbp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well, short for the lowest source-gate drop at ss
 xsxp dbp g0b cxp dbp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0 dB only, own n-well on the follower, since a well on vdd put 1.4 dB of junction lag into the cancellation at ff
 xcxp cxp xp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, ss wants 0.22 pF and ff more, so the worst corners are even
+xhxp cxp g0b xp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shorts the capacitor while off, so cxp stays with xp inside the rails
 xpbfn dbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbfn2 dbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbfn vss dcn dbn dbn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsxn dbn g0b cxn dbn sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcxn cxn xn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xhxn cxn g0b xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * R2 ARRAY
 * Branches of 1.09 R1, 3.44 R1 and 10.9 R1 per side, which make up what
@@ -200,8 +206,8 @@ xnfv fvb vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 xcfvb fvb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, more slows the wake at ff
 xclsp xp fvp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ level shift, 0.5 pF
 xclsn xn fvn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xlkvp fvp vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off
-xlkvn fvn vdd fvb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlkvp fvp fvs fvb fvs sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off; gate and own n-well on fvs, 0.75 V under vdd, since fvp dips below ground when the R2 node clips
+xlkvn fvn fvs fvb fvs sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm1vp k1p fvp outp outp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own n-well, 2.5 uA, short for its low threshold

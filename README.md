@@ -83,13 +83,19 @@ so.
 | vf_peak_phase_margin (own) | ≥ 45 | deg | 58.3 | 57.9 | 56.0 |
 | cf_peak_phase_margin (own) | ≥ 45 | deg | -0.2 | -9.2 | 23.3 |
 | crest_ringing (own) | ≤ 1 | mV | 0.043 | 0.42 | 0.006 |
-| device_stress (own) | ≤ 1.98 | V | 2.97 | 2.48 | 3.49 |
+| device_stress (own) | ≤ 1.98 | V | 2.97 | 2.49 | 3.48 |
 | stage1_thd (drawn stage 1) | ≤ -50 | dBc | -48.3 | -49.7 | -45.9 |
 | mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.5 | 21.7 | 41.3 |
 | logic_reset | ≤ 0 | bits | 0 (RTL, no corners) | — | — |
 | flow_routed | ≤ 0 | | 0 (routed, slow and fast Liberty) | — | — |
 | flow_setup_slack | ≥ 0 | ns | 597.1 | — | — |
 | flow_hold_slack | ≥ 0 | ns | 0.09 | — | — |
+
+The device_stress row comes from the stress bench's decks run at each corner
+after stages 2 and 3 gained their overload repair (hold switches across the
+cancellation capacitors, follower leakage devices on fvs, well pull-downs),
+which came after that CI run and moved every later mismatch draw; the seeded
+rows above were not run again on it before this table was written.
 
 A rejected thd seed is one where the chain's gain at code 0 moves with the
 drive level, so that the bench's second drive misses 800 mV by more than
