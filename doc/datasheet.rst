@@ -110,7 +110,8 @@ Electrical characteristics
 
 Every figure but the device stress row is from the CI run of e5451a2 on a
 clean clone (this machine, empty HOME, `.ci/run`), which came before the
-overload repair of stages 2 and 3. Min and max are
+overload repair of stages 2 and 3; that row is from the CI run of 02b5d5e,
+which added it. Min and max are
 taken over the three corners and, where a row has them, the mismatch seeds
 (3 for the loop, thd and common benches, 8 at tt and ss for the ready bench,
 12 for the thresholds); typical is the range at tt. "Extracted" marks benches
@@ -267,12 +268,11 @@ drive missed 800 mV by more than 20 %.
      - startup, extracted
    * - Largest voltage across two terminals of a MOSFET, wake-up at 300 mV
        and chain clipped at code 6 (V)
-     - 2.49
+     - 2.48
      - 2.97
-     - 3.48
+     - 3.49
      - 1.98 (missed)
-     - stress, extracted; the bench's decks on the overload repair of
-       stages 2 and 3
+     - stress, extracted; CI run of 02b5d5e
    * - Controller outputs unknown after reset (bits)
      -
      - 0

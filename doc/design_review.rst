@@ -929,6 +929,6 @@ Overload stress of stages 2 and 3
      - Clipped R2 nodes drove the cancellation plates and follower gates
        under ground: 2.81 V across 1.8 V devices.
      - moderate
-     - An NMOS shorts each off capacitor; leakage devices sit on fvs;
+     - An NMOS shorts each off capacitor; leakage devices sit on skp;
        1.995 V clipped at ff.
      - stress

@@ -206,8 +206,8 @@ xnfv fvb vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 xcfvb fvb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, more slows the wake at ff
 xclsp xp fvp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ level shift, 0.5 pF
 xclsn xn fvn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xlkvp fvp fvs fvb fvs sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off; gate and own n-well on fvs, 0.75 V under vdd, since fvp dips below ground when the R2 node clips
-xlkvn fvn fvs fvb fvs sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlkvp fvp skp fvb skp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leakage bias, off; gate and own n-well on skp, 0.25 V under vdd, since fvp dips below ground when the R2 node clips, and a well on fvs let the clipped gate forward-bias it and shifted the gate 190 mV
+xlkvn fvn skp fvb skp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrsvp fvp rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrsvn fvn rstd fvb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm1vp k1p fvp outp outp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own n-well, 2.5 uA, short for its low threshold

@@ -67,7 +67,7 @@ so.
 | gain_accuracy (own) | ≤ 1 | dB | 0.05 | 0.60 | 0.61 |
 | wake_strong (own) | ≤ 100 | us | 57.31 | 57.31 to 58.31 | 57.31 |
 | loop_thd (own) | ≤ -40 | dBc | -29.95 to -23.57 | -26.38 to -8.64 | -35.63 to -25.20 |
-| gate_pumping (own) | ≤ 20 | mV | — | — | 2.9 |
+| gate_pumping (own) | ≤ 20 | mV | — | — | 6.4 |
 | clip_margin (own) | ≥ 1.05 | | 1.67 to 1.82 | 1.31 to 1.44 | 2.06 to 2.29 |
 | overload_margin (own) | ≥ 1.05 | | 1.51 to 1.67 | 1.14 to 1.28 | 1.92 to 2.17 |
 | edge_settled_low (own) | ≥ 150 | mV | 222.6 | 322.8 | 206.5 |
@@ -83,7 +83,7 @@ so.
 | vf_peak_phase_margin (own) | ≥ 45 | deg | 58.3 | 57.9 | 56.0 |
 | cf_peak_phase_margin (own) | ≥ 45 | deg | -0.2 | -9.2 | 23.3 |
 | crest_ringing (own) | ≤ 1 | mV | 0.043 | 0.42 | 0.006 |
-| device_stress (own) | ≤ 1.98 | V | 2.97 | 2.49 | 3.48 |
+| device_stress (own) | ≤ 1.98 | V | 2.97 | 2.48 | 3.49 |
 | stage1_thd (drawn stage 1) | ≤ -50 | dBc | -48.3 | -49.7 | -45.9 |
 | mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.5 | 21.7 | 41.3 |
 | logic_reset | ≤ 0 | bits | 0 (RTL, no corners) | — | — |
@@ -91,11 +91,14 @@ so.
 | flow_setup_slack | ≥ 0 | ns | 597.1 | — | — |
 | flow_hold_slack | ≥ 0 | ns | 0.09 | — | — |
 
-The device_stress row comes from the stress bench's decks run at each corner
-after stages 2 and 3 gained their overload repair (hold switches across the
-cancellation capacitors, follower leakage devices on fvs, well pull-downs),
-which came after that CI run and moved every later mismatch draw; the seeded
-rows above were not run again on it before this table was written.
+The device_stress and gate_pumping rows come from later runs: device_stress
+from the CI run of 02b5d5e, which added the overload repair of stages 2 and
+3 (hold switches across the cancellation capacitors, well pull-downs, and
+the follower leakage devices then on fvs), and gate_pumping from the pumping
+bench on the netlist as it stands, with those leakage devices on skp. The
+repair moved every later mismatch draw; in the run of 02b5d5e every other
+row that holds here held again (design notes, device stress through an
+overload); the open rows' figures from that run are in signoff/pending.
 
 A rejected thd seed is one where the chain's gain at code 0 moves with the
 drive level, so that the bench's second drive misses 800 mV by more than
