@@ -108,17 +108,18 @@ capacitors) and ff (1.98 V, 70 C, low resistors and capacitors).
 Electrical characteristics
 --------------------------
 
-Every figure but the device stress row is from the CI run of e5451a2 on a
-clean clone (this machine, empty HOME, `.ci/run`), which came before the
-overload repair of stages 2 and 3; that row is from the CI run of 02b5d5e,
-which added it. Min and max are
+Every figure is from the CI run of 02b5d5e on a clean clone (this machine,
+empty HOME, `.ci/run`); the netlist as it stands differs from that run's only
+in the gate and well of the follower leakage devices of stages 2 and 3, whose
+own runs are in the design notes (device stress through an overload). Min
+and max are
 taken over the three corners and, where a row has them, the mismatch seeds
 (3 for the loop, thd and common benches, 8 at tt and ss for the ready bench,
 12 for the thresholds); typical is the range at tt. "Extracted" marks benches
 that simulate the drawn stage 1 from its extracted netlist (capacitance only)
 with the other blocks on their schematics; "schematic" marks the loop-probe
 benches, whose probes need the schematics. No figure comes from a model yet,
-since the loop model is not built. Two thd seeds, at tt and ss, print no THD:
+since the loop model is not built. Two thd seeds, both at ss, print no THD:
 the chain's gain at code 0 moved with the drive level, so the bench's second
 drive missed 800 mV by more than 20 %.
 
@@ -133,21 +134,21 @@ drive missed 800 mV by more than 20 %.
      - Limit
      - Bench, source
    * - Settled output, 0.5 to 300 mV input (mV peak)
-     - 202.0
-     - 256.2 to 828.6
-     - 828.6
+     - 240.0
+     - 268.6 to 492.6
+     - 854.9
      - 150 to 1000
      - loop, extracted
    * - Settled output at 0.5 mV input, IF common mode 10 mV above and below vcm (mV peak)
-     - 252.8
-     - 252.8 to 541.0
-     - 541.0
+     - 202.2
+     - 396.1 to 553.0
+     - 553.0
      - 150 to 1000
      - common, extracted
    * - Output from ready on, wake-ups at 5 and 300 mV, tt and ss (mV peak)
-     - 245.6
-     - 245.6 to 935.6
-     - 995.7
+     - 264.1
+     - 264.1 to 934.4
+     - 994.7
      - 150 to 1000
      - ready, extracted
    * - Gain error of a code from 0 to 60 dB in 10 dB steps, with the bias
@@ -159,45 +160,45 @@ drive missed 800 mV by more than 20 %.
      - 1
      - thd, extracted
    * - THD at 800 mV output, worst code (dBc)
-     - -37.61
-     - -36.62 to -32.04
-     - -26.18
+     - -38.71
+     - -38.71 to -25.37
+     - -18.73
      - -40 (missed)
      - thd, extracted
    * - THD of the settled loop output (dBc)
-     - -35.63
-     - -29.95 to -23.57
-     - -8.64
+     - -39.07
+     - -39.07 to -22.60
+     - -11.29
      - -40 (missed)
      - loop, extracted
    * - Attack after a 10 dB rise (us)
+     - 2
      - 6
-     - 6 to 8
-     - 12
+     - 8
      - 20
      - loop, extracted
    * - Release after a 10 dB fall (us)
-     - 28
-     - 30 to 50
-     - 56
+     - 26
+     - 32
+     - 54
      - 100 (stretch)
      - loop, extracted
    * - Wake-up to ready at 5 mV input (us)
      - 42.07
      - 42.07 to 42.82
-     - 42.82
+     - 43.32
      - 50
      - wake, extracted
    * - Wake-up to ready at 300 mV input (us)
-     - 57.31
-     - 57.31
-     - 58.31
+     - 45.31
+     - 57.31 to 63.31
+     - 63.31
      - 100
      - loop, extracted
    * - Output after wake-up at 5 mV input (mV peak)
-     - 419.4
-     - 466.0 to 466.4
-     - 492.9
+     - 419.2
+     - 465.5 to 465.6
+     - 492.1
      - 150 to 1000
      - wake, extracted
    * - Supply current, loop settled at 5 and 300 mV, tt only (uA)
@@ -209,49 +210,49 @@ drive missed 800 mV by more than 20 %.
    * - Supply current in power-down, ff, 70 C (nA)
      -
      -
-     - 8.5
+     - 8.7
      - 100 (20 stretch)
      - supply, extracted
    * - Input noise, 100 kHz to 1 MHz, code 6, from .noise (uVrms)
      - 48.95
      - 48.95
-     - 49.32
+     - 49.33
      - 40 (missed)
      - noise, extracted
    * - High trip, output (mV peak)
-     - 729.8
-     - 804.1 to 863.2
-     - 935.7
+     - 741.3
+     - 816.2 to 899.7
+     - 974.3
      - 1000
      - thresholds, schematic
    * - Low trip, output (mV peak)
-     - 158.4
-     - 185.6 to 215.8
-     - 235.7
+     - 170.2
+     - 193.1 to 226.6
+     - 249.8
      - 150
      - thresholds, schematic
    * - Ratio of the trips (dB)
-     - 11.83
-     - 11.83 to 13.08
-     - 13.63
+     - 11.70
+     - 11.70 to 12.66
+     - 12.94
      - 11
      - thresholds, schematic
    * - Clipped stage 3 over the high trip
-     - 1.31
-     - 1.67 to 1.82
-     - 2.29
+     - 1.26
+     - 1.70 to 1.90
+     - 2.38
      - 1.05
      - thresholds, schematic
    * - Detector reading of a clipped output over the high trip
-     - 1.14
-     - 1.51 to 1.67
-     - 2.17
+     - 1.11
+     - 1.54 to 1.73
+     - 2.54
      - 1.05
      - thresholds, schematic
    * - Follower and common-mode loop phase margins (deg)
      - 49.6
-     - 54.2 to 64.0
-     - 67.4
+     - 54.2 to 63.9
+     - 67.3
      - 45
      - loops, schematic
    * - Current-follower margin at the 800 mV peak (deg)
@@ -272,7 +273,7 @@ drive missed 800 mV by more than 20 %.
      - 2.97
      - 3.49
      - 1.98 (missed)
-     - stress, extracted; CI run of 02b5d5e
+     - stress, extracted
    * - Controller outputs unknown after reset (bits)
      -
      - 0

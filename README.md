@@ -33,8 +33,9 @@ doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from the CI run of e5451a2 on a clean clone (this
-machine, empty HOME, `.ci/run`, 7 runs side by side), at tt (1.8 V, 27 C), ss
+Every figure below comes from the CI run of 02b5d5e on a clean clone (this
+machine, empty HOME, `.ci/run`, 6 runs side by side), except gate_pumping
+(below), at tt (1.8 V, 27 C), ss
 (1.62 V, 0 C) and ff (1.98 V, 70 C), with stage 1 extracted from its layout
 (capacitance only) in every bench but loops, loops_peak and the .ac part of
 fvb, which read the stages' schematics to place their probes. Where a
@@ -45,37 +46,37 @@ so.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 256.2 to 338.9 | 282.9 to 345.3 | 202.0 to 255.8 |
-| settled_high | ≤ 1000 | mV | 494.8 to 828.6 | 683.2 to 802.4 | 441.6 to 751.6 |
-| thd | ≤ -40 | dBc | -36.62 to -32.04, one seed rejected | -31.92 to -31.43, one seed rejected | -37.61 to -26.18 |
-| attack | ≤ 20 | us | 6 to 8 | 8 to 12 | 6 to 8 |
-| wake_up | ≤ 50 | us | 42.07 to 42.82 | 42.07 to 42.82 | 42.07 to 42.82 |
-| release (stretch) | ≤ 100 | us | 30 to 50 | 32 to 56 | 28 to 46 |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 466.0 to 466.4 | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 466.0 to 466.4 | 419.4 to 492.9 | 432.6 to 433.7 |
+| settled_low | ≥ 150 | mV | 268.6 to 290.5 | 240.0 to 299.6 | 243.9 to 265.1 |
+| settled_high | ≤ 1000 | mV | 480.6 to 492.6 | 616.5 to 854.9 | 452.2 to 464.8 |
+| thd | ≤ -40 | dBc | -38.71 to -25.37 | -18.73, two seeds rejected | -37.22 to -26.09 |
+| attack | ≤ 20 | us | 6 | 2 to 6 | 6 to 8 |
+| wake_up | ≤ 50 | us | 42.07 to 42.82 | 42.07 to 43.32 | 42.07 to 42.82 |
+| release (stretch) | ≤ 100 | us | 32 | 26 to 54 | 28 to 30 |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 465.5 to 465.6 | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 465.5 to 465.6 | 419.2 to 492.1 | 431.9 to 432.7 |
 | active_current | ≤ 110 | uA | 95.3 (5 mV), 108.0 (300 mV) | — | — |
-| pd_current | ≤ 100 | nA | — | — | 8.5 |
-| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.5 |
-| noise | ≤ 40 | uVrms | 48.95 | 49.32 | 49.27 |
-| vf_phase_margin | ≥ 45 | deg | 54.9 | 56.7 | 51.0 |
+| pd_current | ≤ 100 | nA | — | — | 8.7 |
+| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.7 |
+| noise | ≤ 40 | uVrms | 48.95 | 49.33 | 49.28 |
+| vf_phase_margin | ≥ 45 | deg | 55.0 | 56.7 | 51.1 |
 | cf_phase_margin | ≥ 45 | deg | 54.2 | 49.6 | 59.4 |
-| cmfb_phase_margin | ≥ 45 | deg | 64.0 | 67.4 | 61.7 |
+| cmfb_phase_margin | ≥ 45 | deg | 63.9 | 67.3 | 61.5 |
 | startup | ≤ 10 | us | 9.0 | 9.1 | 8.1 |
-| threshold_high | ≤ 1000 | mV | 804.1 to 863.2 | 869.9 to 935.7 | 729.8 to 791.7 |
-| threshold_low | ≥ 150 | mV | 185.6 to 215.8 | 204.0 to 235.7 | 158.4 to 193.1 |
-| threshold_span | ≥ 11 | dB | 11.83 to 13.08 | 11.91 to 12.96 | 12.12 to 13.63 |
+| threshold_high | ≤ 1000 | mV | 816.2 to 899.7 | 892.2 to 974.3 | 741.3 to 816.2 |
+| threshold_low | ≥ 150 | mV | 193.1 to 226.6 | 212.5 to 249.8 | 170.2 to 199.3 |
+| threshold_span | ≥ 11 | dB | 11.70 to 12.66 | 11.82 to 12.46 | 12.12 to 12.94 |
 | gain_accuracy (own) | ≤ 1 | dB | 0.05 | 0.60 | 0.61 |
-| wake_strong (own) | ≤ 100 | us | 57.31 | 57.31 to 58.31 | 57.31 |
-| loop_thd (own) | ≤ -40 | dBc | -29.95 to -23.57 | -26.38 to -8.64 | -35.63 to -25.20 |
-| gate_pumping (own) | ≤ 20 | mV | — | — | 6.4 |
-| clip_margin (own) | ≥ 1.05 | | 1.67 to 1.82 | 1.31 to 1.44 | 2.06 to 2.29 |
-| overload_margin (own) | ≥ 1.05 | | 1.51 to 1.67 | 1.14 to 1.28 | 1.92 to 2.17 |
-| edge_settled_low (own) | ≥ 150 | mV | 222.6 | 322.8 | 206.5 |
-| edge_settled_high (own) | ≤ 1000 | mV | 734.1 | 813.8 | 517.4 |
-| input_cm_low (own) | ≥ 150 | mV | 252.8 to 405.5 | 254.6 to 305.1 | 280.1 to 375.2 |
-| input_cm_high (own) | ≤ 1000 | mV | 387.7 to 541.0 | 370.4 to 530.4 | 433.4 to 518.2 |
-| ready_low (own) | ≥ 150 | mV | 245.6 to 437.6 | 262.3 to 467.6 | — |
-| ready_high (own) | ≤ 1000 | mV | 462.7 to 935.6 | 409.9 to 995.7 | — |
+| wake_strong (own) | ≤ 100 | us | 57.31 to 63.31 | 45.31 to 58.31 | 62.31 to 63.31 |
+| loop_thd (own) | ≤ -40 | dBc | -39.07 to -22.60 | -29.73 to -11.29 | -32.59 to -25.58 |
+| gate_pumping (own) | ≤ 20 | mV | — | — | 6.4 (193.3 in that run) |
+| clip_margin (own) | ≥ 1.05 | | 1.70 to 1.90 | 1.26 to 1.41 | 2.19 to 2.38 |
+| overload_margin (own) | ≥ 1.05 | | 1.54 to 1.73 | 1.11 to 1.27 | 2.32 to 2.54 |
+| edge_settled_low (own) | ≥ 150 | mV | 222.5 | 323.9 | 206.2 |
+| edge_settled_high (own) | ≤ 1000 | mV | 739.2 | 813.7 | 516.7 |
+| input_cm_low (own) | ≥ 150 | mV | 396.1 to 416.0 | 202.2 to 328.9 | 364.3 to 385.2 |
+| input_cm_high (own) | ≤ 1000 | mV | 523.7 to 553.0 | 505.1 to 541.7 | 506.4 to 528.3 |
+| ready_low (own) | ≥ 150 | mV | 264.1 to 422.9 | 313.4 to 385.2 | — |
+| ready_high (own) | ≤ 1000 | mV | 476.3 to 934.4 | 540.6 to 994.7 | — |
 | cancel_headroom (own) | ≥ 50 | mV | -71.3 | -88.4 | -17.2 |
 | fvb_startup (own) | ≤ 10 | us | stages 2 and 3 not within 1 % at their release | same | same |
 | fvb_settled (own) | ≤ 14 | us | 13.8 | 12.6 | 13.1 |
@@ -91,14 +92,14 @@ so.
 | flow_setup_slack | ≥ 0 | ns | 597.1 | — | — |
 | flow_hold_slack | ≥ 0 | ns | 0.09 | — | — |
 
-The device_stress and gate_pumping rows come from later runs: device_stress
-from the CI run of 02b5d5e, which added the overload repair of stages 2 and
-3 (hold switches across the cancellation capacitors, well pull-downs, and
-the follower leakage devices then on fvs), and gate_pumping from the pumping
-bench on the netlist as it stands, with those leakage devices on skp. The
-repair moved every later mismatch draw; in the run of 02b5d5e every other
-row that holds here held again (design notes, device stress through an
-overload); the open rows' figures from that run are in signoff/pending.
+That run's stages 2 and 3 had the follower leakage devices' gate and well on
+fvs, where a 20 us clip at 20 dB forward-biased them and shifted the
+follower gates 193.3 mV. The netlist as it stands has them on skp; on it the
+pumping bench gives 6.4 mV at ff, the thd bench at ff, noise at ff and fvb
+at tt give the figures of that run within 0.05 dB, 0.01 uVrms and 0.01 us,
+and the stress bench gives the figures in the design notes (device stress
+through an overload). 02b5d5e also moved every later mismatch draw, so the
+seeded rows differ from earlier runs.
 
 A rejected thd seed is one where the chain's gain at code 0 moves with the
 drive level, so that the bench's second drive misses 800 mV by more than
@@ -107,7 +108,7 @@ sulag_stage1 configuration in the same CI run. The drawn stage 1 passes DRC
 and LVS (169 devices) and covers 65,050 um2. Its planted layout fault (a
 unit left out of each R2 branch), the planted CMFB fault aimed at the
 startup row and the planted logic fault aimed at logic_reset are all caught
-in the CI run of e5451a2.
+in the CI run of 02b5d5e.
 
 The mute's attenuation holds for the bench's IF source of 1 kOhm per side; a
 lower source impedance gives less, since the mute is a shunt across the input.
