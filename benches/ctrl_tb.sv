@@ -202,7 +202,8 @@ module ctrl_tb;
         last_to       = gain_code;
         steps_done++;
         in_step       = 1'b0;
-        hold_expected = (code_lines(last_from) >> 6 != code_lines(last_to) >> 6) ? 4 : 1;
+        hold_expected = (code_lines(last_from) >> 6 != code_lines(last_to) >> 6
+                         || last_to < last_from) ? 4 : 1;
         acquired      = 1'b1;
         hold_active   = 1'b1;
         hold_count    = 0;
@@ -594,7 +595,8 @@ module ctrl_tb;
     if (!ready) fail("no ready after below_low fell at code 6");
 
     wake(1'b1, 1'b0);
-    wait (gain_code == 3'd0 && steps_done > 0 && !in_step);
+    wait (gain_code == 3'd6);
+    wait (gain_code == 3'd0 && !in_step);
     edges(60);
     if (ready || gain_code != 3'd0) fail("persistent above_high at code 0 should hold ready low");
     above_high = 1'b0;

@@ -932,3 +932,27 @@ Overload stress of stages 2 and 3
      - An NMOS shorts each off capacitor; leakage devices sit on skp;
        1.995 V clipped at ff.
      - stress
+
+Review of the step-down hold
+----------------------------
+
+Every step down now holds the discharge 4 cycles. A fresh reader, with only
+the specification and the changed plan, counted its cases; the rows it raised
+and their states are in the design notes (second step after a rise from the
+top of the window).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - H1
+     - By the plan's count the 5 mV wake-up reaches 50 us; a 5.5 %
+       overshoot re-trips an output 0.3 dB under the trip.
+     - serious
+     - Measured: 46.3 us at worst; no false step.
+     - wake, attack

@@ -261,9 +261,12 @@ module sulag_ctrl (
         WAIT, TRACK:
           if (!watching) timer <= timer - 4'd1;
           else if (step_down || step_up) begin
+            // A step down empties a detector held at a higher crest. Its tap
+            // then lags the fall, and a 1-cycle hold lets the chargers lift
+            // det up to 30 % over the new crest; the long hold absorbs it.
             state       <= BREAK;
             target      <= aim;
-            long_hold   <= aim1 != stage1;
+            long_hold   <= step_down || aim1 != stage1;
             low_count   <= 4'd0;
             quiet_count <= 2'd0;
             stage1      <= made1;

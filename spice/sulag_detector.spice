@@ -96,7 +96,7 @@ xrb0 tap rb1 vss sky130_fd_pr__res_high_po w=0.35 l=362.5 $ lower leg 1.45 MOhm,
 xrb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=362.5 $ lower leg
 xrb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=362.5 $ lower leg
 xrb3 rb3 base vss sky130_fd_pr__res_high_po w=0.35 l=362.5 $ lower leg
-xca det tap sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.37 pF, the fast tap ratio near the divider's with the midpoint path on the tap, so the recharge after a discharge does not overshoot
+xca det tap sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.72 pF, the fast tap ratio over the divider's against the peak loops' delay on a rise; a fall leaves the tap low, hence the long hold after a step down
 xcmp inp mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ each output reaches the tap with half its share at gp, so a common-mode shift cancels at the crest
 xcmn inn mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches xcmp
 xrm mid tap vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, keeps supply-edge steps of the outputs from reaching the tap at once

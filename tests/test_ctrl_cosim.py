@@ -31,13 +31,13 @@ EVENTS = [
     # above_high from 20.2 to 37.2 us
     (27.5, "s2_g10", 1),
     (28.5, "s2_g20", 0), (28.5, "gain_code", 5), (28.5, "discharge", 1),
-    (29.5, "discharge", 0),
-    (32.5, "s1_g0", 1),
-    (33.5, "s1_g20", 0),
-    (34.5, "s2_g20", 1),
-    (35.5, "s2_g10", 0), (35.5, "gain_code", 4), (35.5, "discharge", 1),
-    (39.5, "discharge", 0),
-    (45.5, "ready", 1),
+    (32.5, "discharge", 0),
+    (35.5, "s1_g0", 1),
+    (36.5, "s1_g20", 0),
+    (37.5, "s2_g20", 1),
+    (38.5, "s2_g10", 0), (38.5, "gain_code", 4), (38.5, "discharge", 1),
+    (42.5, "discharge", 0),
+    (48.5, "ready", 1),
     # below_low from 60.2 to 85.2 us
     (77.5, "s2_g10", 1),
     (78.5, "s2_g20", 0),
@@ -163,7 +163,7 @@ def test_check_trace_catches_break_before_make():
 def test_check_trace_catches_short_hold():
     table = synthetic_table()
     time = table["time"]
-    table["discharge"][(time > 38.5e-6) & (time < 39.6e-6)] = 0.0
+    table["discharge"][(time > 41.5e-6) & (time < 42.6e-6)] = 0.0
     assert any("discharge" in problem for problem in check_trace(table))
 
 

@@ -1,0 +1,68 @@
+SULAG attack from the top of the window, 10 dB rises from plateaus 1.5 dB apart
+
+.include $ROOT/spice/sulag_core.spice
+.include $ROOT/spice/sulag_top.spice
+
+* ss gives 351 to 577 mV at code 6 with 0.75 mV in over three seeds, against
+* 670 to 736 mV at tt and ff, so its staircase starts 2.5 dB higher.
+.param ten=4.2u a0={vdd < 1.7 ? 1.0m : 0.75m} big=3.1623 small=1.1885
+
+* SUPPLY AND CONTROL
+vdd vdd 0 {vdd}
+bclk clk 0 v = {vdd} / 2 * (1 + tanh(175 * sin(2 * pi * 1meg * (time - 0.5u))))
+vrstn rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
+ven en 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
+iref vdd iref pwl(0 0 {ten} 0 {ten+2n} 1u)
+
+* INPUT STAIRCASE
+* Peak differential amplitude. After the wake-up at code 6, 10 dB rises
+* alternate with 1.5 dB rises, so the plateaus before the 10 dB rises sit 0,
+* 1.5, 3 and 4.5 dB over the first one; one of them lies within 1.5 dB under
+* the high trip for any trip up to 6 dB over the first plateau. A 10 dB rise
+* gets 40 us, which shows a second step (about 12 us after the rise seen so
+* far) and a step back up after a landing under the low trip (about 36 us);
+* a 1.5 dB rise gets 32 us, so that the step it may cause (up to 16.5 us after
+* it at ss) is over 8 us before the next rise. Every step falls on a zero crossing of the IF.
+venv env 0 pwl(0 {a0}
++ 60u {a0} 60.001u {a0*big}
++ 100u {a0*big} 100.001u {a0*big*small}
++ 132u {a0*big*small} 132.001u {a0*big**2*small}
++ 172u {a0*big**2*small} 172.001u {a0*big**2*small**2}
++ 204u {a0*big**2*small**2} 204.001u {a0*big**3*small**2}
++ 244u {a0*big**3*small**2} 244.001u {a0*big**3*small**3}
++ 276u {a0*big**3*small**3} 276.001u {a0*big**4*small**3})
+
+* IF SOURCE
+* As in the loop bench: 1 kOhm per side around vcm, with the seeded
+* 40 uVrms input noise added in series.
+vnoise nraw 0 trrandom(2 0.5u 0.25u 55u 0)
+rnoise nraw nfilt 1k
+cnoise nfilt 0 159p
+bsigp sp1 vcm v = v(env) / 2 * sin(2 * pi * 500k * time)
+bsign sn vcm v = -v(env) / 2 * sin(2 * pi * 500k * time)
+enoise sp sp1 nfilt 0 1
+rsp sp inp 1k
+rsn sn inn 1k
+
+* DEVICE UNDER TEST
+xdut inp inn outp outn vcm iref clk rst_n en ready gain_code2 gain_code1 gain_code0
++ vdd vdd vdd vdd vdd vdd 0 sulag_top
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* SOLVER
+* As in the loop bench (design notes, run time of the loop bench).
+.options reltol=3e-3 klu
+
+.control
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0)
+tran 10n 316u 0 40n
+let out = v(outp) - v(outn)
+wrdata attack.dat out v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0)
+.endc
+
+.end
