@@ -932,6 +932,12 @@ Overload stress of stages 2 and 3
      - An NMOS shorts each off capacitor; leakage devices sit on skp;
        1.995 V clipped at ff.
      - stress
+   * - S2
+     - The wake-up lifts the comparators' hs to 3.49 V, and the class-AB
+       gates to 2.52 V; clipping drags stage 1's follower gates under ground.
+     - moderate
+     - 32 fF on hs and cs2; stage 1's leakage devices on scp; the lift stays.
+     - stress
 
 Review of the step-down hold
 ----------------------------

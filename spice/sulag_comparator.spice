@@ -20,11 +20,13 @@ xh2 hs2 nb hs3 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 xh3 hs3 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
 xha d1 o1 hs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering switch
 xhb d2 o2 hs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steering switch
+xchs hs vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF takes the channel charge that the sink's stack gives hs as nb rises, which lifted hs 1.1 V over vdd at ff
 
 * SECOND STAGE
 xq1 p1 d1 cs2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its offset divides by the preamplifier gain
 xq2 p2 d2 cs2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches q1
 xqt cs2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 0.25 uA
+xccs cs2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, as on hs; the tail's gate charge lifted cs2 0.2 V over vdd at ff
 xqp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 13, fast mirror
 xqp2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches qp1
 xqp3 x p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls x up
