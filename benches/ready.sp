@@ -6,7 +6,7 @@ SULAG wake-ups at 5 mV and 300 mV, the output from ready on
 * Two wake-ups in one run, at 5 mV and then at 300 mV, each held for 35 us
 * past the latest ready seen so far, so that any step after ready is in the
 * record. No en edge meets a clock edge.
-.param t1=4.201u on1=85u t2=100.45u on2=105u
+.param t1=4.201u on1=85u t2=100.45u on2=120u
 
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
@@ -49,7 +49,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0)
-tran 10n 205.45u 0 20n
+tran 10n 220.45u 0 20n
 let out = v(outp) - v(outn)
 wrdata ready.dat out v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0)
 .endc

@@ -109,10 +109,15 @@ Electrical characteristics
 --------------------------
 
 Every figure is from the CI run of 02b5d5e on a clean clone (this machine,
-empty HOME, `.ci/run`); the netlist as it stands differs from that run's only
-in the gate and well of the follower leakage devices of stages 2 and 3, whose
-own runs are in the design notes (device stress through an overload). Min
-and max are
+empty HOME, `.ci/run`), except the rows marked ‡. Since that run the follower
+leakage devices of stages 2 and 3 moved to skp (design notes, device stress
+through an overload), every step down got the 4-cycle discharge hold, the
+comparators got capacitors on their hysteresis and tail nodes and stage 1's
+follower leakage devices moved to scp (design notes, second step after a rise
+from the top of the window; wake-up stress of the comparators, the class-AB
+gates and stage 1). The rows marked ‡ come from bench runs on 66384de, which
+has all of these, at the corners they name, and the attack from the top of
+the window from runs on bc4b72f, which has the hold alone. Min and max are
 taken over the three corners and, where a row has them, the mismatch seeds
 (3 for the loop, thd and common benches, 8 at tt and ss for the ready bench,
 12 for the thresholds); typical is the range at tt. "Extracted" marks benches
@@ -145,10 +150,11 @@ drive missed 800 mV by more than 20 %.
      - 553.0
      - 150 to 1000
      - common, extracted
-   * - Output from ready on, wake-ups at 5 and 300 mV, tt and ss (mV peak)
+   * - Output from ready on, wake-ups at 5 and 300 mV, tt and ss (mV peak);
+       ss ‡
      - 264.1
      - 264.1 to 934.4
-     - 994.7
+     - 948.4
      - 150 to 1000
      - ready, extracted
    * - Gain error of a code from 0 to 60 dB in 10 dB steps, with the bias
@@ -177,16 +183,23 @@ drive missed 800 mV by more than 20 %.
      - 8
      - 20
      - loop, extracted
+   * - Attack after a 10 dB rise from plateaus up to the high trip, three
+       seeds (us)
+     - 2
+     - 6
+     - 6
+     - 20
+     - attack, extracted
    * - Release after a 10 dB fall (us)
      - 26
      - 32
      - 54
      - 100 (stretch)
      - loop, extracted
-   * - Wake-up to ready at 5 mV input (us)
-     - 42.07
-     - 42.07 to 42.82
-     - 43.32
+   * - Wake-up to ready at 5 mV input (us) ‡
+     - 45.07
+     - 45.07 to 45.82
+     - 46.32
      - 50
      - wake, extracted
    * - Wake-up to ready at 300 mV input (us)
@@ -219,32 +232,32 @@ drive missed 800 mV by more than 20 %.
      - 49.33
      - 40 (missed)
      - noise, extracted
-   * - High trip, output (mV peak)
+   * - High trip, output (mV peak); ss ‡
      - 741.3
      - 816.2 to 899.7
      - 974.3
      - 1000
      - thresholds, schematic
-   * - Low trip, output (mV peak)
+   * - Low trip, output (mV peak); ss ‡
      - 170.2
      - 193.1 to 226.6
      - 249.8
      - 150
      - thresholds, schematic
-   * - Ratio of the trips (dB)
-     - 11.70
+   * - Ratio of the trips (dB); ss ‡
+     - 11.68
      - 11.70 to 12.66
      - 12.94
      - 11
      - thresholds, schematic
-   * - Clipped stage 3 over the high trip
-     - 1.26
+   * - Clipped stage 3 over the high trip; ss ‡
+     - 1.25
      - 1.70 to 1.90
      - 2.38
      - 1.05
      - thresholds, schematic
-   * - Detector reading of a clipped output over the high trip
-     - 1.11
+   * - Detector reading of a clipped output over the high trip; ss ‡
+     - 1.12
      - 1.54 to 1.73
      - 2.54
      - 1.05
@@ -268,10 +281,10 @@ drive missed 800 mV by more than 20 %.
      - 10
      - startup, extracted
    * - Largest voltage across two terminals of a MOSFET, wake-up at 300 mV
-       and chain clipped at code 6 (V)
-     - 2.48
-     - 2.97
-     - 3.49
+       and chain clipped at code 6 (V) ‡
+     - 2.11
+     - 2.41
+     - 2.52
      - 1.98 (missed)
      - stress, extracted
    * - Controller outputs unknown after reset (bits)
@@ -292,9 +305,9 @@ drive missed 800 mV by more than 20 %.
      -
      - 0
      - flow, routed
-   * - Stage 1 area (um2)
+   * - Stage 1 area (um2) ‡
      -
-     - 65,050
+     - 64,559
      -
      -
      - layout

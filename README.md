@@ -35,14 +35,29 @@ doc/datasheet.rst.
 
 Every figure below comes from the CI run of 02b5d5e on a clean clone (this
 machine, empty HOME, `.ci/run`, 6 runs side by side), except gate_pumping
-(below), at tt (1.8 V, 27 C), ss
+(below) and the cells marked ‡, at tt (1.8 V, 27 C), ss
 (1.62 V, 0 C) and ff (1.98 V, 70 C), with stage 1 extracted from its layout
 (capacitance only) in every bench but loops, loops_peak and the .ac part of
 fvb, which read the stages' schematics to place their probes. Where a
 row has mismatch seeds (3 for the loop, thd and common benches, 8 at tt and ss
 for the ready bench, 12 for the thresholds) the range over the seeds is given.
 A run whose plateau never settles prints a failing figure, and the table says
-so.
+so. After that run every step down got the 4-cycle discharge hold (design
+notes, second step after a rise from the top of the window), the comparators
+got capacitors on their hysteresis and tail nodes, and stage 1's follower
+leakage devices moved to scp (design notes, wake-up stress of the comparators,
+the class-AB gates and stage 1). The cells marked ‡ come from bench runs on
+66384de, which has all three (`signoff sim signoff/sulag.toml BENCH --corner
+C`), and the attack rows from runs on bc4b72f, which has the hold alone.
+The other cells are from before them; the hold adds 3 us to each step down
+that did not change stage 1, so the loop bench's wake_strong and attack at tt
+and ff would move by up to that much per step.
+At ss seed 3 the loop's 300 mV wake-up holds code 6 with the output limited
+at 811 mV, under the high trip, and ready 27.30 us after en, with -9.35 dBc
+(the loop_thd miss); the ready bench's 5 mV wake-up at that seed did the same
+at 870 mV and stepped once after ready, inside the window, while a rerun of
+the same deck with the detector's nodes saved clipped at 1.2 V and stepped to
+code 4 before ready (design notes, runs that do not repeat).
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -50,10 +65,10 @@ so.
 | settled_high | ≤ 1000 | mV | 480.6 to 492.6 | 616.5 to 854.9 | 452.2 to 464.8 |
 | thd | ≤ -40 | dBc | -38.71 to -25.37 | -18.73, two seeds rejected | -37.22 to -26.09 |
 | attack | ≤ 20 | us | 6 | 2 to 6 | 6 to 8 |
-| wake_up | ≤ 50 | us | 42.07 to 42.82 | 42.07 to 43.32 | 42.07 to 42.82 |
+| wake_up | ≤ 50 | us | 45.07 to 45.82 ‡ | 45.07 to 46.32 ‡ | 45.07 to 45.82 ‡ |
 | release (stretch) | ≤ 100 | us | 32 | 26 to 54 | 28 to 30 |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 465.5 to 465.6 | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 465.5 to 465.6 | 419.2 to 492.1 | 431.9 to 432.7 |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 466.5 to 467.8 ‡ | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 466.5 to 467.8 ‡ | 419.9 to 493.1 ‡ | 433.1 to 435.0 ‡ |
 | active_current | ≤ 110 | uA | 95.3 (5 mV), 108.0 (300 mV) | — | — |
 | pd_current | ≤ 100 | nA | — | — | 8.7 |
 | pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.7 |
@@ -61,22 +76,24 @@ so.
 | vf_phase_margin | ≥ 45 | deg | 55.0 | 56.7 | 51.1 |
 | cf_phase_margin | ≥ 45 | deg | 54.2 | 49.6 | 59.4 |
 | cmfb_phase_margin | ≥ 45 | deg | 63.9 | 67.3 | 61.5 |
-| startup | ≤ 10 | us | 9.0 | 9.1 | 8.1 |
-| threshold_high | ≤ 1000 | mV | 816.2 to 899.7 | 892.2 to 974.3 | 741.3 to 816.2 |
-| threshold_low | ≥ 150 | mV | 193.1 to 226.6 | 212.5 to 249.8 | 170.2 to 199.3 |
-| threshold_span | ≥ 11 | dB | 11.70 to 12.66 | 11.82 to 12.46 | 12.12 to 12.94 |
+| startup | ≤ 10 | us | 9.0 ‡ | 9.1 ‡ | 8.1 ‡ |
+| threshold_high | ≤ 1000 | mV | 816.2 to 899.7 | 878.1 to 974.3 ‡ | 741.3 to 816.2 |
+| threshold_low | ≥ 150 | mV | 193.1 to 226.6 | 210.8 to 249.8 ‡ | 170.2 to 199.3 |
+| threshold_span | ≥ 11 | dB | 11.70 to 12.66 | 11.68 to 12.39 ‡ | 12.12 to 12.94 |
 | gain_accuracy (own) | ≤ 1 | dB | 0.05 | 0.60 | 0.61 |
-| wake_strong (own) | ≤ 100 | us | 57.31 to 63.31 | 45.31 to 58.31 | 62.31 to 63.31 |
+| wake_strong (own) | ≤ 100 | us | 57.31 to 63.31 | 27.30 to 72.31 ‡ | 62.31 to 63.31 |
+| attack_top (own) | ≤ 20 | us | 6 (bc4b72f) | 2 to 6 (bc4b72f) | 6 (bc4b72f) |
+| attack_top_false_steps (own) | ≤ 0 | | 0 (bc4b72f) | 0 (bc4b72f) | 0 (bc4b72f) |
 | loop_thd (own) | ≤ -40 | dBc | -39.07 to -22.60 | -29.73 to -11.29 | -32.59 to -25.58 |
 | gate_pumping (own) | ≤ 20 | mV | — | — | 6.4 (193.3 in that run) |
-| clip_margin (own) | ≥ 1.05 | | 1.70 to 1.90 | 1.26 to 1.41 | 2.19 to 2.38 |
-| overload_margin (own) | ≥ 1.05 | | 1.54 to 1.73 | 1.11 to 1.27 | 2.32 to 2.54 |
+| clip_margin (own) | ≥ 1.05 | | 1.70 to 1.90 | 1.25 to 1.42 ‡ | 2.19 to 2.38 |
+| overload_margin (own) | ≥ 1.05 | | 1.54 to 1.73 | 1.12 to 1.28 ‡ | 2.32 to 2.54 |
 | edge_settled_low (own) | ≥ 150 | mV | 222.5 | 323.9 | 206.2 |
 | edge_settled_high (own) | ≤ 1000 | mV | 739.2 | 813.7 | 516.7 |
 | input_cm_low (own) | ≥ 150 | mV | 396.1 to 416.0 | 202.2 to 328.9 | 364.3 to 385.2 |
 | input_cm_high (own) | ≤ 1000 | mV | 523.7 to 553.0 | 505.1 to 541.7 | 506.4 to 528.3 |
-| ready_low (own) | ≥ 150 | mV | 264.1 to 422.9 | 313.4 to 385.2 | — |
-| ready_high (own) | ≤ 1000 | mV | 476.3 to 934.4 | 540.6 to 994.7 | — |
+| ready_low (own) | ≥ 150 | mV | 264.1 to 422.9 | 301.8 to 429.3 ‡ | — |
+| ready_high (own) | ≤ 1000 | mV | 476.3 to 934.4 | 486.4 to 948.4 ‡ | — |
 | cancel_headroom (own) | ≥ 50 | mV | -71.3 | -88.4 | -17.2 |
 | fvb_startup (own) | ≤ 10 | us | stages 2 and 3 not within 1 % at their release | same | same |
 | fvb_settled (own) | ≤ 14 | us | 13.8 | 12.6 | 13.1 |
@@ -84,7 +101,7 @@ so.
 | vf_peak_phase_margin (own) | ≥ 45 | deg | 58.3 | 57.9 | 56.0 |
 | cf_peak_phase_margin (own) | ≥ 45 | deg | -0.2 | -9.2 | 23.3 |
 | crest_ringing (own) | ≤ 1 | mV | 0.043 | 0.42 | 0.006 |
-| device_stress (own) | ≤ 1.98 | V | 2.97 | 2.48 | 3.49 |
+| device_stress (own) | ≤ 1.98 | V | 2.41 ‡ | 2.11 ‡ | 2.52 ‡ |
 | stage1_thd (drawn stage 1) | ≤ -50 | dBc | -48.3 | -49.7 | -45.9 |
 | mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.5 | 21.7 | 41.3 |
 | logic_reset | ≤ 0 | bits | 0 (RTL, no corners) | — | — |
@@ -104,8 +121,10 @@ seeded rows differ from earlier runs.
 A rejected thd seed is one where the chain's gain at code 0 moves with the
 drive level, so that the bench's second drive misses 800 mV by more than
 20 %; it prints a failing figure. The two stage 1 rows come from the
-sulag_stage1 configuration in the same CI run. The drawn stage 1 passes DRC
-and LVS (169 devices) and covers 65,050 um2. Its planted layout fault (a
+sulag_stage1 configuration in the same CI run; on 66384de, with the
+leakage devices on scp, `signoff run signoff/sulag_stage1.toml` gives the
+same stage1_thd. The drawn stage 1 passes DRC and LVS (169 devices) and
+covers 64,559 um2. Its planted layout fault (a
 unit left out of each R2 branch), the planted CMFB fault aimed at the
 startup row and the planted logic fault aimed at logic_reset are all caught
 in the CI run of 02b5d5e.
@@ -120,9 +139,10 @@ the matching of the class-AB pairs and replicas, and the nominal seed's
 detector's droop of 21 us (design notes, a release that came late in its
 plateau at ss) lets every loop plateau settle, and its eight chargers per
 side keep ready low until det is back at the crest (design notes, ready
-before the detector had recovered). With the stage-1 discharge hold of 4
-cycles (design notes, wake-up at 5 mV with a 4-cycle hold) the wake-up at
-5 mV takes 42.82 us at worst. Every open row is listed with its reason in signoff/pending,
+before the detector had recovered). With the 4-cycle discharge hold after
+every step down and after a stage-1 step (design notes, wake-up at 5 mV with
+a 4-cycle hold; second step after a rise from the top of the window) the
+wake-up at 5 mV takes 46.32 us at worst (ss). Every open row is listed with its reason in signoff/pending,
 which CI prints.
 
 The peak rows are measured on the schematics. At the 800 mV peak stage 1's
@@ -177,6 +197,11 @@ high.
 | logic | 1 | under 0.1 | under 0.1 | 2 |
 | all benches | 114 | 482.6 | | |
 
+The attack bench, added after that run, took 5.0 to 5.8 minutes a run in the
+9 runs on bc4b72f with 7 runs side by side (12 in signoff/sulag.toml), and the
+ready bench 5.0 to 9.1 minutes a run in the 8 runs at ss on 66384de with 9
+side by side, before its 300 mV wake-up was lengthened by 15 us, 7 % of the
+run (20 in that file).
 The stage1 bench of signoff/sulag_stage1.toml took 2.5 minutes in 3 runs, 0.9
 at worst (2 in that file). The whole .ci/run took 72.3 minutes of wall time
 and 450 minutes of user CPU time, against 45 minutes and 150 core-minutes
@@ -280,9 +305,13 @@ wrapper rtl/sulag_ctrl_cosim.sv, and the decks load it through d_cosim.
 The wake-up runs off (2 cycles after en), bias (10), reset release of stages
 1, 2 and 3 (1 each), unmute (1), then code 6 with a discharge pulse and a
 3-cycle wait. above_high steps the code down and below_low held for 16 cycles
-steps it up. After a step that changes stage 1 (between codes 4 and 5) the
-discharge is held for 4 cycles instead of 1, so that stage 1's offset step dies
-in the couplings before the comparators are believed again. Between codes 4
+steps it up. After a step down, and after a step up that changes stage 1
+(from code 4 to 5), the discharge is held for 4 cycles instead of 1: a step
+down empties the detector from a higher crest, and its divider tap needs the
+hold to recover before the chargers can lift det over the new crest, and
+stage 1's offset step dies in the couplings before the comparators are
+believed again (design notes, second step after a rise from the top of the
+window). Between codes 4
 and 5 the stage that lowers the gain switches first, and each branch change is
 make-before-break. ready rises after 4 cycles with no comparator asserted.
 
