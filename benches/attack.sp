@@ -3,8 +3,8 @@ SULAG attack from the top of the window, 10 dB rises from plateaus 1.5 dB apart
 .include $ROOT/spice/sulag_core.spice
 .include $ROOT/spice/sulag_top.spice
 
-* ss gives 351 to 577 mV at code 6 with 0.75 mV in over three seeds, against
-* 670 to 736 mV at tt and ff, so its staircase starts 2.5 dB higher.
+* ss's chain gives about 4 dB less at code 6 (design notes, second step after
+* a rise from the top of the window), so its staircase starts 2.5 dB higher.
 .param ten=4.2u a0={vdd < 1.7 ? 1.0m : 0.75m} big=3.1623 small=1.1885
 
 * SUPPLY AND CONTROL
@@ -15,14 +15,15 @@ ven en 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
 iref vdd iref pwl(0 0 {ten} 0 {ten+2n} 1u)
 
 * INPUT STAIRCASE
-* Peak differential amplitude. After the wake-up at code 6, 10 dB rises
-* alternate with 1.5 dB rises, so the plateaus before the 10 dB rises sit 0,
-* 1.5, 3 and 4.5 dB over the first one; one of them lies within 1.5 dB under
-* the high trip for any trip up to 6 dB over the first plateau. A 10 dB rise
-* gets 40 us, which shows a second step (about 12 us after the rise seen so
-* far) and a step back up after a landing under the low trip (about 36 us);
-* a 1.5 dB rise gets 32 us, so that the step it may cause (up to 16.5 us after
-* it at ss) is over 8 us before the next rise. Every step falls on a zero crossing of the IF.
+* Peak differential amplitude. After the wake-up, 10 dB rises alternate with
+* 1.5 dB rises, so the plateau before each 10 dB rise climbs 1.5 dB until a
+* 1.5 dB rise crosses the high trip and steps; the last plateau before that
+* lies within 1.5 dB under the trip, for a trip up to 6 dB over the first
+* plateau. A 10 dB rise gets 40 us, which shows a second step (about 12 us
+* after the rise seen so far) and a step back up after a landing under the
+* low trip (about 36 us). A 1.5 dB rise gets 32 us, so that the step it may
+* cause (up to 16.5 us after it at ss) is over 8 us before the next rise.
+* Every step falls on a zero crossing of the IF.
 venv env 0 pwl(0 {a0}
 + 60u {a0} 60.001u {a0*big}
 + 100u {a0*big} 100.001u {a0*big*small}

@@ -54,8 +54,9 @@ def false_steps(changes, code_before, ends, env, out_before):
 
 def attack_figures(path, vdd):
     """For each 10 dB rise: output and code before it, attack, code steps and false steps
-    up to the next input step. A rise must come from a code held with ready high; where it does not, the
-    run did not test what it claims and that rise's figures are infinite."""
+    up to the next input step. A rise must come from a code held with ready high; where
+    it does not, the run did not test what it claims and that rise's figures are
+    infinite."""
     time, data = measure.read_wrdata(path, NAMES)
     threshold = vdd / 2
     code = measure.code_from_bits(

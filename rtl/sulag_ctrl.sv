@@ -262,8 +262,9 @@ module sulag_ctrl (
           if (!watching) timer <= timer - 4'd1;
           else if (step_down || step_up) begin
             // A step down empties a detector held at a higher crest. Its tap
-            // then lags the fall, and a 1-cycle hold lets the chargers lift
-            // det up to 30 % over the new crest; the long hold absorbs it.
+            // falls further than the divider holds it, and after a 1-cycle
+            // hold the chargers lift det up to 30 % over the new crest; the
+            // long hold lets the tap recover first.
             state       <= BREAK;
             target      <= aim;
             long_hold   <= step_down || aim1 != stage1;

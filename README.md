@@ -57,7 +57,7 @@ at 811 mV, under the high trip, and ready 27.30 us after en, with -9.35 dBc
 (the loop_thd miss); the ready bench's 5 mV wake-up at that seed did the same
 at 870 mV and stepped once after ready, inside the window, while a rerun of
 the same deck with the detector's nodes saved clipped at 1.2 V and stepped to
-code 4 before ready (design notes, runs that do not repeat).
+code 4 before ready (design notes, wake-up and loop runs that do not repeat).
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -308,9 +308,9 @@ The wake-up runs off (2 cycles after en), bias (10), reset release of stages
 steps it up. After a step down, and after a step up that changes stage 1
 (from code 4 to 5), the discharge is held for 4 cycles instead of 1: a step
 down empties the detector from a higher crest, and its divider tap needs the
-hold to recover before the chargers can lift det over the new crest, and
-stage 1's offset step dies in the couplings before the comparators are
-believed again (design notes, second step after a rise from the top of the
+hold to recover, or the chargers lift det over the new crest; and stage 1's
+offset step dies in the couplings before the comparators are believed
+again (design notes, second step after a rise from the top of the
 window). Between codes 4
 and 5 the stage that lowers the gain switches first, and each branch change is
 make-before-break. ready rises after 4 cycles with no comparator asserted.
