@@ -21,9 +21,9 @@ iref vdd iref pwl(0 0 {ten} 0 {ten+2n} 1u)
 * lies within 1.5 dB under the trip, for a trip up to 6 dB over the first
 * plateau. A 10 dB rise gets 40 us, which shows a second step (about 12 us
 * after the rise seen so far) and a step back up after a landing under the
-* low trip (about 36 us). A 1.5 dB rise gets 32 us, so that the step it may
-* cause (up to 16.5 us after it at ss) is over 8 us before the next rise.
-* Every step falls on a zero crossing of the IF.
+* low trip (about 36 us). A 1.5 dB rise gets 32 us, which covers the step it
+* causes in most runs; where a plateau at the trip steps later, the next rise
+* starts from the new code. Every step falls on a zero crossing of the IF.
 venv env 0 pwl(0 {a0}
 + 60u {a0} 60.001u {a0*big}
 + 100u {a0*big} 100.001u {a0*big*small}

@@ -13,7 +13,7 @@ import post_loop
 IF_HZ = 500e3
 WINDOW_V = post_loop.WINDOW_V
 BIG_RATIO = 2.0         # a 10 dB rise is 3.16, a 1.5 dB rise 1.19
-HELD_S = 8e-6           # code and ready held this long before a rise
+HELD_S = 8e-6           # ready held this long before a rise, and its plateau's span
 GLITCH_S = 0.1e-6       # a code held shorter is a bit skew of the bridges
 CALLED_FOR = 1.03       # output over its plateau before the rise that justifies a step
 DECISION_S = 4e-6       # the comparator samples behind a code change
@@ -54,9 +54,9 @@ def false_steps(changes, code_before, ends, env, out_before):
 
 def attack_figures(path, vdd):
     """For each 10 dB rise: output and code before it, attack, code steps and false steps
-    up to the next input step. A rise must come from a code held with ready high; where
-    it does not, the run did not test what it claims and that rise's figures are
-    infinite."""
+    up to the next input step. The output before a rise is taken over HELD_S, or from the
+    last code change if that came later. A rise must come with ready high; where it does
+    not, the run did not test what it claims and that rise's figures are infinite."""
     time, data = measure.read_wrdata(path, NAMES)
     threshold = vdd / 2
     code = measure.code_from_bits(
@@ -73,11 +73,14 @@ def attack_figures(path, vdd):
     results = []
     for rise in rises:
         held = (time > rise - HELD_S) & (time <= rise)
-        valid = bool(np.all(data["v(ready)"][held] > threshold)
-                     and np.all(code[held] == code[held][-1]))
+        valid = bool(np.all(data["v(ready)"][held] > threshold))
         later = [step for step in steps if step > rise]
         stop = later[0] if later else float(time[-1])
-        before = (ends > rise - HELD_S) & (ends <= rise)
+        changed = code_changes(time, code, rise - HELD_S, rise)
+        start = changed[-1][0] if changed else rise - HELD_S
+        before = (ends > start + 1 / IF_HZ) & (ends <= rise)
+        if not np.any(before):
+            before = (ends > rise - 1 / IF_HZ) & (ends <= rise)
         if not np.any(before):
             raise ValueError(f"{path}: no output period before the rise at {rise * 1e6:.1f} us")
         out_before = float(np.median(env[before]))

@@ -115,12 +115,19 @@ def test_never_back_in_window_fails(tmp_path):
     assert results[0]["steps"] == 0
 
 
-@pytest.mark.parametrize("codes,ready_s", [([(20e-6, 6)], 55e-6),
-                                           ([(20e-6, 6), (50e-6, 5), (55e-6, 6)], 30e-6)])
-def test_rise_not_from_a_held_code_fails(tmp_path, codes, ready_s):
-    results = figures(tmp_path, levels=ONE_STEP_LEVELS, codes=codes + [(64.5e-6, 4)],
-                      ready_s=ready_s)
+def test_rise_without_ready_fails(tmp_path):
+    results = figures(tmp_path, levels=ONE_STEP_LEVELS, codes=ONE_STEP_CODES, ready_s=55e-6)
     assert math.isinf(results[0]["attack_s"]) and math.isinf(results[0]["false_steps"])
+    assert results[1]["steps"] == 0
+
+
+def test_rise_soon_after_a_step_takes_the_new_plateau(tmp_path):
+    results = figures(tmp_path, levels=[(0, 0.67), (60e-6, 1.62), (64.5e-6, 0.67),
+                                        (100e-6, 0.8), (126.5e-6, 0.3), (132e-6, 0.95)],
+                      codes=[(20e-6, 6), (64.5e-6, 5), (126.5e-6, 4)])
+    assert results[1]["code_before"] == 4
+    assert results[1]["out_before_v"] == pytest.approx(0.3, rel=0.02)
+    assert results[1]["attack_s"] == pytest.approx(0, abs=2.1e-6)
     assert results[1]["steps"] == 0
 
 
