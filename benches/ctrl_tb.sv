@@ -139,21 +139,20 @@ module ctrl_tb;
     logic [7:0] wanted [0:2];
     int         wanted_length;
     real        limit;
+    real        lowest;
 
     if (!acquired) begin
       if (from != 3'd0 || to != 3'd6) fail($sformatf("acquire went %0d to %0d", from, to));
       wanted_length = 1;
       wanted[0] = code_lines(3'd0) | code_lines(3'd6);
     end else if (from == 3'd4 && to == 3'd5) begin
-      wanted_length = 3;
-      wanted[0] = 8'b10_011_001;
-      wanted[1] = 8'b10_010_001;
-      wanted[2] = 8'b11_010_001;
+      wanted_length = 2;
+      wanted[0] = 8'b11_001_001;
+      wanted[1] = 8'b01_011_001;
     end else if (from == 3'd5 && to == 3'd4) begin
-      wanted_length = 3;
-      wanted[0] = 8'b11_010_001;
-      wanted[1] = 8'b10_010_001;
-      wanted[2] = 8'b10_011_001;
+      wanted_length = 2;
+      wanted[0] = 8'b01_011_001;
+      wanted[1] = 8'b11_001_001;
     end else begin
       if (to != from + 3'd1 && to + 3'd1 != from)
         fail($sformatf("step went %0d to %0d", from, to));
@@ -170,12 +169,17 @@ module ctrl_tb;
           fail($sformatf("step %0d to %0d, cycle %0d: lines %b, expected %b", from, to, i,
                          patterns[i], wanted[i]));
 
+    // A made array loses up to 2.4 dB (0 and 10 dB branches in parallel)
     limit = 10.0 * ((from > to) ? from : to) + 0.05;
-    if ((from == 3'd4 && to == 3'd5) || (from == 3'd5 && to == 3'd4)) limit = 30.05;
-    for (int i = 0; i < step_length && i < 4; i++)
+    lowest = 10.0 * ((from > to) ? to : from) - 2.45;
+    for (int i = 0; i < step_length && i < 4; i++) begin
       if (gain_db(patterns[i]) > limit)
         fail($sformatf("step %0d to %0d, cycle %0d: interim gain %.1f dB above %.1f dB",
                        from, to, i, gain_db(patterns[i]), limit));
+      if (acquired && gain_db(patterns[i]) < lowest)
+        fail($sformatf("step %0d to %0d, cycle %0d: interim gain %.1f dB under %.1f dB",
+                       from, to, i, gain_db(patterns[i]), lowest));
+    end
   endtask
 
   task automatic track_sample();

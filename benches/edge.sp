@@ -22,19 +22,21 @@ iref vdd iref pwl(0 0 {ten} 0 {ten+2n} 1u)
 * 1.8 mV. 5 mV forces code 4, and the fall to 1.8 mV leaves its output near
 * the low trip. 300 mV then forces code 0, and 2 dB falls from 238 to 150 mV
 * put a plateau within 1 dB of its low trip for any trip from 134 to 267 mV.
-* Rises get 56 us and falls 100 us, each ending in the 40 us that a plateau
-* must hold to count as settled.
+* Falls get 100 us and rises 80 us, each ending in the 40 us that a plateau
+* must hold to count as settled. A plateau within the noise of the high trip
+* steps when a noise crest first crosses it, seen up to 37.5 us after its
+* rise, so a rise holds 40 us after that.
 venv env 0 pwl(0 0.5m
 + 100u 0.5m 100.001u 0.8m
-+ 156u 0.8m 156.001u 1.0m
-+ 212u 1.0m 212.001u 1.26m
-+ 268u 1.26m 268.001u 1.6m
-+ 324u 1.6m 324.001u 5m
-+ 380u 5m 380.001u 1.8m
-+ 480u 1.8m 480.001u 300m
-+ 580u 300m 580.001u 238m
-+ 680u 238m 680.001u 189m
-+ 780u 189m 780.001u 150m)
++ 180u 0.8m 180.001u 1.0m
++ 260u 1.0m 260.001u 1.26m
++ 340u 1.26m 340.001u 1.6m
++ 420u 1.6m 420.001u 5m
++ 500u 5m 500.001u 1.8m
++ 600u 1.8m 600.001u 300m
++ 700u 300m 700.001u 238m
++ 800u 238m 800.001u 189m
++ 900u 189m 900.001u 150m)
 
 * IF SOURCE
 * As in the loop bench, with the offset added to the IF.
@@ -64,7 +66,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0) i(vdd)
-tran 10n 880u 0 40n
+tran 10n 1000u 0 40n
 let out = v(outp) - v(outn)
 let supply = -i(vdd)
 wrdata edge.dat out v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0) supply

@@ -16,9 +16,11 @@ iref vdd iref pwl(0 0 {ten} 0 {ten+2n} 1u)
 * Peak differential amplitude in volts. The run wakes up at 300 mV, the
 * strongest input, which overloads every stage through the acquire at code 6,
 * then falls to 0.5 mV and rises back. Every step falls on a zero crossing of
-* the IF. The wake-up gets 140 us, each fall 100 us and each rise 60 us, which
-* covers the wake-up, release and attack seen so far plus the 40 us that a
-* plateau must hold to count as settled.
+* the IF. The wake-up gets 140 us and each fall 100 us, which covers the
+* wake-up and release seen so far plus the 40 us that a plateau must hold to
+* count as settled. Each rise gets 80 us: a rise whose output lands within
+* the noise of the high trip steps when a noise crest first crosses it, seen
+* up to 22.5 us after the rise, and the rise must still hold 40 us after that.
 venv env 0 pwl(0 300m
 + 144u 300m 144.001u 94.87m
 + 244u 94.87m 244.001u 30m
@@ -27,11 +29,11 @@ venv env 0 pwl(0 300m
 + 544u 3m 544.001u 0.9487m
 + 644u 0.9487m 644.001u 0.5m
 + 744u 0.5m 744.001u 1.581m
-+ 804u 1.581m 804.001u 5m
-+ 864u 5m 864.001u 15.81m
-+ 924u 15.81m 924.001u 50m
-+ 984u 50m 984.001u 158.1m
-+ 1044u 158.1m 1044.001u 300m)
++ 824u 1.581m 824.001u 5m
++ 904u 5m 904.001u 15.81m
++ 984u 15.81m 984.001u 50m
++ 1064u 50m 1064.001u 158.1m
++ 1144u 158.1m 1144.001u 300m)
 
 * IF SOURCE
 * As in the wake bench: 1 kOhm per side around vcm, with the seeded
@@ -64,7 +66,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0) i(vdd)
-tran 10n 1104u 0 40n
+tran 10n 1224u 0 40n
 let out = v(outp) - v(outn)
 let supply = -i(vdd)
 wrdata loop.dat out v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0) supply

@@ -39,7 +39,6 @@ module sulag_ctrl (
     BIAS,
     RELEASE,
     UNMUTE,
-    MAKE,
     BREAK,
     SETTLE,
     WAIT,
@@ -142,13 +141,15 @@ module sulag_ctrl (
     else                  aim = target;
 
   // MAKE BEFORE BREAK
-  // Stages whose change lowers the gain go first, and changes in the same
-  // direction go together, so an interim gain never exceeds either end.
+  // A made array has both branches on and the lower gain. Where one stage
+  // lowers and another raises (codes 4 and 5), the raising stage is made
+  // first, and on the next edge it breaks as the lowering stage makes, so
+  // the gain passes from one end to the other and never beyond either.
   logic [1:0] aim1;
   logic [2:0] aim2;
   logic [2:0] aim3;
   logic [2:0] lowering;
-  logic [2:0] differing;
+  logic [2:0] raising;
   logic [2:0] chosen;
   logic [1:0] made1;
   logic [2:0] made2;
@@ -160,17 +161,18 @@ module sulag_ctrl (
 
   assign {aim1, aim2, aim3} = code_branches(aim);
 
-  assign lowering  = {aim3 < stage3, aim2 < stage2, aim1 < stage1};
-  assign differing = {aim3 != stage3, aim2 != stage2, aim1 != stage1};
-  assign chosen    = (lowering != 3'b000) ? lowering : differing;
+  assign lowering = {aim3 < stage3, aim2 < stage2, aim1 < stage1};
+  assign raising  = {aim3 > stage3, aim2 > stage2, aim1 > stage1};
+  assign chosen   = (raising != 3'b000) ? raising : lowering;
 
   assign made1 = chosen[0] ? (stage1 | aim1) : stage1;
   assign made2 = chosen[1] ? (stage2 | aim2) : stage2;
   assign made3 = chosen[2] ? (stage3 | aim3) : stage3;
 
-  assign broken1 = (stage1 & aim1) != 2'b00 ? aim1 : stage1;
-  assign broken2 = (stage2 & aim2) != 3'b000 ? aim2 : stage2;
-  assign broken3 = (stage3 & aim3) != 3'b000 ? aim3 : stage3;
+  // A made array breaks, one not made yet makes
+  assign broken1 = (stage1 & aim1) != 2'b00 ? aim1 : (stage1 | aim1);
+  assign broken2 = (stage2 & aim2) != 3'b000 ? aim2 : (stage2 | aim2);
+  assign broken3 = (stage3 & aim3) != 3'b000 ? aim3 : (stage3 | aim3);
 
   assign unmade = (stage1 & aim1) == 2'b00 || (stage2 & aim2) == 3'b000
                   || (stage3 & aim3) == 3'b000;
@@ -230,19 +232,11 @@ module sulag_ctrl (
           stage3    <= made3;
         end
 
-        MAKE: begin
-          state  <= BREAK;
-          stage1 <= made1;
-          stage2 <= made2;
-          stage3 <= made3;
-        end
-
         BREAK: begin
           stage1 <= broken1;
           stage2 <= broken2;
           stage3 <= broken3;
-          if (unmade) state <= MAKE;
-          else begin
+          if (!unmade) begin
             state    <= SETTLE;
             code     <= target;
             emptying <= 1'b1;

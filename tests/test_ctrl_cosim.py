@@ -32,18 +32,16 @@ EVENTS = [
     (27.5, "s2_g10", 1),
     (28.5, "s2_g20", 0), (28.5, "gain_code", 5), (28.5, "discharge", 1),
     (32.5, "discharge", 0),
-    (35.5, "s1_g0", 1),
-    (36.5, "s1_g20", 0),
-    (37.5, "s2_g20", 1),
-    (38.5, "s2_g10", 0), (38.5, "gain_code", 4), (38.5, "discharge", 1),
-    (42.5, "discharge", 0),
-    (48.5, "ready", 1),
+    (35.5, "s2_g20", 1),
+    (36.5, "s2_g10", 0), (36.5, "s1_g0", 1),
+    (37.5, "s1_g20", 0), (37.5, "gain_code", 4), (37.5, "discharge", 1),
+    (41.5, "discharge", 0),
+    (47.5, "ready", 1),
     # below_low from 60.2 to 85.2 us
-    (77.5, "s2_g10", 1),
-    (78.5, "s2_g20", 0),
-    (79.5, "s1_g20", 1),
-    (80.5, "s1_g0", 0), (80.5, "gain_code", 5), (80.5, "discharge", 1),
-    (84.5, "discharge", 0),
+    (77.5, "s1_g20", 1),
+    (78.5, "s1_g0", 0), (78.5, "s2_g10", 1),
+    (79.5, "s2_g20", 0), (79.5, "gain_code", 5), (79.5, "discharge", 1),
+    (83.5, "discharge", 0),
     # below_low from 95.2 us, then ignored at code 6
     (112.5, "s2_g20", 1),
     (113.5, "s2_g10", 0), (113.5, "gain_code", 6), (113.5, "discharge", 1),
@@ -163,7 +161,7 @@ def test_check_trace_catches_break_before_make():
 def test_check_trace_catches_short_hold():
     table = synthetic_table()
     time = table["time"]
-    table["discharge"][(time > 41.5e-6) & (time < 42.6e-6)] = 0.0
+    table["discharge"][(time > 40.5e-6) & (time < 41.6e-6)] = 0.0
     assert any("discharge" in problem for problem in check_trace(table))
 
 

@@ -311,9 +311,12 @@ down empties the detector from a higher crest, and its divider tap needs the
 hold to recover, or the chargers lift det over the new crest; and stage 1's
 offset step dies in the couplings before the comparators are believed
 again (design notes, second step after a rise from the top of the
-window). Between codes 4
-and 5 the stage that lowers the gain switches first, and each branch change is
-make-before-break. ready rises after 4 cycles with no comparator asserted.
+window). Each branch change is make-before-break, and a made array has the
+lower of its two gains. Between codes 4 and 5, where one stage lowers and the
+other raises the gain, the raising stage makes first, then breaks on the edge
+where the lowering stage makes, and the code changes on the edge after, so
+the gain passes from one code's to the other's without an interim 10 dB under
+either. ready rises after 4 cycles with no comparator asserted.
 
 d_cosim takes one input vector and one output vector. ivlng makes the first
 node of each bracket the most significant bit, so the A-device lists
@@ -325,8 +328,9 @@ clk would count as a second rising edge.
 The controller bench (benches/ctrl_tb.sv) drives the comparator inputs from a
 script: wake-ups, steps up and down, both comparators at once, en dropped in
 every phase and the clock stopped with en low and high. It checks the phase
-order, the code map, make-before-break, the lower-first order between codes 4
-and 5, the persistence and ready, and counts every output bit that is X or Z.
+order, the code map, make-before-break, the order between codes 4 and 5 with
+every interim gain within the two codes' gains less a made array's loss, the
+persistence and ready, and counts every output bit that is X or Z.
 The logic bench (benches/logic.py) runs it in Icarus and prints that count for
 logic_reset. Its comparator inputs do not come from the loop model yet, so it
 prints no failures figure for logic_bench.
