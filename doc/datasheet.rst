@@ -116,8 +116,11 @@ comparators got capacitors on their hysteresis and tail nodes and stage 1's
 follower leakage devices moved to scp (design notes, second step after a rise
 from the top of the window; wake-up stress of the comparators, the class-AB
 gates and stage 1). The rows marked ‡ come from bench runs on 66384de, which
-has all of these, at the corners they name, and the attack from the top of
-the window from runs on bc4b72f, which has the hold alone. Min and max are
+has all of these, at the corners they name. Then the step between codes 4 and
+5 got its present order, and the loop and edge benches' rises 80 us (design
+notes, late step at the ss trip in the CI run of 61a3e9f); the rows marked §
+come from bench runs on cf774ca, which has all of these: loop, attack and wake
+at tt, ss and ff, ready at ss, with tt's ready figures from before. Min and max are
 taken over the three corners and, where a row has them, the mismatch seeds
 (3 for the loop, thd and common benches, 8 at tt and ss for the ready bench,
 12 for the thresholds); typical is the range at tt. "Extracted" marks benches
@@ -138,10 +141,10 @@ drive missed 800 mV by more than 20 %.
      - Max
      - Limit
      - Bench, source
-   * - Settled output, 0.5 to 300 mV input (mV peak)
-     - 240.0
-     - 268.6 to 492.6
-     - 854.9
+   * - Settled output, 0.5 to 300 mV input (mV peak) §
+     - 235.0
+     - 276.5 to 503.3
+     - 821.1
      - 150 to 1000
      - loop, extracted
    * - Settled output at 0.5 mV input, IF common mode 10 mV above and below vcm (mV peak)
@@ -151,10 +154,10 @@ drive missed 800 mV by more than 20 %.
      - 150 to 1000
      - common, extracted
    * - Output from ready on, wake-ups at 5 and 300 mV, tt and ss (mV peak);
-       ss ‡
+       ss §
      - 264.1
      - 264.1 to 934.4
-     - 948.4
+     - 949.9
      - 150 to 1000
      - ready, extracted
    * - Gain error of a code from 0 to 60 dB in 10 dB steps, with the bias
@@ -171,47 +174,47 @@ drive missed 800 mV by more than 20 %.
      - -18.73
      - -40 (missed)
      - thd, extracted
-   * - THD of the settled loop output (dBc)
-     - -39.07
-     - -39.07 to -22.60
-     - -11.29
+   * - THD of the settled loop output (dBc) §
+     - -32.02
+     - -32.02 to -26.51
+     - -9.29
      - -40 (missed)
      - loop, extracted
-   * - Attack after a 10 dB rise (us)
+   * - Attack after a 10 dB rise (us) §
+     - 2
+     - 6
+     - 6
+     - 20
+     - loop, extracted
+   * - Attack after a 10 dB rise from plateaus up to the high trip, three
+       seeds (us) §
      - 2
      - 6
      - 8
      - 20
-     - loop, extracted
-   * - Attack after a 10 dB rise from plateaus up to the high trip, three
-       seeds (us)
-     - 2
-     - 6
-     - 6
-     - 20
      - attack, extracted
-   * - Release after a 10 dB fall (us)
+   * - Release after a 10 dB fall (us) §
      - 26
-     - 32
-     - 54
+     - 30 to 32
+     - 42
      - 100 (stretch)
      - loop, extracted
-   * - Wake-up to ready at 5 mV input (us) ‡
-     - 45.07
-     - 45.07 to 45.82
-     - 46.32
+   * - Wake-up to ready at 5 mV input (us) §
+     - 44.07
+     - 44.07 to 44.82
+     - 45.32
      - 50
      - wake, extracted
-   * - Wake-up to ready at 300 mV input (us)
-     - 45.31
-     - 57.31 to 63.31
-     - 63.31
+   * - Wake-up to ready at 300 mV input (us) §
+     - 27.30
+     - 68.31 to 70.31
+     - 82.31
      - 100
      - loop, extracted
-   * - Output after wake-up at 5 mV input (mV peak)
-     - 419.2
-     - 465.5 to 465.6
-     - 492.1
+   * - Output after wake-up at 5 mV input (mV peak) §
+     - 419.9
+     - 466.5 to 467.8
+     - 493.1
      - 150 to 1000
      - wake, extracted
    * - Supply current, loop settled at 5 and 300 mV, tt only (uA)

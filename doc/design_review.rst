@@ -962,3 +962,55 @@ top of the window).
      - serious
      - Measured: 46.3 us at worst; no false step.
      - wake, attack
+
+Review of the step order between codes 4 and 5
+----------------------------------------------
+
+Between codes 4 and 5 the raising stage now makes first and breaks as the
+lowering stage makes. A fresh reader, with only the specification and the
+changed plan, hunted faults in it; its rows and their states follow (design
+notes, step order between codes 4 and 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - F1
+     - Stage 1 now switches when stage 2 has 20 dB, one edge later: its
+       offset step reaches the output 10 dB larger, nearer the hold's end.
+     - serious
+     - Measured at 4.2 mV offset: output DC to -904 mV at ss, no false step.
+     - edge
+   * - F2
+     - The plan's budgets count four edges per step; the discharge must
+       follow the last edge.
+     - moderate
+     - Three edges now; the discharge starts as the code changes. Wake-up
+       44.1 to 45.3 us at ss.
+     - wake, ctrl_tb
+   * - F3
+     - At the shared edge, driver skew can give 60 dB or 26.8 dB for a few
+       nanoseconds.
+     - minor
+     - Not measured alone; the attack runs at ss count no false step.
+     - attack
+   * - F4
+     - A made stage 2 reads 7.6 dB, not its old 10 dB.
+     - wording
+     - The README gives a made array's loss.
+     - ctrl_tb
+   * - F5
+     - 70 dB cannot occur; raising first risks 60 dB.
+     - wording
+     - Not carried into the README.
+     -
+   * - F6
+     - The gain lines must come from the step state, not from gain_code.
+     - wording
+     - They do: gain_code changes on the last edge.
+     - cosim

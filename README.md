@@ -35,7 +35,7 @@ doc/datasheet.rst.
 
 Every figure below comes from the CI run of 02b5d5e on a clean clone (this
 machine, empty HOME, `.ci/run`, 6 runs side by side), except gate_pumping
-(below) and the cells marked ‡, at tt (1.8 V, 27 C), ss
+(below) and the cells marked ‡ and §, at tt (1.8 V, 27 C), ss
 (1.62 V, 0 C) and ff (1.98 V, 70 C), with stage 1 extracted from its layout
 (capacitance only) in every bench but loops, loops_peak and the .ac part of
 fvb, which read the stages' schematics to place their probes. Where a
@@ -48,12 +48,16 @@ got capacitors on their hysteresis and tail nodes, and stage 1's follower
 leakage devices moved to scp (design notes, wake-up stress of the comparators,
 the class-AB gates and stage 1). The cells marked ‡ come from bench runs on
 66384de, which has all three (`signoff sim signoff/sulag.toml BENCH --corner
-C`), and the attack rows from runs on bc4b72f, which has the hold alone.
+C`). Then the step between codes 4 and 5 got its present order, and the loop
+and edge benches' rises 80 us (design notes, late step at the ss trip in the
+CI run of 61a3e9f); the cells marked § come from bench runs on cf774ca, which
+has all of these: loop, attack, wake and edge at tt, ss and ff, ready at ss.
 The other cells are from before them; the hold adds 3 us to each step down
-that did not change stage 1, so the loop bench's wake_strong and attack at tt
-and ff would move by up to that much per step.
+that did not change stage 1, and the new order takes one cycle from each step
+between codes 4 and 5, so the steps of the common bench and of the ready
+bench at tt move by that much.
 At ss seed 3 the loop's 300 mV wake-up holds code 6 with the output limited
-at 811 mV, under the high trip, and ready 27.30 us after en, with -9.35 dBc
+at 808 mV, under the high trip, and ready 27.30 us after en, with -9.29 dBc
 (the loop_thd miss); the ready bench's 5 mV wake-up at that seed did the same
 at 870 mV and stepped once after ready, inside the window, while a rerun of
 the same deck with the detector's nodes saved clipped at 1.2 V and stepped to
@@ -61,14 +65,14 @@ code 4 before ready (design notes, wake-up and loop runs that do not repeat).
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 268.6 to 290.5 | 240.0 to 299.6 | 243.9 to 265.1 |
-| settled_high | ≤ 1000 | mV | 480.6 to 492.6 | 616.5 to 854.9 | 452.2 to 464.8 |
+| settled_low | ≥ 150 | mV | 276.5 to 286.0 § | 235.0 to 284.1 § | 247.4 to 260.3 § |
+| settled_high | ≤ 1000 | mV | 482.9 to 503.3 § | 649.1 to 821.1 § | 443.9 to 464.5 § |
 | thd | ≤ -40 | dBc | -38.71 to -25.37 | -18.73, two seeds rejected | -37.22 to -26.09 |
-| attack | ≤ 20 | us | 6 | 2 to 6 | 6 to 8 |
-| wake_up | ≤ 50 | us | 45.07 to 45.82 ‡ | 45.07 to 46.32 ‡ | 45.07 to 45.82 ‡ |
-| release (stretch) | ≤ 100 | us | 32 | 26 to 54 | 28 to 30 |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 466.5 to 467.8 ‡ | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 466.5 to 467.8 ‡ | 419.9 to 493.1 ‡ | 433.1 to 435.0 ‡ |
+| attack | ≤ 20 | us | 6 § | 2 to 6 § | 6 § |
+| wake_up | ≤ 50 | us | 44.07 to 44.82 § | 44.07 to 45.32 § | 44.07 to 44.82 § |
+| release (stretch) | ≤ 100 | us | 30 to 32 § | 42 at most § | 28 to 32 § |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 466.5 to 467.8 § | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 466.5 to 467.8 § | 419.9 to 493.1 § | 433.2 to 435.0 § |
 | active_current | ≤ 110 | uA | 95.3 (5 mV), 108.0 (300 mV) | — | — |
 | pd_current | ≤ 100 | nA | — | — | 8.7 |
 | pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.7 |
@@ -81,19 +85,19 @@ code 4 before ready (design notes, wake-up and loop runs that do not repeat).
 | threshold_low | ≥ 150 | mV | 193.1 to 226.6 | 210.8 to 249.8 ‡ | 170.2 to 199.3 |
 | threshold_span | ≥ 11 | dB | 11.70 to 12.66 | 11.68 to 12.39 ‡ | 12.12 to 12.94 |
 | gain_accuracy (own) | ≤ 1 | dB | 0.05 | 0.60 | 0.61 |
-| wake_strong (own) | ≤ 100 | us | 57.31 to 63.31 | 27.30 to 72.31 ‡ | 62.31 to 63.31 |
-| attack_top (own) | ≤ 20 | us | 6 (bc4b72f) | 2 to 6 (bc4b72f) | 6 (bc4b72f) |
-| attack_top_false_steps (own) | ≤ 0 | | 0 (bc4b72f) | 0 (bc4b72f) | 0 (bc4b72f) |
-| loop_thd (own) | ≤ -40 | dBc | -39.07 to -22.60 | -29.73 to -11.29 | -32.59 to -25.58 |
+| wake_strong (own) | ≤ 100 | us | 68.31 to 70.31 § | 27.30 to 71.31 § | 68.31 to 82.31 § |
+| attack_top (own) | ≤ 20 | us | 6 § | 2 to 8 § | 6 § |
+| attack_top_false_steps (own) | ≤ 0 | | 0 § | 0 § | 0 § |
+| loop_thd (own) | ≤ -40 | dBc | -32.02 to -26.51 § | -25.11 to -9.29 § | -31.20 to -26.70 § |
 | gate_pumping (own) | ≤ 20 | mV | — | — | 6.4 (193.3 in that run) |
 | clip_margin (own) | ≥ 1.05 | | 1.70 to 1.90 | 1.25 to 1.42 ‡ | 2.19 to 2.38 |
 | overload_margin (own) | ≥ 1.05 | | 1.54 to 1.73 | 1.12 to 1.28 ‡ | 2.32 to 2.54 |
-| edge_settled_low (own) | ≥ 150 | mV | 222.5 | 323.9 | 206.2 |
-| edge_settled_high (own) | ≤ 1000 | mV | 739.2 | 813.7 | 516.7 |
+| edge_settled_low (own) | ≥ 150 | mV | 223.0 § | 320.8 § | 206.9 § |
+| edge_settled_high (own) | ≤ 1000 | mV | 744.9 § | 816.4 § | 518.5 § |
 | input_cm_low (own) | ≥ 150 | mV | 396.1 to 416.0 | 202.2 to 328.9 | 364.3 to 385.2 |
 | input_cm_high (own) | ≤ 1000 | mV | 523.7 to 553.0 | 505.1 to 541.7 | 506.4 to 528.3 |
-| ready_low (own) | ≥ 150 | mV | 264.1 to 422.9 | 301.8 to 429.3 ‡ | — |
-| ready_high (own) | ≤ 1000 | mV | 476.3 to 934.4 | 486.4 to 948.4 ‡ | — |
+| ready_low (own) | ≥ 150 | mV | 264.1 to 422.9 | 289.3 to 427.9 § | — |
+| ready_high (own) | ≤ 1000 | mV | 476.3 to 934.4 | 491.8 to 949.9 § | — |
 | cancel_headroom (own) | ≥ 50 | mV | -71.3 | -88.4 | -17.2 |
 | fvb_startup (own) | ≤ 10 | us | stages 2 and 3 not within 1 % at their release | same | same |
 | fvb_settled (own) | ≤ 14 | us | 13.8 | 12.6 | 13.1 |
@@ -142,7 +146,7 @@ side keep ready low until det is back at the crest (design notes, ready
 before the detector had recovered). With the 4-cycle discharge hold after
 every step down and after a stage-1 step (design notes, wake-up at 5 mV with
 a 4-cycle hold; second step after a rise from the top of the window) the
-wake-up at 5 mV takes 46.32 us at worst (ss). Every open row is listed with its reason in signoff/pending,
+wake-up at 5 mV takes 45.32 us at worst (ss, wake bench on cf774ca). Every open row is listed with its reason in signoff/pending,
 which CI prints.
 
 The peak rows are measured on the schematics. At the 800 mV peak stage 1's
@@ -169,55 +173,48 @@ measured, because the probes are placed by device name.
 ### Run time
 
 Each ngspice run uses one thread. The times are each bench's runs in the CI
-run of e5451a2 on a clean clone (this machine, empty HOME, 7 runs side by
-side), from the start of each run's log to the last file that the run wrote.
-For about ten minutes of that run, while the loop and thd benches ran, up to
-16 other ngspice runs shared the machine, so those two benches' times are
-high.
+run of 61a3e9f on a clean clone (this machine, empty HOME, 7 runs side by
+side), from the first file that each run wrote (its deck) to the last.
 
 | bench | runs | minutes | slowest run | minutes in signoff/sulag.toml |
 |---|---|---|---|---|
-| loop | 9 | 153.6 | 19.3 (ss seed 3) | 39 |
-| ready | 16 | 69.0 | 5.0 | 10 |
-| thresholds | 36 | 56.3 | 2.1 | 6 |
-| thd | 12 | 44.8 | 5.1 | 11 |
-| common | 9 | 34.5 | 4.1 | 9 |
-| edge | 3 | 32.8 | 11.3 | 23 |
-| loops | 3 | 26.6 | 10.2 | 26 |
-| wake | 3 | 19.8 | 6.9 | 14 |
-| loops_peak | 3 | 12.0 | 6.5 | 13 |
-| step | 3 | 7.7 | 2.6 | 6 |
-| supply | 2 | 7.6 | 3.8 | 8 |
-| stress | 3 | 7.4 | 2.6 | 6 |
-| fvb | 3 | 3.9 | 1.6 | 4 |
-| startup | 3 | 2.9 | 1.0 | 2 |
-| flow | 1 | 2.3 | 2.3 | 5 |
-| noise | 3 | 1.5 | 0.6 | 2 |
-| pumping | 1 | 0.1 | 0.1 | 1 |
+| loop | 9 | 121.5 | 16.6 | 40 |
+| ready | 16 | 85.3 | 5.8 | 20 |
+| thresholds | 36 | 51.0 | 2.1 | 6 |
+| attack | 9 | 40.0 | 6.5 | 15 |
+| thd | 12 | 35.7 | 3.7 | 11 |
+| edge | 3 | 34.9 | 12.2 | 30 |
+| common | 9 | 32.8 | 3.9 | 9 |
+| loops | 3 | 26.0 | 10.5 | 26 |
+| wake | 3 | 18.7 | 6.4 | 14 |
+| loops_peak | 3 | 12.3 | 4.5 | 13 |
+| stress | 3 | 9.7 | 3.3 | 7 |
+| step | 3 | 7.6 | 2.6 | 6 |
+| supply | 2 | 6.7 | 3.4 | 8 |
+| fvb | 3 | 4.0 | 1.6 | 4 |
+| flow | 1 | 2.9 | 2.9 | 6 |
+| startup | 3 | 2.5 | 0.9 | 2 |
+| noise | 3 | 1.8 | 1.0 | 2 |
+| pumping | 1 | 0.2 | 0.2 | 1 |
 | logic | 1 | under 0.1 | under 0.1 | 2 |
-| all benches | 114 | 482.6 | | |
+| all benches | 123 | 493.7 | | |
 
-The attack bench, added after that run, took 5.0 to 5.8 minutes a run in the
-9 runs on bc4b72f with 7 runs side by side (12 in signoff/sulag.toml), and the
-ready bench 5.0 to 9.1 minutes a run in the 8 runs at ss on 66384de with 9
-side by side, before its 300 mV wake-up was lengthened by 15 us, 7 % of the
-run (20 in that file).
-The stage1 bench of signoff/sulag_stage1.toml took 2.5 minutes in 3 runs, 0.9
-at worst (2 in that file). The whole .ci/run took 72.3 minutes of wall time
-and 450 minutes of user CPU time, against 45 minutes and 150 core-minutes
-(listed as ci_time in signoff/pending); 197 tests passed, and both
-configurations ended in SIGNOFF OPEN with the three planted faults caught.
-Each bench's minutes are twice its slowest run in this run or in the CI run
-of 53ffb31 (loops 12.6, thresholds 2.6 there), rounded up. The CI run of
-53ffb31, the same circuit and benches, on a clean clone with 6 runs
-side by side and no other runs on the machine, took 76.6 minutes of wall
-time and 440.0 core-minutes of bench runs (loop 123.5 in 9 runs, slowest
-14.8) and gave the same figure in every row.
+After that run the loop bench's rises and the edge bench's rises got 80 us,
+11 and 14 % more simulated time; on cf774ca a loop run took 20 minutes and an
+edge run 15 with 6 runs side by side, and their minutes are twice that. The
+other benches' minutes are twice their slowest run in that CI run or an
+earlier one, rounded up. The stage1 bench of signoff/sulag_stage1.toml took
+about 1 minute a run (2 in that file). The whole .ci/run took 86.8 minutes of
+wall time and 498 minutes of user CPU time, against 150 core-minutes (listed
+as ci_time in signoff/pending); 213 tests passed, the three planted faults
+were caught, and it failed on three rows at ss seed 1 (design notes, late step
+at the ss trip in the CI run of 61a3e9f).
+
 .ci/run measures how many runs the machine can take side by side
 (scripts/cores.py: one short spin alone and as many as the machine reports at
 once) and passes that count to `signoff run -j`; this machine reported 8 cores
 and gave 7 in this run. On a machine with 2 usable cores the bench runs alone
-would take about 243 minutes.
+would take about 255 minutes.
 
 ## Commands
 
