@@ -144,7 +144,8 @@ module sulag_ctrl (
   // A made array has both branches on and the lower gain. Where one stage
   // lowers and another raises (codes 4 and 5), the raising stage is made
   // first, and on the next edge it breaks as the lowering stage makes, so
-  // the gain passes from one end to the other and never beyond either.
+  // the gain passes from one end to the other, past neither by more than a
+  // made array's loss.
   logic [1:0] aim1;
   logic [2:0] aim2;
   logic [2:0] aim3;
