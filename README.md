@@ -173,48 +173,45 @@ measured, because the probes are placed by device name.
 ### Run time
 
 Each ngspice run uses one thread. The times are each bench's runs in the CI
-run of 61a3e9f on a clean clone (this machine, empty HOME, 7 runs side by
+run of e156765 on a clean clone (this machine, empty HOME, 8 runs side by
 side), from the first file that each run wrote (its deck) to the last.
 
 | bench | runs | minutes | slowest run | minutes in signoff/sulag.toml |
 |---|---|---|---|---|
-| loop | 9 | 121.5 | 16.6 | 40 |
-| ready | 16 | 85.3 | 5.8 | 20 |
-| thresholds | 36 | 51.0 | 2.1 | 6 |
-| attack | 9 | 40.0 | 6.5 | 15 |
-| thd | 12 | 35.7 | 3.7 | 11 |
-| edge | 3 | 34.9 | 12.2 | 30 |
-| common | 9 | 32.8 | 3.9 | 9 |
-| loops | 3 | 26.0 | 10.5 | 26 |
-| wake | 3 | 18.7 | 6.4 | 14 |
-| loops_peak | 3 | 12.3 | 4.5 | 13 |
-| stress | 3 | 9.7 | 3.3 | 7 |
-| step | 3 | 7.6 | 2.6 | 6 |
-| supply | 2 | 6.7 | 3.4 | 8 |
-| fvb | 3 | 4.0 | 1.6 | 4 |
+| loop | 9 | 153.4 | 20.5 | 41 |
+| ready | 16 | 92.0 | 6.2 | 20 |
+| thresholds | 36 | 56.0 | 2.0 | 6 |
+| attack | 9 | 47.1 | 7.4 | 15 |
+| edge | 3 | 41.9 | 14.3 | 30 |
+| thd | 12 | 36.7 | 3.6 | 11 |
+| common | 9 | 36.0 | 4.5 | 9 |
+| loops | 3 | 24.7 | 9.4 | 26 |
+| wake | 3 | 16.2 | 5.7 | 14 |
+| stress | 3 | 10.9 | 3.7 | 8 |
+| loops_peak | 3 | 10.3 | 3.9 | 13 |
+| step | 3 | 8.6 | 3.2 | 7 |
+| supply | 2 | 6.1 | 3.1 | 8 |
+| fvb | 3 | 4.9 | 1.9 | 4 |
 | flow | 1 | 2.9 | 2.9 | 6 |
-| startup | 3 | 2.5 | 0.9 | 2 |
-| noise | 3 | 1.8 | 1.0 | 2 |
+| startup | 3 | 2.3 | 0.9 | 2 |
+| noise | 3 | 1.7 | 0.8 | 2 |
 | pumping | 1 | 0.2 | 0.2 | 1 |
 | logic | 1 | under 0.1 | under 0.1 | 2 |
-| all benches | 123 | 493.7 | | |
+| all benches | 123 | 551.9 | | |
 
-After that run the loop bench's rises and the edge bench's rises got 80 us,
-11 and 14 % more simulated time; on cf774ca a loop run took 20 minutes and an
-edge run 15 with 6 runs side by side, and their minutes are twice that. The
-other benches' minutes are twice their slowest run in that CI run or an
-earlier one, rounded up. The stage1 bench of signoff/sulag_stage1.toml took
-about 1 minute a run (2 in that file). The whole .ci/run took 86.8 minutes of
-wall time and 498 minutes of user CPU time, against 150 core-minutes (listed
-as ci_time in signoff/pending); 213 tests passed, the three planted faults
-were caught, and it failed on three rows at ss seed 1 (design notes, late step
-at the ss trip in the CI run of 61a3e9f).
+Each bench's minutes are twice its slowest run in this run or an earlier one,
+rounded up; the loop, stress and step minutes were raised to that after this
+run. The stage1 bench of signoff/sulag_stage1.toml took about 1 minute a run
+(2 in that file). The whole .ci/run took 73.5 minutes of wall time and 555
+minutes of user CPU time, against 150 core-minutes (listed as ci_time in
+signoff/pending); 213 tests passed, the three planted faults were caught, and
+both configurations ended in SIGNOFF OPEN.
 
 .ci/run measures how many runs the machine can take side by side
 (scripts/cores.py: one short spin alone and as many as the machine reports at
 once) and passes that count to `signoff run -j`; this machine reported 8 cores
-and gave 7 in this run. On a machine with 2 usable cores the bench runs alone
-would take about 255 minutes.
+and gave 8 in this run. On a machine with 2 usable cores the bench runs alone
+would take about 276 minutes.
 
 ## Commands
 
