@@ -219,7 +219,7 @@ would take about 276 minutes.
 |---|---|
 | `make wake` | the wake-up bench at tt: prints its figures and writes build/wake_tt.png, the output envelope of the first wake-up with the gain code and ready |
 | `make test` | builds the controller image and the gm/ID tables, then runs the project's tests (pytest). `.ci/run` calls it |
-| `make signoff` | `signoff run signoff/sulag.toml`, every bench at every corner and the planted faults (about 30 to 47 minutes with 8 to 5 runs side by side) |
+| `make signoff` | `signoff run signoff/sulag.toml`, every bench at every corner and the planted faults (71 minutes with 8 runs side by side in the CI run of e156765) |
 | `make gmid` | gm/ID, current density, ft and gm/gds tables of nfet_01v8 and pfet_01v8 at tt, ss and ff in build/gmid |
 | `make layout` | draws stage 1 into build/layout/sulag_stage1.gds, prints its area and redraws doc/sulag_stage1_layout.png |
 | `make flow` | the controller through the stock OpenROAD flow into build/flow, with its figures |
