@@ -43,8 +43,11 @@ def first_wake(time, data, end, vdd):
     span = (time >= start) & (time <= end)
     current = float(np.mean(data["supply"][span]))
     inside = WINDOW_V[0] <= out_v <= WINDOW_V[1]
+    _, low, high, changes = measure.after_ready(time, data["out"], data["v(ready)"], data["code"],
+                                                rise, end, IF_HZ, threshold=vdd / 2)
     return {"wake_s": wake_s if inside else float("inf"), "out_v": out_v, "code": code,
-            "thd_dbc": total, "current_a": current}
+            "thd_dbc": total, "current_a": current, "from_ready_min_v": low,
+            "from_ready_max_v": high, "steps_after_ready": changes if math.isfinite(high) else math.nan}
 
 
 def loop_figures(path, vdd):
@@ -76,7 +79,7 @@ def loop_figures(path, vdd):
             attack.append(delay)
         elif left:
             release.append(delay)
-    wake = first_wake(time, data, steps[0], vdd)
+    wake = first_wake(time, dict(data, code=code), steps[0], vdd)
     return results, attack, release, wake
 
 
@@ -105,6 +108,8 @@ def main(folder, vdd):
     measure.print_figure("attack_us", max(attack) * 1e6 if attack else math.nan, "max")
     measure.print_figure("release_us", max(release) * 1e6 if release else 0.0, "max")
     measure.print_figure("wake_strong_us", strong["wake_s"] * 1e6, "max")
+    measure.print_figure("strong_from_ready_max_mv", strong["from_ready_max_v"] * 1e3, "max")
+    measure.print_figure("strong_steps_after_ready", strong["steps_after_ready"], "max")
     print(f"strong_out_mv = {strong['out_v'] * 1e3:.1f}")
     print(f"strong_code = {strong['code']}")
     print(f"strong_thd_dbc = {strong['thd_dbc']:.2f}")

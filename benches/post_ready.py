@@ -21,12 +21,13 @@ def main(folder, vdd):
         raise ValueError(f"expected {len(INPUTS_MV)} wake-ups, found {len(spans)}")
     code = measure.code_from_bits(
         [data["v(gain_code2)"], data["v(gain_code1)"], data["v(gain_code0)"]], threshold)
-    lows, highs = [], []
+    lows, highs, counts = [], [], []
     for input_mv, (rise, fall) in zip(INPUTS_MV, spans):
         ready_s, low, high, steps = measure.after_ready(
             time, data["out"], data["v(ready)"], code, rise, fall, IF_HZ, threshold=threshold)
         lows.append(low)
         highs.append(high)
+        counts.append(steps)
         at_ready = code[time >= rise + ready_s][0] if math.isfinite(ready_s) else -1
         print(f"in{input_mv}_ready_us = {ready_s * 1e6:.2f}")
         print(f"in{input_mv}_from_ready_min_mv = {low * 1e3:.1f}")
@@ -38,6 +39,7 @@ def main(folder, vdd):
     missing = any(math.isnan(value) for value in lows + highs)
     measure.print_figure("out_min_mv", math.nan if missing else min(lows) * 1e3, "min")
     measure.print_figure("out_max_mv", math.nan if missing else max(highs) * 1e3, "max")
+    measure.print_figure("steps_after_ready", math.nan if missing else max(counts), "max")
 
 
 if __name__ == "__main__":

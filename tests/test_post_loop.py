@@ -46,7 +46,9 @@ def write_run(path, out_peak=0.3, third_dbc=-40.0, ready_s=60e-6, en_rises=(4.2e
 
 def strong(path):
     time, data = measure.read_wrdata(path, post_loop.NAMES)
-    return post_loop.first_wake(time, data, STEP_S, VDD)
+    code = measure.code_from_bits(
+        [data["v(gain_code2)"], data["v(gain_code1)"], data["v(gain_code0)"]], VDD / 2)
+    return post_loop.first_wake(time, dict(data, code=code), STEP_S, VDD)
 
 
 def test_known_wake(tmp_path):
@@ -57,6 +59,8 @@ def test_known_wake(tmp_path):
     assert figures["out_v"] == pytest.approx(0.3, rel=0.01)
     assert figures["thd_dbc"] == pytest.approx(-40.0, abs=0.3)
     assert figures["current_a"] == pytest.approx(90e-6, rel=1e-3)
+    assert figures["from_ready_max_v"] == pytest.approx(0.3, rel=0.02)
+    assert figures["steps_after_ready"] == 0
 
 
 def test_whole_run(tmp_path, capsys):
@@ -156,3 +160,34 @@ def test_loop_prints_thd(tmp_path, capsys):
     printed = figures_printed(capsys.readouterr().out)
     assert printed["plateau0_thd_dbc"] == pytest.approx(-40.0, abs=0.3)
     assert printed["thd_worst_dbc"] == pytest.approx(-35.0, abs=0.3)
+
+
+def test_steps_and_peak_after_ready(tmp_path):
+    path = tmp_path / "loop.dat"
+    write_run(path)
+    lines = path.read_text().splitlines()
+    names = ["time"] + post_loop.NAMES
+    rows = [line.split() for line in lines[1:]]
+    w = 2 * math.pi * post_loop.IF_HZ
+    for row in rows:
+        t = float(row[0])
+        # Two steps down after ready at 60 us, the output 1.1 V until the first
+        if 60e-6 <= t < 80e-6:
+            row[names.index("out")] = f"{1.1 * math.sin(w * t):.9e}"
+            row[names.index("v(gain_code0)")] = f"{VDD:.9e}"
+            row[names.index("v(gain_code1)")] = f"{VDD:.9e}"
+        elif 80e-6 <= t < 90e-6:
+            row[names.index("v(gain_code1)")] = f"{VDD:.9e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    figures = strong(path)
+    assert figures["from_ready_max_v"] == pytest.approx(1.1, rel=0.02)
+    assert figures["steps_after_ready"] == 2
+
+
+def test_never_ready_fails_the_after_ready_figures(tmp_path, capsys):
+    path = tmp_path / "loop.dat"
+    write_run(path, ready_s=1.0)
+    post_loop.main(tmp_path, VDD)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["strong_from_ready_max_mv"]) > 1e6
+    assert float(lines["strong_steps_after_ready"]) > 1e6

@@ -60,6 +60,7 @@ def test_known_wake_ups(tmp_path, capsys):
     assert lines["in5_code_at_ready"] == "4"
     assert lines["in300_code_at_end"] == "1"
     assert lines["in300_steps_after_ready"] == "0"
+    assert float(lines["steps_after_ready"]) == 0
 
 
 def test_step_after_ready_that_leaves_the_window(tmp_path, capsys):
@@ -68,6 +69,19 @@ def test_step_after_ready_that_leaves_the_window(tmp_path, capsys):
     assert float(lines["out_min_mv"]) == pytest.approx(350, rel=0.01)
     assert lines["in300_steps_after_ready"] == "1"
     assert lines["in300_code_at_end"] == "0"
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_most_steps_in_either_wake_up(tmp_path, capsys, index):
+    t, data = columns(late_step=(index, 50e-6, 0.35))
+    later = (t >= SPANS[index][0] + 60e-6) & (t < SPANS[index][1])
+    bits = ["v(gain_code0)", "v(gain_code1)", "v(gain_code2)"]
+    code = sum(((data[name] > VDD / 2) << bit) for bit, name in enumerate(bits))
+    code[later] -= 1
+    for bit, name in enumerate(bits):
+        data[name] = np.where((code >> bit) & 1, VDD, 0.0)
+    lines = run(tmp_path, capsys, t, data)
+    assert float(lines["steps_after_ready"]) == 2
 
 
 @pytest.mark.parametrize("peaks", [(0.2, 0.8), (0.8, 0.2)])
@@ -84,6 +98,7 @@ def test_never_ready_fails_both_figures(tmp_path, capsys, never):
     lines = run(tmp_path, capsys, *columns(ready_after=tuple(after)))
     assert float(lines["out_min_mv"]) < 0
     assert float(lines["out_max_mv"]) > 1e6
+    assert float(lines["steps_after_ready"]) > 1e6
 
 
 def test_one_wake_up_fails(tmp_path, capsys):
