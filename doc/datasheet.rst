@@ -58,7 +58,8 @@ Pins
    * - ready
      - out
      - output inside the window; at strong inputs the code can still step
-       down once after ready rises; high until en falls
+       down once after ready rises, and at ss, 1.62 V up to five times with
+       the output up to 1.16 V (signoff/pending); high until en falls
    * - gain_code2 to gain_code0
      - out
      - gain code 0 (0 dB) to 6 (60 dB), usable as a coarse RSSI
@@ -129,7 +130,11 @@ with the other blocks on their schematics; "schematic" marks the loop-probe
 benches, whose probes need the schematics. No figure comes from a model yet,
 since the loop model is not built. Two thd seeds, both at ss, print no THD:
 the chain's gain at code 0 moved with the drive level, so the bench's second
-drive missed 800 mV by more than 20 %.
+drive missed 800 mV by more than 20 %. Then stages 2 and 3 got wider input
+resets and a stronger input replica (design notes, overloaded chain read
+under the high trip at ss); the rows marked † come from the CI run of
+7f003a2, read from its run folders before it had finished, and the rows
+marked ¶ from bench runs on the netlist of 7f003a2 at the corners they name.
 
 .. list-table::
    :header-rows: 1
@@ -141,10 +146,10 @@ drive missed 800 mV by more than 20 %.
      - Max
      - Limit
      - Bench, source
-   * - Settled output, 0.5 to 300 mV input (mV peak) §
-     - 235.0
-     - 276.5 to 503.3
-     - 821.1
+   * - Settled output, 0.5 to 300 mV input (mV peak) †
+     - 247.8
+     - 269.5 to 496.0
+     - 924.0
      - 150 to 1000
      - loop, extracted
    * - Settled output at 0.5 mV input, IF common mode 10 mV above and below vcm (mV peak)
@@ -154,10 +159,10 @@ drive missed 800 mV by more than 20 %.
      - 150 to 1000
      - common, extracted
    * - Output from ready on, wake-ups at 5 and 300 mV, tt and ss (mV peak);
-       ss §
+       ss, also at 1.98 V ¶
      - 264.1
      - 264.1 to 934.4
-     - 949.9
+     - 960.3
      - 150 to 1000
      - ready, extracted
    * - Gain error of a code from 0 to 60 dB in 10 dB steps, with the bias
@@ -174,10 +179,10 @@ drive missed 800 mV by more than 20 %.
      - -18.73
      - -40 (missed)
      - thd, extracted
-   * - THD of the settled loop output (dBc) §
-     - -32.02
-     - -32.02 to -26.51
-     - -9.29
+   * - THD of the settled loop output (dBc) †
+     - -29.21
+     - -29.05 to -25.04
+     - -20.70
      - -40 (missed)
      - loop, extracted
    * - Attack after a 10 dB rise (us) §
@@ -205,11 +210,24 @@ drive missed 800 mV by more than 20 %.
      - 45.32
      - 50
      - wake, extracted
-   * - Wake-up to ready at 300 mV input (us) §
-     - 27.30
+   * - Wake-up to ready at 300 mV input (us) †
+     - 36.33
      - 68.31 to 70.31
      - 82.31
      - 100
+     - loop, extracted
+   * - Output from ready on, wake-up at 300 mV from power-down (mV peak);
+       missed at ss †
+     - 263.7
+     - 618.8 to 914.6
+     - 1157.1
+     - 1000
+     - loop, extracted
+   * - Code changes from ready on, same wake-up; missed at ss †
+     - 0
+     - 1
+     - 5
+     - 1
      - loop, extracted
    * - Output after wake-up at 5 mV input (mV peak) §
      - 419.9
@@ -259,12 +277,25 @@ drive missed 800 mV by more than 20 %.
      - 2.38
      - 1.05
      - thresholds, schematic
-   * - Detector reading of a clipped output over the high trip; ss ‡
+   * - Detector reading of a clipped output over the high trip †
      - 1.12
-     - 1.54 to 1.73
-     - 2.54
+     - 1.48 to 1.66
+     - 2.18
      - 1.05
      - thresholds, schematic
+   * - Detector reading of the whole chain clipped at code 6 by 300 mV over
+       the high trip; ss also at 1.98 V ¶
+     - 1.096
+     - 1.557 to 1.838
+     - 2.187
+     - 1.05
+     - overload, extracted
+   * - The same at codes 5 to 2; missed at ss ¶
+     - 0.983
+     - 1.442 to 1.602
+     - 2.126
+     - 1.05
+     - overload, extracted
    * - Follower and common-mode loop phase margins (deg)
      - 49.6
      - 54.2 to 63.9

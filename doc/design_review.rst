@@ -939,6 +939,26 @@ Overload stress of stages 2 and 3
      - 32 fF on hs and cs2; stage 1's leakage devices on scp; the lift stays.
      - stress
 
+Overload reading of the whole chain
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - O1
+     - A strong wake-up at ss stored 0.7 V on stage 3's follower gates; the
+       clipped chain read under th_high.
+     - serious
+     - Wider input resets settle R2 first; codes 5 to 2 still read near the
+       trip at ss.
+     - overload, ready, loop
+
 Review of the step-down hold
 ----------------------------
 

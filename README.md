@@ -33,74 +33,75 @@ doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from the CI run of 02b5d5e on a clean clone (this
-machine, empty HOME, `.ci/run`, 6 runs side by side), except gate_pumping
-(below) and the cells marked ‡ and §, at tt (1.8 V, 27 C), ss
-(1.62 V, 0 C) and ff (1.98 V, 70 C), with stage 1 extracted from its layout
-(capacitance only) in every bench but loops, loops_peak and the .ac part of
-fvb, which read the stages' schematics to place their probes. Where a
-row has mismatch seeds (3 for the loop, thd and common benches, 8 at tt and ss
-for the ready bench, 12 for the thresholds) the range over the seeds is given.
-A run whose plateau never settles prints a failing figure, and the table says
-so. After that run every step down got the 4-cycle discharge hold (design
-notes, second step after a rise from the top of the window), the comparators
-got capacitors on their hysteresis and tail nodes, and stage 1's follower
-leakage devices moved to scp (design notes, wake-up stress of the comparators,
-the class-AB gates and stage 1). The cells marked ‡ come from bench runs on
-66384de, which has all three (`signoff sim signoff/sulag.toml BENCH --corner
-C`). Then the step between codes 4 and 5 got its present order, and the loop
-and edge benches' rises 80 us (design notes, late step at the ss trip in the
-CI run of 61a3e9f); the cells marked § come from bench runs on cf774ca, which
-has all of these: loop, attack, wake and edge at tt, ss and ff, ready at ss.
-The other cells are from before them; the hold adds 3 us to each step down
-that did not change stage 1, and the new order takes one cycle from each step
-between codes 4 and 5, so the steps of the common bench and of the ready
-bench at tt move by that much.
-At ss seed 3 the loop's 300 mV wake-up holds code 6 with the output limited
-at 808 mV, under the high trip, and ready 27.30 us after en, with -9.29 dBc
-(the loop_thd miss); the ready bench's 5 mV wake-up at that seed did the same
-at 870 mV and stepped once after ready, inside the window, while a rerun of
-the same deck with the detector's nodes saved clipped at 1.2 V and stepped to
-code 4 before ready (design notes, wake-up and loop runs that do not repeat).
+The cells marked † come from the CI run of 7f003a2 on a clean clone (this
+machine, empty HOME, `.ci/run`, 8 runs side by side), read from its run
+folders before that run had finished; the cells marked ¶ come from bench runs
+on the netlist of 7f003a2 (`signoff sim signoff/sulag.toml BENCH --corner
+C`): ready at ss, and overload at every corner. The other cells come from the CI run of 02b5d5e, or where marked ‡ from
+bench runs on 66384de and where marked § from bench runs on cf774ca, before
+the wider input resets of stages 2 and 3 (design notes, overloaded chain read
+under the high trip at ss). Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C)
+and ff (1.98 V, 70 C); "at 1.98 V" marks ss devices at the top of the supply
+range. Stage 1 is extracted from its layout (capacitance only) in every bench
+but loops, loops_peak and the .ac part of fvb, which read the stages'
+schematics to place their probes. Where a row has mismatch seeds (3 for the
+loop, thd, attack and common benches, 8 for the ready and overload benches,
+12 for the thresholds) the range over the seeds is given. A run whose
+plateau never settles prints a failing figure, and the table says so.
+
+At ss, 1.62 V the chain clipped at codes 5 to 2 reads near the high trip
+(lower_codes_overload_margin), so the loop's wake-up at 300 mV from
+power-down raises ready at code 5 at seeds 1 and 3 and then steps down five
+times with the output up to 1157 mV, and the ready bench's seed 3 steps
+twice after ready. At tt seed 2 a 10 dB rise in the attack bench from a
+plateau at 838 mV, at code 5, steps twice (attack_top_false_steps), a row
+that held before the wider input resets.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 276.5 to 286.0 § | 235.0 to 284.1 § | 247.4 to 260.3 § |
-| settled_high | ≤ 1000 | mV | 482.9 to 503.3 § | 649.1 to 821.1 § | 443.9 to 464.5 § |
-| thd | ≤ -40 | dBc | -38.71 to -25.37 | -18.73, two seeds rejected | -37.22 to -26.09 |
-| attack | ≤ 20 | us | 6 § | 2 to 6 § | 6 § |
-| wake_up | ≤ 50 | us | 44.07 to 44.82 § | 44.07 to 45.32 § | 44.07 to 44.82 § |
-| release (stretch) | ≤ 100 | us | 30 to 32 § | 42 at most § | 28 to 32 § |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 466.5 to 467.8 § | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 466.5 to 467.8 § | 419.9 to 493.1 § | 433.2 to 435.0 § |
-| active_current | ≤ 110 | uA | 95.3 (5 mV), 108.0 (300 mV) | — | — |
-| pd_current | ≤ 100 | nA | — | — | 8.7 |
-| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.7 |
-| noise | ≤ 40 | uVrms | 48.95 | 49.33 | 49.28 |
+| settled_low | ≥ 150 | mV | 269.5 to 282.2 † | 271.4 to 309.8 † | 247.8 to 255.7 † |
+| settled_high | ≤ 1000 | mV | 481.1 to 496.0 † | 532.6 to 924.0 † | 436.6 to 769.0 † |
+| thd | ≤ -40 | dBc | -34.70 to -23.72 † | -23.09 to -18.76, one seed rejected † | -36.81 to -25.68 † |
+| attack | ≤ 20 | us | 6 † | 6 † | 6 † |
+| wake_up | ≤ 50 | us | 44.82 † | 44.82 † | 44.82 † |
+| release (stretch) | ≤ 100 | us | 30 to 32 † | 32 to 34 † | 28 to 30 † |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 465.9 † | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 465.9 † | 493.0 † | 433.0 † |
+| active_current | ≤ 110 | uA | 95.3 (5 mV), 107.8 (300 mV) † | — | — |
+| pd_current | ≤ 100 | nA | — | — | 8.5 † |
+| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.5 † |
+| noise | ≤ 40 | uVrms | 48.93 † | 49.30 † | 49.25 † |
 | vf_phase_margin | ≥ 45 | deg | 55.0 | 56.7 | 51.1 |
 | cf_phase_margin | ≥ 45 | deg | 54.2 | 49.6 | 59.4 |
 | cmfb_phase_margin | ≥ 45 | deg | 63.9 | 67.3 | 61.5 |
-| startup | ≤ 10 | us | 9.0 ‡ | 9.1 ‡ | 8.1 ‡ |
-| threshold_high | ≤ 1000 | mV | 816.2 to 899.7 | 878.1 to 974.3 ‡ | 741.3 to 816.2 |
-| threshold_low | ≥ 150 | mV | 193.1 to 226.6 | 210.8 to 249.8 ‡ | 170.2 to 199.3 |
-| threshold_span | ≥ 11 | dB | 11.70 to 12.66 | 11.68 to 12.39 ‡ | 12.12 to 12.94 |
-| gain_accuracy (own) | ≤ 1 | dB | 0.05 | 0.60 | 0.61 |
-| wake_strong (own) | ≤ 100 | us | 68.31 to 70.31 § | 27.30 to 71.31 § | 68.31 to 82.31 § |
-| attack_top (own) | ≤ 20 | us | 6 § | 2 to 8 § | 6 § |
-| attack_top_false_steps (own) | ≤ 0 | | 0 § | 0 § | 0 § |
-| loop_thd (own) | ≤ -40 | dBc | -32.02 to -26.51 § | -25.11 to -9.29 § | -31.20 to -26.70 § |
-| gate_pumping (own) | ≤ 20 | mV | — | — | 6.4 (193.3 in that run) |
-| clip_margin (own) | ≥ 1.05 | | 1.70 to 1.90 | 1.25 to 1.42 ‡ | 2.19 to 2.38 |
-| overload_margin (own) | ≥ 1.05 | | 1.54 to 1.73 | 1.12 to 1.28 ‡ | 2.32 to 2.54 |
+| startup | ≤ 10 | us | 8.1 † | 8.7 † | 8.3 † |
+| threshold_high | ≤ 1000 | mV | 804.1 to 899.7 † | 878.1 to 974.3 † | 741.3 to 816.2 † |
+| threshold_low | ≥ 150 | mV | 190.0 to 233.9 † | 210.8 to 249.8 † | 167.5 to 202.4 † |
+| threshold_span | ≥ 11 | dB | 11.70 to 12.53 † | 11.68 to 12.39 † | 12.05 to 12.92 † |
+| gain_accuracy (own) | ≤ 1 | dB | 0.05 † | 0.60 † | 0.60 † |
+| wake_strong (own) | ≤ 100 | us | 68.31 to 70.31 † | 36.33 to 71.31 † | 68.31 to 82.31 † |
+| strong_ready_high (own) | ≤ 1000 | mV | 618.8 to 914.6 † | 916.0 to 1157.1 †, missed | 263.7 to 805.9 † |
+| strong_ready_steps (own) | ≤ 1 | | 1 † | 0 to 5 †, missed | 0 to 1 † |
+| attack_top (own) | ≤ 20 | us | 6 to 8 † | 6 † | 6 † (seeds 1 and 2) |
+| attack_top_false_steps (own) | ≤ 0 | | 0 to 1 †, missed at seed 2 | 0 † | 0 † (seeds 1 and 2) |
+| loop_thd (own) | ≤ -40 | dBc | -29.05 to -25.04 † | -25.74 to -20.70 † | -29.21 to -27.57 † |
+| gate_pumping (own) | ≤ 20 | mV | — | — | 3.7 † |
+| clip_margin (own) | ≥ 1.05 | | 1.61 to 1.83 † | 1.25 to 1.42 † | 2.01 to 2.30 † |
+| overload_margin (own) | ≥ 1.05 | | 1.48 to 1.66 † | 1.12 to 1.28 † | 1.93 to 2.18 † |
+| chain_overload_margin (own) | ≥ 1.05 | | 1.557 to 1.838 ¶ | 1.096 to 1.456 ¶; 1.202 to 1.777 at 1.98 V ¶ | 1.908 to 2.187 ¶ |
+| lower_codes_overload_margin (own) | ≥ 1.05 | | 1.442 to 1.602 ¶ | 0.983 to 1.228 ¶, missed; 1.072 to 1.501 at 1.98 V ¶ | 1.888 to 2.126 ¶ |
 | edge_settled_low (own) | ≥ 150 | mV | 223.0 § | 320.8 § | 206.9 § |
 | edge_settled_high (own) | ≤ 1000 | mV | 744.9 § | 816.4 § | 518.5 § |
 | input_cm_low (own) | ≥ 150 | mV | 396.1 to 416.0 | 202.2 to 328.9 | 364.3 to 385.2 |
 | input_cm_high (own) | ≤ 1000 | mV | 523.7 to 553.0 | 505.1 to 541.7 | 506.4 to 528.3 |
-| ready_low (own) | ≥ 150 | mV | 264.1 to 422.9 | 289.3 to 427.9 § | — |
-| ready_high (own) | ≤ 1000 | mV | 476.3 to 934.4 | 491.8 to 949.9 § | — |
-| cancel_headroom (own) | ≥ 50 | mV | -71.3 | -88.4 | -17.2 |
-| fvb_startup (own) | ≤ 10 | us | stages 2 and 3 not within 1 % at their release | same | same |
-| fvb_settled (own) | ≤ 14 | us | 13.8 | 12.6 | 13.1 |
+| ready_low (own) | ≥ 150 | mV | 264.1 to 422.9 | 309.7 to 526.2 ¶ | — |
+| ready_high (own) | ≤ 1000 | mV | 476.3 to 934.4 | 526.6 to 939.7 ¶ | — |
+| ready_steps (own) | ≤ 1 | | not run on 7f003a2 | 0 to 2 ¶, missed at seed 3 | — |
+| ready_low_supply_high, ready_high_supply_high (own) | 150 to 1000 | mV | — | 284.9 to 960.3 at 1.98 V ¶ | — |
+| ready_steps_supply_high (own) | ≤ 1 | | — | 0 to 1 at 1.98 V ¶ | — |
+| cancel_headroom (own) | ≥ 50 | mV | -70.9 † | -88.1 † | -16.5 † |
+| fvb_startup (own) | ≤ 10 | us | stage 3 2.33 % off at its release † | 2.51 % † | 1.42 % † |
+| fvb_settled (own) | ≤ 14 | us | 13.6 † | 12.8 † | 13.0 † |
 | fvb_phase_margin (own) | ≥ 45 | deg | 100.2 | 180 (no loop reaches unity) | 97.8 |
 | vf_peak_phase_margin (own) | ≥ 45 | deg | 58.3 | 57.9 | 56.0 |
 | cf_peak_phase_margin (own) | ≥ 45 | deg | -0.2 | -9.2 | 23.3 |
@@ -112,15 +113,6 @@ code 4 before ready (design notes, wake-up and loop runs that do not repeat).
 | flow_routed | ≤ 0 | | 0 (routed, slow and fast Liberty) | — | — |
 | flow_setup_slack | ≥ 0 | ns | 597.1 | — | — |
 | flow_hold_slack | ≥ 0 | ns | 0.09 | — | — |
-
-That run's stages 2 and 3 had the follower leakage devices' gate and well on
-fvs, where a 20 us clip at 20 dB forward-biased them and shifted the
-follower gates 193.3 mV. The netlist as it stands has them on skp; on it the
-pumping bench gives 6.4 mV at ff, the thd bench at ff, noise at ff and fvb
-at tt give the figures of that run within 0.05 dB, 0.01 uVrms and 0.01 us,
-and the stress bench gives the figures in the design notes (device stress
-through an overload). 02b5d5e also moved every later mismatch draw, so the
-seeded rows differ from earlier runs.
 
 A rejected thd seed is one where the chain's gain at code 0 moves with the
 drive level, so that the bench's second drive misses 800 mV by more than
@@ -138,7 +130,7 @@ lower source impedance gives less, since the mute is a shunt across the input.
 
 The thd row holds at no seed: the chain's even-order cancellation rests on
 the matching of the class-AB pairs and replicas, and the nominal seed's
--43.0 to -46.5 dBc falls to -26.2 to -37.6 over the seeds. In the loop the
+-42.6 to -45.2 dBc (CI run of 7f003a2) falls to -18.8 to -36.8 over the seeds. In the loop the
 300 mV plateaus at codes 0 and 1 carry the same distortion (loop_thd). The
 detector's droop of 21 us (design notes, a release that came late in its
 plateau at ss) lets every loop plateau settle, and its eight chargers per
@@ -293,7 +285,7 @@ wrapper rtl/sulag_ctrl_cosim.sv, and the decks load it through d_cosim.
 | fg_reset[2:0] | out | floating-gate resets closed, bit 0 for stage 1 |
 | s1_g0, s1_g20, s2_g0, s2_g10, s2_g20, s3_g0, s3_g10, s3_g20 | out | branch switches on |
 | discharge | out | detector hold capacitor emptied |
-| ready | out | output inside the window; at strong inputs the code can still step down once after ready rises. High until en falls |
+| ready | out | output inside the window; at strong inputs the code can still step down once after ready rises, and at ss, 1.62 V up to five times with the output up to 1.16 V (signoff/pending). High until en falls |
 | gain_code[2:0] | out | code held, 0 to 6, usable as a coarse RSSI |
 
 The wake-up runs off (2 cycles after en), bias (10), reset release of stages
@@ -366,10 +358,11 @@ printed beside it.
 
 | bench | what it runs | rows |
 |---|---|---|
-| loop | sulag_top, a wake-up at 300 mV, then 10 dB falls to 0.5 mV and 10 dB rises back to 300 mV, 40 uVrms seeded input noise, 3 mismatch seeds | settled_low, settled_high, attack, release, wake_strong, loop_thd |
+| loop | sulag_top, a wake-up at 300 mV, then 10 dB falls to 0.5 mV and 10 dB rises back to 300 mV, 40 uVrms seeded input noise, 3 mismatch seeds, the output and code changes from ready on through the wake-up | settled_low, settled_high, attack, release, wake_strong, strong_ready_high, strong_ready_steps, loop_thd |
 | wake | sulag_top, three wake-ups at 5 mV in one run, at IF phases 0, 45 and 90 degrees against en, with 11 us of power-down between them, input noise | wake_up, function_typical, function |
 | common | sulag_top, two wake-ups at 0.5 mV from an IF source whose common-mode loop senses vcm and sits 10 mV above it, then 10 mV below it, input noise, 3 mismatch seeds | input_cm_low, input_cm_high |
-| ready | sulag_top, wake-ups at 5 mV and then 300 mV from an IF source that senses vcm, input noise, 8 mismatch seeds at tt and ss, the output from ready on | ready_low, ready_high |
+| ready | sulag_top, wake-ups at 5 mV and then 300 mV from an IF source that senses vcm, input noise, 8 mismatch seeds at tt and ss and at ss with 1.98 V, the output and code changes from ready on | ready_low, ready_high, ready_steps, ready_low_supply_high, ready_high_supply_high, ready_steps_supply_high |
+| overload | sulag_core woken from power-down at 300 mV with the gain, reset, mute and discharge lines on the controller's timing, code 6 and then steps down to code 2 with the long hold, det - base over th_high - base over the last 6 us of each code, 8 mismatch seeds at every corner and at ss with 1.98 V | chain_overload_margin, lower_codes_overload_margin and their supply_high rows |
 | stress | a command bench (benches/stress.py): every MOSFET of sulag_top through a wake-up at 300 mV, and of sulag_core with the gain lines held at code 6 and 5 mV in, the largest voltage across any two terminals | device_stress |
 | edge | sulag_top with 4.2 mV of DC added at the input (three sigma of stage 1's offset), a wake-up at 0.5 mV, 2 dB steps through the high trip at code 6 and the low trips at codes 4 and 0, input noise | edge_settled_low, edge_settled_high |
 | thd | sulag_core with the gain lines driven by the bench, every code at 800 mV output, each stage's THD, each code's gain, follower headroom, saturation margins of the cancellation sources and fvb sinks at code 0 | thd, cancel_headroom |
@@ -466,7 +459,12 @@ half of each period at the vdd rail, so its output common mode rises by
 0.3 V or more. A second detector reads it, and overload_margin, also the
 project's own, is that detector's det - base over th_high - base of the same
 run and seed, at least 1.05, so that an overloaded chain trips the high
-comparator.
+comparator. The overload bench reads the whole chain the same way after a
+wake-up at 300 mV: chain_overload_margin at code 6, where the acquire leaves
+it, and lower_codes_overload_margin at codes 5 to 2, each reached by a step
+down. At ss, 1.62 V stage 3 clipped by a square slews in a ramp to a crest
+of about 50 ns, which the detector holds at about three quarters of a
+sine's, so the lower codes read near the trip there (signoff/pending).
 
 ## Detector
 
