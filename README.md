@@ -90,10 +90,10 @@ that held before the wider input resets.
 | overload_margin (own) | ≥ 1.05 | | 1.48 to 1.66 † | 1.12 to 1.28 † | 1.93 to 2.18 † |
 | chain_overload_margin (own) | ≥ 1.05 | | 1.557 to 1.838 ¶ | 1.096 to 1.456 ¶; 1.202 to 1.777 at 1.98 V ¶ | 1.908 to 2.187 ¶ |
 | lower_codes_overload_margin (own) | ≥ 1.05 | | 1.442 to 1.602 ¶ | 0.983 to 1.228 ¶, missed; 1.072 to 1.501 at 1.98 V ¶ | 1.888 to 2.126 ¶ |
-| edge_settled_low (own) | ≥ 150 | mV | 223.0 § | 320.8 § | 206.9 § |
-| edge_settled_high (own) | ≤ 1000 | mV | 744.9 § | 816.4 § | 518.5 § |
-| input_cm_low (own) | ≥ 150 | mV | 396.1 to 416.0 | 202.2 to 328.9 | 364.3 to 385.2 |
-| input_cm_high (own) | ≤ 1000 | mV | 523.7 to 553.0 | 505.1 to 541.7 | 506.4 to 528.3 |
+| edge_settled_low (own) | ≥ 150 | mV | 223.2 † | 285.2 † | 206.8 † |
+| edge_settled_high (own) | ≤ 1000 | mV | 745.7 † | 906.2 † | 518.1 † |
+| input_cm_low (own) | ≥ 150 | mV | 377.3 to 413.3 † | 374.1 to 429.3 † | 335.4 to 391.9 † |
+| input_cm_high (own) | ≤ 1000 | mV | 518.3 to 562.5 † | 527.5 to 578.9 † | 490.5 to 518.8 † |
 | ready_low (own) | ≥ 150 | mV | 264.1 to 422.9 | 309.7 to 526.2 ¶ | — |
 | ready_high (own) | ≤ 1000 | mV | 476.3 to 934.4 | 526.6 to 939.7 ¶ | — |
 | ready_steps (own) | ≤ 1 | | not run on 7f003a2 | 0 to 2 ¶, missed at seed 3 | — |
