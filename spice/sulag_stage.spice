@@ -53,10 +53,10 @@ xr1n acn cfn vss sky130_fd_pr__res_high_po_0p35 l=49.29
 * held the R2 common mode at ground for several microseconds. The replica's
 * current flows only during the reset. The upstream level still rises for
 * most of the bias phase, and any of its charging current left in R1 reaches
-* R2, where the CMFB can only sink. At ss, 1.98 V, with 8 uA and 1 um switches,
-* 45 mV across R1 held stage 3's R2 common mode near ground until its reset
-* opened, and its follower gates stored the 0.8 V rise that followed.
-xppx spx ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA, twice the upstream charging current of both sides
+* R2, where the CMFB can only sink, so the R2 common mode stays low until the
+* reset opens and the follower gates store its rise. The wide switches and
+* the strong replica keep R1's share of that current small.
+xppx spx ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA, over twice the charging current of both sides
 xspx vpx rstb spx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on during the reset only
 xpcx vss vss vpx vpx sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ own n-well, at the density of m1c, so the charging current moves it little
 xsanp acp rstd vpx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the charging current drops little across it
