@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 CTRL_SOURCES = rtl/sulag_ctrl_cosim.sv rtl/sulag_ctrl.sv
 
-.PHONY: all test clean gmid wake signoff layout crossings flow routed-tb cosim-routed
+.PHONY: all test clean gmid wake signoff layout crossings sweeps flow routed-tb cosim-routed
 
 all: build/sulag_ctrl.vvp gmid layout
 
@@ -36,6 +36,25 @@ wake: all
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# The whole sets that CI trims to its worst corners and seeds, outside CI:
+# ready and overload over eight seeds, attack and common over three at every
+# corner, edge and step at every corner
+SWEEP = signoff sim signoff/sulag.toml
+SWEEP_JOBS = -j "$$($(PYTHON) scripts/cores.py)"
+
+sweeps: all
+	rm -rf build/sweeps build/sweeps.log
+	$(SWEEP) ready --corner tt --at vdd=1.8 --samples 8 $(SWEEP_JOBS) --out build/sweeps/ready_tt >> build/sweeps.log 2>&1
+	$(SWEEP) ready --corner ss --at vdd=1.62,1.98 --samples 8 $(SWEEP_JOBS) --out build/sweeps/ready_ss >> build/sweeps.log 2>&1
+	$(SWEEP) overload --corner tt --at vdd=1.8 --samples 8 $(SWEEP_JOBS) --out build/sweeps/overload_tt >> build/sweeps.log 2>&1
+	$(SWEEP) overload --corner ss --at vdd=1.62,1.98 --samples 8 $(SWEEP_JOBS) --out build/sweeps/overload_ss >> build/sweeps.log 2>&1
+	$(SWEEP) overload --corner ff --at vdd=1.98 --samples 8 $(SWEEP_JOBS) --out build/sweeps/overload_ff >> build/sweeps.log 2>&1
+	$(SWEEP) attack --corner tt,ss,ff --samples 3 $(SWEEP_JOBS) --out build/sweeps/attack >> build/sweeps.log 2>&1
+	$(SWEEP) common --corner tt,ss,ff --samples 3 $(SWEEP_JOBS) --out build/sweeps/common >> build/sweeps.log 2>&1
+	$(SWEEP) edge --corner tt,ss,ff $(SWEEP_JOBS) --out build/sweeps/edge >> build/sweeps.log 2>&1
+	$(SWEEP) step --corner tt,ss,ff $(SWEEP_JOBS) --out build/sweeps/step >> build/sweeps.log 2>&1
+	grep -E "^row " build/sweeps.log
 
 # The controller through the stock OpenROAD flow, and its routed netlist at
 # zero delay in the controller bench and in the wake-up co-simulation

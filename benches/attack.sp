@@ -53,7 +53,7 @@ cloadn outn 0 1p
 
 * SOLVER
 * As in the loop bench (design notes, run time of the loop bench).
-.options reltol=3e-3 klu
+.options reltol=3e-3 klu gminsteps=0
 
 .control
 set num_threads=1

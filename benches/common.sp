@@ -43,8 +43,10 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * SOLVER
-* As in the wake bench (design notes, run time of the loop bench).
-.options klu
+* The loop bench's tolerance and 40 ns step moved the settled and after-ready
+* amplitudes at ss, seeds 1 and 3, by 0.2 % at most, with the same codes and
+* ready within 10 ns.
+.options reltol=3e-3 klu
 
 .control
 set num_threads=1
@@ -52,7 +54,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0) v(inp) v(inn) v(vcm)
-tran 10n 195.45u 0 20n
+tran 10n 195.45u 0 40n
 let out = v(outp) - v(outn)
 let offset = (v(inp) + v(inn)) / 2 - v(vcm)
 wrdata common.dat out offset v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0)

@@ -56,9 +56,8 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * SOLVER
-* KLU, and trtol 7 in place of the 1 that ngspice forces in a deck with XSPICE
-* devices (set xtrtol); measured in the design notes, run time of the loop bench.
-.options reltol=3e-3 klu
+* As in the loop bench (design notes, run time of the loop bench).
+.options reltol=3e-3 klu gminsteps=0
 
 .control
 set num_threads=1

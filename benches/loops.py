@@ -222,6 +222,12 @@ cloadn outn 0 1p
 * CORE WITH PROBED STAGES
 {core_body()}
 
+* SOLVER
+* Every .ac starts its operating point from scratch, and the direct Newton
+* attempt never converges here, so it is skipped (noopiter); with KLU, 20 %
+* less time at tt.
+.options klu noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -169,6 +169,8 @@ cloadn outn 0 1p
 * CORE WITH PROBED STAGES
 {loops.core_body(stage_params)}
 
+.options klu
+
 .control
 {control(models)}
 .endc

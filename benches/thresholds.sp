@@ -75,6 +75,11 @@ xbd1 ib_d3 iref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2
 cdet3 det3 0 20f $ wire load
 cbase3 base3 0 20f $ wire load
 
+* SOLVER
+* KLU cut a run at tt, seed 1, from 90 to 65 s against Sparse 1.3, with the
+* trips within 0.03 %.
+.options klu
+
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(det) v(base) v(above_high) v(below_low) v(o3p) v(o3n)

@@ -50,9 +50,11 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * SOLVER
-* KLU, and trtol 7 in place of the 1 that ngspice forces in a deck with XSPICE
-* devices (set xtrtol); measured in the design notes, run time of the loop bench.
-.options klu
+* KLU, trtol 7 in place of the 1 that ngspice forces in a deck with XSPICE
+* devices (set xtrtol), and the loop deck's tolerance and 40 ns step, which
+* moved the wake-up times by 10 ns at ss; measured in the design notes, run
+* time of the loop bench.
+.options reltol=3e-3 klu
 
 .control
 set num_threads=1
@@ -60,7 +62,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0)
-tran 10n 311.8u 0 20n
+tran 10n 311.8u 0 40n
 let out = v(outp) - v(outn)
 wrdata wake.dat out v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0)
 .endc

@@ -8,16 +8,24 @@ import time
 SPIN = "n = 0\nfor i in range(12_000_000):\n    n += i\n"
 
 
-def usable(alone_s, together_s, reported):
-    """Cores implied by one spin alone against `reported` spins side by side.
+SHARED_SLOWDOWN = 1.5    # bench minutes are twice the slowest run
 
-    A machine that reports more cores than it runs at once stretches the
-    spins that share a core, so the ratio of the two times scales the count.
+
+def usable(alone_s, together_s, reported):
+    """Runs to start side by side, from one spin alone against `reported` spins.
+
+    Where the reported spins together take at most SHARED_SLOWDOWN times one
+    alone, every reported core is used: each run slows a little, but the
+    machine gets through more runs. A machine that reports more cores than it
+    runs at once stretches the spins further, so the ratio of the two times
+    scales the count.
     """
     if reported < 1:
         raise ValueError(f"reported cores must be 1 or more, got {reported}")
     if not (alone_s > 0 and together_s > 0) or not math.isfinite(alone_s + together_s):
         raise ValueError(f"spin times must be positive, got {alone_s} and {together_s}")
+    if together_s <= SHARED_SLOWDOWN * alone_s:
+        return reported
     return max(1, min(reported, math.floor(reported * alone_s / together_s + 0.5)))
 
 

@@ -11,6 +11,11 @@ def test_every_core_at_full_speed():
     assert cores.usable(2.0, 2.1, 8) == 8
 
 
+def test_shared_cores_within_the_bench_minutes():
+    assert cores.usable(1.39, 1.92, 8) == 8
+    assert cores.usable(1.0, 1.6, 8) == 5
+
+
 def test_two_cores_reported_as_eight():
     assert cores.usable(2.0, 8.0, 8) == 2
 

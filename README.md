@@ -201,8 +201,10 @@ both configurations ended in SIGNOFF OPEN.
 
 .ci/run measures how many runs the machine can take side by side
 (scripts/cores.py: one short spin alone and as many as the machine reports at
-once) and passes that count to `signoff run -j`; this machine reported 8 cores
-and gave 8 in this run. On a machine with 2 usable cores the bench runs alone
+once) and passes that count to `signoff run -j`. Every reported core is used
+while the spins side by side take at most 1.5 times as long as one alone,
+since the bench minutes are twice the slowest run; past that the ratio of the
+two times scales the count. On a machine with 2 usable cores the bench runs alone
 would take about 276 minutes.
 
 ## Commands
@@ -217,6 +219,7 @@ would take about 276 minutes.
 | `make flow` | the controller through the stock OpenROAD flow into build/flow, with its figures |
 | `make routed-tb` | the controller bench on the routed netlist at zero delay |
 | `make cosim-routed` | the wake-up bench at tt with the routed netlist in the co-simulation image, which is rebuilt from RTL afterwards |
+| `make sweeps` | outside CI: the whole sets that CI trims to each own row's worst corner and seeds (ready and overload over 8 seeds, attack and common over 3 seeds at every corner, edge and step at every corner), runs in build/sweeps, log in build/sweeps.log |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges (ss at 1.62 V and 0 C, ff at 1.62 V and 70 C, ss devices with low R and C, ff devices with high R and C), from build/crossings.toml, log in build/crossings.log |
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
