@@ -169,8 +169,6 @@ cloadn outn 0 1p
 * CORE WITH PROBED STAGES
 {loops.core_body(stage_params)}
 
-.options klu
-
 .control
 {control(models)}
 .endc
