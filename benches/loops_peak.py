@@ -15,7 +15,7 @@ TOLERANCE = 0.01
 STATES = {"idle": 0, "pos": 1, "neg": -1}
 FOLLOWERS = ("cf", "vf")
 FIRST_FORCE_A = 8e-6  # 0.4 V over R1 of stages 2 and 3
-CALIBRATION_OPS = 3
+CALIBRATION_OPS = 6   # three left the negative peak at ss 20 % over its target
 
 # Each floating gate and the other plate of the capacitor that carries it
 PLATES = {"fcp": "dcp", "fcn": "dcn", "fop": "evp", "fon": "evn", "fvp": "xp", "fvn": "xn"}

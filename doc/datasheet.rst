@@ -123,8 +123,8 @@ notes, late step at the ss trip in the CI run of 61a3e9f); the rows marked §
 come from bench runs on cf774ca, which has all of these: loop, attack and wake
 at tt, ss and ff, ready at ss, with tt's ready figures from before. Min and max are
 taken over the three corners and, where a row has them, the mismatch seeds
-(3 for the loop, thd and common benches, 8 at tt and ss for the ready bench,
-12 for the thresholds); typical is the range at tt. "Extracted" marks benches
+(3 for the loop, thd and common benches, 8 at tt and ss for the ready bench
+and at every corner for the overload bench, 12 for the thresholds); typical is the range at tt. "Extracted" marks benches
 that simulate the drawn stage 1 from its extracted netlist (capacitance only)
 with the other blocks on their schematics; "schematic" marks the loop-probe
 benches, whose probes need the schematics. No figure comes from a model yet,
@@ -133,8 +133,8 @@ the chain's gain at code 0 moved with the drive level, so the bench's second
 drive missed 800 mV by more than 20 %. Then stages 2 and 3 got wider input
 resets and a stronger input replica (design notes, overloaded chain read
 under the high trip at ss); the rows marked † come from the CI run of
-7f003a2, read from its run folders before it had finished, and the rows
-marked ¶ from bench runs on the netlist of 7f003a2 at the corners they name.
+3fbdaf1, and the rows marked ¶ from bench runs over 8 seeds on the netlist
+of 7f003a2, which 3fbdaf1 keeps, at the corners they name.
 
 .. list-table::
    :header-rows: 1
@@ -147,9 +147,9 @@ marked ¶ from bench runs on the netlist of 7f003a2 at the corners they name.
      - Limit
      - Bench, source
    * - Settled output, 0.5 to 300 mV input (mV peak) †
-     - 247.8
-     - 269.5 to 496.0
-     - 924.0
+     - 247.5
+     - 269.5 to 495.8
+     - 923.6
      - 150 to 1000
      - loop, extracted
    * - Settled output at 0.5 mV input, IF common mode 10 mV above and below vcm (mV peak)
@@ -180,8 +180,8 @@ marked ¶ from bench runs on the netlist of 7f003a2 at the corners they name.
      - -40 (missed)
      - thd, extracted
    * - THD of the settled loop output (dBc) †
-     - -29.21
-     - -29.05 to -25.04
+     - -31.10
+     - -31.10 to -25.04
      - -20.70
      - -40 (missed)
      - loop, extracted
@@ -204,10 +204,10 @@ marked ¶ from bench runs on the netlist of 7f003a2 at the corners they name.
      - 42
      - 100 (stretch)
      - loop, extracted
-   * - Wake-up to ready at 5 mV input (us) §
-     - 44.07
-     - 44.07 to 44.82
-     - 45.32
+   * - Wake-up to ready at 5 mV input (us) †
+     - 44.06
+     - 44.06 to 44.81
+     - 45.31
      - 50
      - wake, extracted
    * - Wake-up to ready at 300 mV input (us) †
@@ -219,7 +219,7 @@ marked ¶ from bench runs on the netlist of 7f003a2 at the corners they name.
    * - Output from ready on, wake-up at 300 mV from power-down (mV peak);
        missed at ss †
      - 263.7
-     - 618.8 to 914.6
+     - 618.8 to 919.9
      - 1157.1
      - 1000
      - loop, extracted
@@ -279,7 +279,7 @@ marked ¶ from bench runs on the netlist of 7f003a2 at the corners they name.
      - thresholds, schematic
    * - Detector reading of a clipped output over the high trip †
      - 1.12
-     - 1.48 to 1.66
+     - 1.47 to 1.66
      - 2.18
      - 1.05
      - thresholds, schematic

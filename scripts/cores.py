@@ -9,6 +9,7 @@ SPIN = "n = 0\nfor i in range(12_000_000):\n    n += i\n"
 
 
 SHARED_SLOWDOWN = 1.5    # bench minutes are twice the slowest run
+TRIES = 3
 
 
 def usable(alone_s, together_s, reported):
@@ -40,9 +41,11 @@ def spin(count):
 
 
 def main():
+    # A passing load on the machine only lengthens a spin, so each time is
+    # the least of TRIES.
     reported = len(os.sched_getaffinity(0))
-    alone = spin(1)
-    together = spin(reported)
+    alone = min(spin(1) for _ in range(TRIES))
+    together = min(spin(reported) for _ in range(TRIES))
     cores = usable(alone, together, reported)
     print(f"cores: {reported} reported, one spin {alone:.2f} s alone and "
           f"{together:.2f} s with {reported} side by side, {cores} usable", file=sys.stderr)

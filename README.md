@@ -33,82 +33,83 @@ doc/datasheet.rst.
 
 ## Results
 
-The cells marked † come from the CI run of 7f003a2 on a clean clone (this
-machine, empty HOME, `.ci/run`, 8 runs side by side), read from its run
-folders before that run had finished; the cells marked ¶ come from bench runs
-on the netlist of 7f003a2 (`signoff sim signoff/sulag.toml BENCH --corner
-C`): ready at ss, and overload at every corner. The other cells come from the CI run of 02b5d5e, or where marked ‡ from
-bench runs on 66384de and where marked § from bench runs on cf774ca, before
-the wider input resets of stages 2 and 3 (design notes, overloaded chain read
-under the high trip at ss). Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C)
+The cells marked † come from the CI run of 3fbdaf1 on a clean clone (this
+machine, empty HOME, `.ci/run`, 8 runs side by side), which the CI run of
+3a018cf repeats; those marked ¶ come
+from bench runs on the netlist of 7f003a2, which 3fbdaf1 keeps
+(`signoff sim signoff/sulag.toml BENCH --corner C --samples 8`): overload at
+tt and ff. The cells marked ◊ are corners and seeds that CI no longer runs
+for the project's own rows, from `make sweeps` on 3a018cf;
+cells that name the CI run of 7f003a2 come from the decks before the solver
+changes (design notes, run time of the loop bench). The other cells come
+from the CI run of 02b5d5e. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C)
 and ff (1.98 V, 70 C); "at 1.98 V" marks ss devices at the top of the supply
-range. Stage 1 is extracted from its layout (capacitance only) in every bench
-but loops, loops_peak and the .ac part of fvb, which read the stages'
-schematics to place their probes. Where a row has mismatch seeds (3 for the
-loop, thd, attack and common benches, 8 for the ready and overload benches,
-12 for the thresholds) the range over the seeds is given. A run whose
-plateau never settles prints a failing figure, and the table says so.
+range. Stage 1 is extracted from its layout
+(capacitance only) in every bench but loops, loops_peak and the .ac part of
+fvb, which read the stages' schematics to place their probes. Where a row
+has mismatch seeds (3 for the loop, thd, ready, overload and common benches,
+2 for attack, 12 for the thresholds) the range over the seeds is given. A
+run whose plateau never settles prints a failing figure, and the table says
+so.
 
 At ss, 1.62 V the chain clipped at codes 5 to 2 reads near the high trip
 (lower_codes_overload_margin), so the loop's wake-up at 300 mV from
 power-down raises ready at code 5 at seeds 1 and 3 and then steps down five
 times with the output up to 1157 mV, and the ready bench's seed 3 steps
-twice after ready. At tt seed 2 a 10 dB rise in the attack bench from a
-plateau at 838 mV, at code 5, steps twice (attack_top_false_steps), a row
-that held before the wider input resets.
+twice after ready.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 269.5 to 282.2 † | 271.4 to 309.8 † | 247.8 to 255.7 † |
-| settled_high | ≤ 1000 | mV | 481.1 to 496.0 † | 532.6 to 924.0 † | 436.6 to 769.0 † |
+| settled_low | ≥ 150 | mV | 269.5 to 282.5 † | 271.2 to 307.8 † | 247.5 to 255.8 † |
+| settled_high | ≤ 1000 | mV | 482.2 to 495.8 † | 532.7 to 923.6 † | 442.1 to 769.0 † |
 | thd | ≤ -40 | dBc | -34.70 to -23.72 † | -23.09 to -18.76, one seed rejected † | -36.81 to -25.68 † |
 | attack | ≤ 20 | us | 6 † | 6 † | 6 † |
-| wake_up | ≤ 50 | us | 44.82 † | 44.82 † | 44.82 † |
-| release (stretch) | ≤ 100 | us | 30 to 32 † | 32 to 34 † | 28 to 30 † |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 465.9 † | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 465.9 † | 493.0 † | 433.0 † |
+| wake_up | ≤ 50 | us | 44.06 to 44.81 † | 44.06 to 45.31 † | 44.06 to 44.81 † |
+| release (stretch) | ≤ 100 | us | 30 to 32 † | 29 to 33 † | 29 † |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 465.5 to 466.8 † | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 465.5 to 466.8 † | 464.6 to 493.9 † | 428.2 to 433.8 † |
 | active_current | ≤ 110 | uA | 95.3 (5 mV), 107.8 (300 mV) † | — | — |
 | pd_current | ≤ 100 | nA | — | — | 8.5 † |
 | pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.5 † |
 | noise | ≤ 40 | uVrms | 48.93 † | 49.30 † | 49.25 † |
-| vf_phase_margin | ≥ 45 | deg | 55.0 | 56.7 | 51.1 |
-| cf_phase_margin | ≥ 45 | deg | 54.2 | 49.6 | 59.4 |
-| cmfb_phase_margin | ≥ 45 | deg | 63.9 | 67.3 | 61.5 |
+| vf_phase_margin | ≥ 45 | deg | 54.9 † | 56.7 † | 51.1 † |
+| cf_phase_margin | ≥ 45 | deg | 54.0 † | 49.4 † | 59.2 † |
+| cmfb_phase_margin | ≥ 45 | deg | 63.9 † | 67.3 † | 61.5 † |
 | startup | ≤ 10 | us | 8.1 † | 8.7 † | 8.3 † |
 | threshold_high | ≤ 1000 | mV | 804.1 to 899.7 † | 878.1 to 974.3 † | 741.3 to 816.2 † |
 | threshold_low | ≥ 150 | mV | 190.0 to 233.9 † | 210.8 to 249.8 † | 167.5 to 202.4 † |
 | threshold_span | ≥ 11 | dB | 11.70 to 12.53 † | 11.68 to 12.39 † | 12.05 to 12.92 † |
 | gain_accuracy (own) | ≤ 1 | dB | 0.05 † | 0.60 † | 0.60 † |
 | wake_strong (own) | ≤ 100 | us | 68.31 to 70.31 † | 36.33 to 71.31 † | 68.31 to 82.31 † |
-| strong_ready_high (own) | ≤ 1000 | mV | 618.8 to 914.6 † | 916.0 to 1157.1 †, missed | 263.7 to 805.9 † |
+| strong_ready_high (own) | ≤ 1000 | mV | 618.8 to 919.9 † | 916.0 to 1157.1 †, missed | 263.7 to 805.9 † |
 | strong_ready_steps (own) | ≤ 1 | | 1 † | 0 to 5 †, missed | 0 to 1 † |
-| attack_top (own) | ≤ 20 | us | 6 to 8 † | 6 † | 6 † (seeds 1 and 2) |
-| attack_top_false_steps (own) | ≤ 0 | | 0 to 1 †, missed at seed 2 | 0 † | 0 † (seeds 1 and 2) |
-| loop_thd (own) | ≤ -40 | dBc | -29.05 to -25.04 † | -25.74 to -20.70 † | -29.21 to -27.57 † |
+| attack_top (own) | ≤ 20 | us | 6 † (seeds 1 and 2); 6 at seed 3 ◊ | 6 ◊ | 6 ◊ |
+| attack_top_false_steps (own) | ≤ 0 |  | 0 † (seeds 1 and 2); 0 at seed 3 ◊; 1 at seed 2 in the CI run of 7f003a2 | 0 ◊ | 0 ◊ |
+| loop_thd (own) | ≤ -40 | dBc | -31.10 to -25.04 † | -25.74 to -20.70 † | -29.21 to -27.59 † |
 | gate_pumping (own) | ≤ 20 | mV | — | — | 3.7 † |
-| clip_margin (own) | ≥ 1.05 | | 1.61 to 1.83 † | 1.25 to 1.42 † | 2.01 to 2.30 † |
-| overload_margin (own) | ≥ 1.05 | | 1.48 to 1.66 † | 1.12 to 1.28 † | 1.93 to 2.18 † |
-| chain_overload_margin (own) | ≥ 1.05 | | 1.557 to 1.838 ¶ | 1.096 to 1.456 ¶; 1.202 to 1.777 at 1.98 V ¶ | 1.908 to 2.187 ¶ |
-| lower_codes_overload_margin (own) | ≥ 1.05 | | 1.442 to 1.602 ¶ | 0.983 to 1.228 ¶, missed; 1.072 to 1.501 at 1.98 V ¶ | 1.888 to 2.126 ¶ |
-| edge_settled_low (own) | ≥ 150 | mV | 223.2 † | 285.2 † | 206.8 † |
-| edge_settled_high (own) | ≤ 1000 | mV | 745.7 † | 906.2 † | 518.1 † |
-| input_cm_low (own) | ≥ 150 | mV | 377.3 to 413.3 † | 374.1 to 429.3 † | 335.4 to 391.9 † |
-| input_cm_high (own) | ≤ 1000 | mV | 518.3 to 562.5 † | 527.5 to 578.9 † | 490.5 to 518.8 † |
-| ready_low (own) | ≥ 150 | mV | 264.1 to 422.9 | 309.7 to 526.2 ¶ | — |
-| ready_high (own) | ≤ 1000 | mV | 476.3 to 934.4 | 526.6 to 939.7 ¶ | — |
-| ready_steps (own) | ≤ 1 | | not run on 7f003a2 | 0 to 2 ¶, missed at seed 3 | — |
-| ready_low_supply_high, ready_high_supply_high (own) | 150 to 1000 | mV | — | 284.9 to 960.3 at 1.98 V ¶ | — |
-| ready_steps_supply_high (own) | ≤ 1 | | — | 0 to 1 at 1.98 V ¶ | — |
+| clip_margin (own) | ≥ 1.05 |  | 1.62 to 1.81 † | 1.25 to 1.43 † | 2.01 to 2.29 † |
+| overload_margin (own) | ≥ 1.05 |  | 1.47 to 1.66 † | 1.12 to 1.28 † | 1.93 to 2.18 † |
+| chain_overload_margin (own) | ≥ 1.05 |  | 1.557 to 1.604 †; 1.557 to 1.838 over seeds 1 to 8 ¶ | 1.096 to 1.163 †, 1.096 to 1.456 over seeds 1 to 8 ◊; 1.202 to 1.424 at 1.98 V †, 1.202 to 1.777 over seeds 1 to 8 ◊ | 1.908 to 2.105 †; 1.908 to 2.187 over seeds 1 to 8 ¶ |
+| lower_codes_overload_margin (own) | ≥ 1.05 |  | 1.442 to 1.464 †; 1.442 to 1.602 over seeds 1 to 8 ¶ | 0.983 to 1.081 †, missed at seeds 2 and 3; 0.983 to 1.228 over seeds 1 to 8 ◊, missed at seeds 2, 3 and 5; 1.072 to 1.408 at 1.98 V †, 1.072 to 1.501 over seeds 1 to 8 ◊ | 1.888 to 2.092 †; 1.888 to 2.126 over seeds 1 to 8 ¶ |
+| edge_settled_low (own) | ≥ 150 | mV | 223.2 ◊ | 235.4 † | 206.8 † |
+| edge_settled_high (own) | ≤ 1000 | mV | 745.7 ◊ | 737.2 †; 906.2 in the CI run of 7f003a2 | 518.1 † |
+| input_cm_low (own) | ≥ 150 | mV | 376.7 to 412.8 ◊ | 373.4 to 428.6 † | 335.5 to 379.8 † (seeds 1 and 2); 391.4 at seed 3 ◊ |
+| input_cm_high (own) | ≤ 1000 | mV | 518.3 to 562.3 ◊ | 526.9 to 578.5 † | 490.2 to 503.2 † (seeds 1 and 2); 518.7 at seed 3 ◊ |
+| ready_low (own) | ≥ 150 | mV | 273.3 to 501.0 † | 309.7 to 526.2 †, and over seeds 1 to 8 ◊ | — |
+| ready_high (own) | ≤ 1000 | mV | 597.3 to 908.8 † | 894.1 to 939.7 †; 526.6 to 939.7 over seeds 1 to 8 ◊ | — |
+| ready_steps (own) | ≤ 1 |  | 0 to 1 † | 0 to 2 †, missed at seed 3, and over seeds 1 to 8 ◊ | — |
+| ready_low_supply_high, ready_high_supply_high (own) | 150 to 1000 | mV | — | 284.9 to 960.3 at 1.98 V †, and over seeds 1 to 8 ◊ | — |
+| ready_steps_supply_high (own) | ≤ 1 |  | — | 0 to 1 at 1.98 V †, and over seeds 1 to 8 ◊ | — |
 | cancel_headroom (own) | ≥ 50 | mV | -70.9 † | -88.1 † | -16.5 † |
 | fvb_startup (own) | ≤ 10 | us | stage 3 2.33 % off at its release † | 2.51 % † | 1.42 % † |
 | fvb_settled (own) | ≤ 14 | us | 13.6 † | 12.8 † | 13.0 † |
-| fvb_phase_margin (own) | ≥ 45 | deg | 100.2 | 180 (no loop reaches unity) | 97.8 |
+| fvb_phase_margin (own) | ≥ 45 | deg | 100.2 † | 180 (no loop reaches unity) † | 97.8 † |
 | vf_peak_phase_margin (own) | ≥ 45 | deg | 58.3 | 57.9 | 56.0 |
 | cf_peak_phase_margin (own) | ≥ 45 | deg | -0.2 | -9.2 | 23.3 |
-| crest_ringing (own) | ≤ 1 | mV | 0.043 | 0.42 | 0.006 |
-| device_stress (own) | ≤ 1.98 | V | 2.41 ‡ | 2.11 ‡ | 2.52 ‡ |
-| stage1_thd (drawn stage 1) | ≤ -50 | dBc | -48.3 | -49.7 | -45.9 |
-| mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.5 | 21.7 | 41.3 |
+| crest_ringing (own) | ≤ 1 | mV | 0.056 ◊ | 0.46 † | 0.008 ◊ |
+| device_stress (own) | ≤ 1.98 | V | 2.41 † | 2.12 † | 2.52 † |
+| stage1_thd (drawn stage 1) | ≤ -50 | dBc | -48.4 † | -49.7 † | -45.9 † |
+| mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.5 † | 21.7 † | 41.3 † |
 | logic_reset | ≤ 0 | bits | 0 (RTL, no corners) | — | — |
 | flow_routed | ≤ 0 | | 0 (routed, slow and fast Liberty) | — | — |
 | flow_setup_slack | ≥ 0 | ns | 597.1 | — | — |
@@ -123,14 +124,14 @@ same stage1_thd. The drawn stage 1 passes DRC and LVS (169 devices) and
 covers 64,559 um2. Its planted layout fault (a
 unit left out of each R2 branch), the planted CMFB fault aimed at the
 startup row and the planted logic fault aimed at logic_reset are all caught
-in the CI run of 02b5d5e.
+in the CI run of 3fbdaf1.
 
 The mute's attenuation holds for the bench's IF source of 1 kOhm per side; a
 lower source impedance gives less, since the mute is a shunt across the input.
 
 The thd row holds at no seed: the chain's even-order cancellation rests on
 the matching of the class-AB pairs and replicas, and the nominal seed's
--42.6 to -45.2 dBc (CI run of 7f003a2) falls to -18.8 to -36.8 over the seeds. In the loop the
+-42.6 to -45.2 dBc (CI run of 3fbdaf1) falls to -18.8 to -36.8 over the seeds. In the loop the
 300 mV plateaus at codes 0 and 1 carry the same distortion (loop_thd). The
 detector's droop of 21 us (design notes, a release that came late in its
 plateau at ss) lets every loop plateau settle, and its eight chargers per
@@ -138,7 +139,7 @@ side keep ready low until det is back at the crest (design notes, ready
 before the detector had recovered). With the 4-cycle discharge hold after
 every step down and after a stage-1 step (design notes, wake-up at 5 mV with
 a 4-cycle hold; second step after a rise from the top of the window) the
-wake-up at 5 mV takes 45.32 us at worst (ss, wake bench on cf774ca). Every open row is listed with its reason in signoff/pending,
+wake-up at 5 mV takes 45.31 us at worst (ss, CI run of 3fbdaf1). Every open row is listed with its reason in signoff/pending,
 which CI prints.
 
 The peak rows are measured on the schematics. At the 800 mV peak stage 1's
@@ -165,47 +166,53 @@ measured, because the probes are placed by device name.
 ### Run time
 
 Each ngspice run uses one thread. The times are each bench's runs in the CI
-run of e156765 on a clean clone (this machine, empty HOME, 8 runs side by
-side), from the first file that each run wrote (its deck) to the last.
+run of 3fbdaf1 on a clean clone (this machine, empty HOME, 8 runs side by
+side), from the first file that each run wrote (its deck) to the last. CI
+runs the project's own rows at the corner and seeds of each row's extreme
+and of every miss; `make sweeps` runs the whole sets (design notes, run time
+of the loop bench).
 
 | bench | runs | minutes | slowest run | minutes in signoff/sulag.toml |
 |---|---|---|---|---|
-| loop | 9 | 153.4 | 20.5 | 41 |
-| ready | 16 | 92.0 | 6.2 | 20 |
-| thresholds | 36 | 56.0 | 2.0 | 6 |
-| attack | 9 | 47.1 | 7.4 | 15 |
-| edge | 3 | 41.9 | 14.3 | 30 |
-| thd | 12 | 36.7 | 3.6 | 11 |
-| common | 9 | 36.0 | 4.5 | 9 |
-| loops | 3 | 24.7 | 9.4 | 26 |
-| wake | 3 | 16.2 | 5.7 | 14 |
-| stress | 3 | 10.9 | 3.7 | 8 |
-| loops_peak | 3 | 10.3 | 3.9 | 13 |
-| step | 3 | 8.6 | 3.2 | 7 |
-| supply | 2 | 6.1 | 3.1 | 8 |
-| fvb | 3 | 4.9 | 1.9 | 4 |
-| flow | 1 | 2.9 | 2.9 | 6 |
-| startup | 3 | 2.3 | 0.9 | 2 |
-| noise | 3 | 1.7 | 0.8 | 2 |
-| pumping | 1 | 0.2 | 0.2 | 1 |
+| loop | 9 | 129.7 | 15.7 | 56 |
+| thresholds | 36 | 57.4 | 2.1 | 6 |
+| ready | 9 | 51.8 | 6.2 | 20 |
+| thd | 12 | 47.0 | 4.9 | 11 |
+| overload | 12 | 32.4 | 2.9 | 11 |
+| loops | 3 | 30.2 | 14.0 | 28 |
+| edge | 2 | 26.6 | 13.3 | 30 |
+| loops_peak | 3 | 16.4 | 11.6 (timed out at ss, with KLU) | 26 |
+| wake | 3 | 14.3 | 4.9 | 14 |
+| common | 5 | 12.8 | 2.8 | 9 |
+| stress | 3 | 10.3 | 3.5 | 8 |
+| supply | 2 | 8.0 | 4.0 | 8 |
+| attack | 2 | 7.8 | 4.0 | 15 |
+| fvb | 3 | 4.0 | 1.7 | 4 |
+| startup | 3 | 3.1 | 1.1 | 3 |
+| step | 1 | 3.0 | 3.0 | 7 |
+| flow | 1 | 2.8 | 2.8 | 6 |
+| noise | 3 | 1.8 | 0.7 | 2 |
+| pumping | 1 | 0.1 | 0.1 | 1 |
 | logic | 1 | under 0.1 | under 0.1 | 2 |
-| all benches | 123 | 551.9 | | |
+| all benches | 114 | 459.5 | | |
 
-Each bench's minutes are twice its slowest run in this run or an earlier one,
-rounded up; the loop, stress and step minutes were raised to that after this
-run. The stage1 bench of signoff/sulag_stage1.toml took about 1 minute a run
-(2 in that file). The whole .ci/run took 73.5 minutes of wall time and 555
-minutes of user CPU time, against 150 core-minutes (listed as ci_time in
-signoff/pending); 213 tests passed, the three planted faults were caught, and
-both configurations ended in SIGNOFF OPEN.
+Each bench's minutes are at least twice its slowest run in this run, rounded
+up, and were kept where an earlier run was slower (loops_peak: 12.7 minutes
+at ss on Sparse 1.3 in the CI run of 7f003a2). The stage1 bench of
+signoff/sulag_stage1.toml took about 1 minute a run (2 in that file). The
+whole .ci/run took 62.0 minutes of wall time and 459.5 core-minutes of bench
+runs, against 150 (listed as ci_time in signoff/pending); it ended in SIGNOFF
+FAIL on the loops_peak time-out, since mended (design notes, run time of the
+loop bench).
 
 .ci/run measures how many runs the machine can take side by side
 (scripts/cores.py: one short spin alone and as many as the machine reports at
-once) and passes that count to `signoff run -j`. Every reported core is used
-while the spins side by side take at most 1.5 times as long as one alone,
-since the bench minutes are twice the slowest run; past that the ratio of the
-two times scales the count. On a machine with 2 usable cores the bench runs alone
-would take about 276 minutes.
+once, each timed three times and the least kept) and passes that count to
+`signoff run -j`. Every reported core is used while the spins side by side
+take at most 1.5 times as long as one alone, since the bench minutes are
+twice the slowest run; past that the ratio of the two times scales the count.
+On a machine with 2 usable cores the bench runs alone would take about 230
+minutes.
 
 ## Commands
 
@@ -363,17 +370,18 @@ printed beside it.
 |---|---|---|
 | loop | sulag_top, a wake-up at 300 mV, then 10 dB falls to 0.5 mV and 10 dB rises back to 300 mV, 40 uVrms seeded input noise, 3 mismatch seeds, the output and code changes from ready on through the wake-up | settled_low, settled_high, attack, release, wake_strong, strong_ready_high, strong_ready_steps, loop_thd |
 | wake | sulag_top, three wake-ups at 5 mV in one run, at IF phases 0, 45 and 90 degrees against en, with 11 us of power-down between them, input noise | wake_up, function_typical, function |
-| common | sulag_top, two wake-ups at 0.5 mV from an IF source whose common-mode loop senses vcm and sits 10 mV above it, then 10 mV below it, input noise, 3 mismatch seeds | input_cm_low, input_cm_high |
-| ready | sulag_top, wake-ups at 5 mV and then 300 mV from an IF source that senses vcm, input noise, 8 mismatch seeds at tt and ss and at ss with 1.98 V, the output and code changes from ready on | ready_low, ready_high, ready_steps, ready_low_supply_high, ready_high_supply_high, ready_steps_supply_high |
-| overload | sulag_core woken from power-down at 300 mV with the gain, reset, mute and discharge lines on the controller's timing, code 6 and then steps down to code 2 with the long hold, det - base over th_high - base over the last 6 us of each code, 8 mismatch seeds at every corner and at ss with 1.98 V | chain_overload_margin, lower_codes_overload_margin and their supply_high rows |
+| common | sulag_top, two wake-ups at 0.5 mV from an IF source whose common-mode loop senses vcm and sits 10 mV above it, then 10 mV below it, input noise; CI runs ff seeds 1 and 2 and ss seeds 1 to 3, make sweeps 3 seeds at every corner | input_cm_low, input_cm_high |
+| ready | sulag_top, wake-ups at 5 mV and then 300 mV from an IF source that senses vcm, input noise, 3 mismatch seeds at tt and ss and at ss with 1.98 V (8 in make sweeps), the output and code changes from ready on | ready_low, ready_high, ready_steps, ready_low_supply_high, ready_high_supply_high, ready_steps_supply_high |
+| overload | sulag_core woken from power-down at 300 mV with the gain, reset, mute and discharge lines on the controller's timing, code 6 and then steps down to code 2 with the long hold, det - base over th_high - base over the last 6 us of each code, 3 mismatch seeds at every corner and at ss with 1.98 V (8 in make sweeps) | chain_overload_margin, lower_codes_overload_margin and their supply_high rows |
 | stress | a command bench (benches/stress.py): every MOSFET of sulag_top through a wake-up at 300 mV, and of sulag_core with the gain lines held at code 6 and 5 mV in, the largest voltage across any two terminals | device_stress |
-| edge | sulag_top with 4.2 mV of DC added at the input (three sigma of stage 1's offset), a wake-up at 0.5 mV, 2 dB steps through the high trip at code 6 and the low trips at codes 4 and 0, input noise | edge_settled_low, edge_settled_high |
+| edge | sulag_top with 4.2 mV of DC added at the input (three sigma of stage 1's offset), a wake-up at 0.5 mV, 2 dB steps through the high trip at code 6 and the low trips at codes 4 and 0, input noise; CI runs ff and ss, make sweeps every corner | edge_settled_low, edge_settled_high |
+| attack | sulag_top, a wake-up at 0.75 mV (1.0 mV at ss), then 10 dB rises that alternate with 1.5 dB rises, so that a plateau sits within 1.5 dB under the high trip before a 10 dB rise, input noise; CI runs tt seeds 1 and 2, make sweeps 3 seeds at every corner | attack_top, attack_top_false_steps |
 | thd | sulag_core with the gain lines driven by the bench, every code at 800 mV output, each stage's THD, each code's gain, follower headroom, saturation margins of the cancellation sources and fvb sinks at code 0 | thd, cancel_headroom |
 | supply | sulag_top settled at 5 mV, then 300 mV, then en low with the clock stopped, one supply source per block | active_current, pd_current, pd_current_stretch |
 | noise | sulag_core at code 6, .noise from 100 kHz to 1 MHz, the largest contributions | noise |
 | loops | a command bench (benches/loops.py): sulag_core at every code with each stage's loops opened in turn, .ac by double injection | vf_phase_margin, cf_phase_margin, cmfb_phase_margin |
 | loops_peak | a command bench (benches/loops_peak.py): sulag_core at code 0, at idle and with every stage forced by DC to its positive and its negative 800 mV peak, follower loops by double injection | vf_peak_phase_margin, cf_peak_phase_margin |
-| step | sulag_core at code 0, the 500 kHz IF switched on at its crest and held there for 400 ns, ringing of each stage | crest_ringing |
+| step | sulag_core at code 0, the 500 kHz IF switched on at its crest and held there for 400 ns, ringing of each stage; CI runs ss, make sweeps every corner | crest_ringing |
 | startup | sulag_core from a supply ramped in 10 us, bias released at 20 us | startup |
 | fvb | a command bench (benches/fvb.py): sulag_core woken from power-down with the controller's reset timing, then each fvb generator opened at the gates fvb drives, .ac by double injection with the resets closed and open | fvb_startup, fvb_settled, fvb_phase_margin |
 | thresholds | a driven source into the detector, comparators and bias, a slow amplitude ramp, and beside them a stage 3 of its own at 20 dB clipped by 1 V peak differential and read by a second detector, 12 mismatch seeds | threshold_high, threshold_low, threshold_span, clip_margin, overload_margin |
