@@ -374,7 +374,7 @@ printed beside it.
 | ready | sulag_top, wake-ups at 5 mV and then 300 mV from an IF source that senses vcm, input noise, 3 mismatch seeds at tt and ss and at ss with 1.98 V (8 in make sweeps), the output and code changes from ready on | ready_low, ready_high, ready_steps, ready_low_supply_high, ready_high_supply_high, ready_steps_supply_high |
 | overload | sulag_core woken from power-down at 300 mV with the gain, reset, mute and discharge lines on the controller's timing, code 6 and then steps down to code 2 with the long hold, det - base over th_high - base over the last 6 us of each code, 3 mismatch seeds at every corner and at ss with 1.98 V (8 in make sweeps) | chain_overload_margin, lower_codes_overload_margin and their supply_high rows |
 | stress | a command bench (benches/stress.py): every MOSFET of sulag_top through a wake-up at 300 mV, and of sulag_core with the gain lines held at code 6 and 5 mV in, the largest voltage across any two terminals | device_stress |
-| edge | sulag_top with 4.2 mV of DC added at the input (three sigma of stage 1's offset), a wake-up at 0.5 mV, 2 dB steps through the high trip at code 6 and the low trips at codes 4 and 0, input noise; CI runs ff and ss, make sweeps every corner | edge_settled_low, edge_settled_high |
+| edge | sulag_top with 4.2 mV of DC added at the input (three sigma of stage 1's offset), a wake-up at 0.5 mV, 2 dB steps through the high trip at code 6 and the low trips at codes 4 and 0, input noise; CI runs ff and tt, make sweeps every corner | edge_settled_low, edge_settled_high |
 | attack | sulag_top, a wake-up at 0.75 mV (1.0 mV at ss), then 10 dB rises that alternate with 1.5 dB rises, so that a plateau sits within 1.5 dB under the high trip before a 10 dB rise, input noise; CI runs tt seeds 1 and 2, make sweeps 3 seeds at every corner | attack_top, attack_top_false_steps |
 | thd | sulag_core with the gain lines driven by the bench, every code at 800 mV output, each stage's THD, each code's gain, follower headroom, saturation margins of the cancellation sources and fvb sinks at code 0 | thd, cancel_headroom |
 | supply | sulag_top settled at 5 mV, then 300 mV, then en low with the clock stopped, one supply source per block | active_current, pd_current, pd_current_stretch |
