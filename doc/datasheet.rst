@@ -124,7 +124,8 @@ come from bench runs on cf774ca, which has all of these: loop, attack and wake
 at tt, ss and ff, ready at ss, with tt's ready figures from before. Min and max are
 taken over the three corners and, where a row has them, the mismatch seeds
 (3 for the loop, thd and common benches, 8 at tt and ss for the ready bench
-and at every corner for the overload bench, 12 for the thresholds); typical is the range at tt. "Extracted" marks benches
+and at every corner for the overload bench, from make sweeps, 12 for the
+thresholds); typical is the range at tt. "Extracted" marks benches
 that simulate the drawn stage 1 from its extracted netlist (capacitance only)
 with the other blocks on their schematics; "schematic" marks the loop-probe
 benches, whose probes need the schematics. No figure comes from a model yet,
@@ -133,8 +134,8 @@ the chain's gain at code 0 moved with the drive level, so the bench's second
 drive missed 800 mV by more than 20 %. Then stages 2 and 3 got wider input
 resets and a stronger input replica (design notes, overloaded chain read
 under the high trip at ss); the rows marked † come from the CI run of
-3fbdaf1, and the rows marked ¶ from bench runs over 8 seeds on the netlist
-of 7f003a2, which 3fbdaf1 keeps, at the corners they name.
+3fbdaf1, and the rows marked ◊ from `make sweeps` on 3a018cf, over 8 seeds
+at the corners they name.
 
 .. list-table::
    :header-rows: 1
@@ -159,9 +160,9 @@ of 7f003a2, which 3fbdaf1 keeps, at the corners they name.
      - 150 to 1000
      - common, extracted
    * - Output from ready on, wake-ups at 5 and 300 mV, tt and ss (mV peak);
-       ss, also at 1.98 V ¶
-     - 264.1
-     - 264.1 to 934.4
+       ss, also at 1.98 V ◊
+     - 273.3
+     - 273.3 to 908.8
      - 960.3
      - 150 to 1000
      - ready, extracted
@@ -284,13 +285,13 @@ of 7f003a2, which 3fbdaf1 keeps, at the corners they name.
      - 1.05
      - thresholds, schematic
    * - Detector reading of the whole chain clipped at code 6 by 300 mV over
-       the high trip; ss also at 1.98 V ¶
+       the high trip; ss also at 1.98 V ◊
      - 1.096
      - 1.557 to 1.838
      - 2.187
      - 1.05
      - overload, extracted
-   * - The same at codes 5 to 2; missed at ss ¶
+   * - The same at codes 5 to 2; missed at ss ◊
      - 0.983
      - 1.442 to 1.602
      - 2.126

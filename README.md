@@ -35,11 +35,8 @@ doc/datasheet.rst.
 
 The cells marked † come from the CI run of 3fbdaf1 on a clean clone (this
 machine, empty HOME, `.ci/run`, 8 runs side by side), which the CI run of
-3a018cf repeats; those marked ¶ come
-from bench runs on the netlist of 7f003a2, which 3fbdaf1 keeps
-(`signoff sim signoff/sulag.toml BENCH --corner C --samples 8`): overload at
-tt and ff. The cells marked ◊ are corners and seeds that CI no longer runs
-for the project's own rows, from `make sweeps` on 3a018cf;
+3a018cf repeats. The cells marked ◊ are corners and seeds that CI no longer
+runs for the project's own rows, from `make sweeps` on 3a018cf;
 cells that name the CI run of 7f003a2 come from the decks before the solver
 changes (design notes, run time of the loop bench). The other cells come
 from the CI run of 02b5d5e. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C)
@@ -89,15 +86,15 @@ twice after ready.
 | gate_pumping (own) | ≤ 20 | mV | — | — | 3.7 † |
 | clip_margin (own) | ≥ 1.05 |  | 1.62 to 1.81 † | 1.25 to 1.43 † | 2.01 to 2.29 † |
 | overload_margin (own) | ≥ 1.05 |  | 1.47 to 1.66 † | 1.12 to 1.28 † | 1.93 to 2.18 † |
-| chain_overload_margin (own) | ≥ 1.05 |  | 1.557 to 1.604 †; 1.557 to 1.838 over seeds 1 to 8 ¶ | 1.096 to 1.163 †, 1.096 to 1.456 over seeds 1 to 8 ◊; 1.202 to 1.424 at 1.98 V †, 1.202 to 1.777 over seeds 1 to 8 ◊ | 1.908 to 2.105 †; 1.908 to 2.187 over seeds 1 to 8 ¶ |
-| lower_codes_overload_margin (own) | ≥ 1.05 |  | 1.442 to 1.464 †; 1.442 to 1.602 over seeds 1 to 8 ¶ | 0.983 to 1.081 †, missed at seeds 2 and 3; 0.983 to 1.228 over seeds 1 to 8 ◊, missed at seeds 2, 3 and 5; 1.072 to 1.408 at 1.98 V †, 1.072 to 1.501 over seeds 1 to 8 ◊ | 1.888 to 2.092 †; 1.888 to 2.126 over seeds 1 to 8 ¶ |
+| chain_overload_margin (own) | ≥ 1.05 |  | 1.557 to 1.604 †; 1.557 to 1.838 over seeds 1 to 8 ◊ | 1.096 to 1.163 †, 1.096 to 1.456 over seeds 1 to 8 ◊; 1.202 to 1.424 at 1.98 V †, 1.202 to 1.777 over seeds 1 to 8 ◊ | 1.908 to 2.105 †; 1.908 to 2.187 over seeds 1 to 8 ◊ |
+| lower_codes_overload_margin (own) | ≥ 1.05 |  | 1.442 to 1.464 †; 1.442 to 1.602 over seeds 1 to 8 ◊ | 0.983 to 1.081 †, missed at seeds 2 and 3; 0.983 to 1.228 over seeds 1 to 8 ◊, missed at seeds 2, 3 and 5; 1.072 to 1.408 at 1.98 V †, 1.072 to 1.501 over seeds 1 to 8 ◊ | 1.888 to 2.092 †; 1.888 to 2.126 over seeds 1 to 8 ◊ |
 | edge_settled_low (own) | ≥ 150 | mV | 223.2 ◊ | 235.4 † | 206.8 † |
 | edge_settled_high (own) | ≤ 1000 | mV | 745.7 ◊ | 737.2 †; 906.2 in the CI run of 7f003a2 | 518.1 † |
 | input_cm_low (own) | ≥ 150 | mV | 376.7 to 412.8 ◊ | 373.4 to 428.6 † | 335.5 to 379.8 † (seeds 1 and 2); 391.4 at seed 3 ◊ |
 | input_cm_high (own) | ≤ 1000 | mV | 518.3 to 562.3 ◊ | 526.9 to 578.5 † | 490.2 to 503.2 † (seeds 1 and 2); 518.7 at seed 3 ◊ |
-| ready_low (own) | ≥ 150 | mV | 273.3 to 501.0 † | 309.7 to 526.2 †, and over seeds 1 to 8 ◊ | — |
-| ready_high (own) | ≤ 1000 | mV | 597.3 to 908.8 † | 894.1 to 939.7 †; 526.6 to 939.7 over seeds 1 to 8 ◊ | — |
-| ready_steps (own) | ≤ 1 |  | 0 to 1 † | 0 to 2 †, missed at seed 3, and over seeds 1 to 8 ◊ | — |
+| ready_low (own) | ≥ 150 | mV | 273.3 to 501.0 †, and over seeds 1 to 8 ◊ | 309.7 to 526.2 †, and over seeds 1 to 8 ◊ | — |
+| ready_high (own) | ≤ 1000 | mV | 597.3 to 908.8 †; 492.9 to 908.8 over seeds 1 to 8 ◊ | 894.1 to 939.7 †; 526.6 to 939.7 over seeds 1 to 8 ◊ | — |
+| ready_steps (own) | ≤ 1 |  | 0 to 1 †, and over seeds 1 to 8 ◊ | 0 to 2 †, missed at seed 3, and over seeds 1 to 8 ◊ | — |
 | ready_low_supply_high, ready_high_supply_high (own) | 150 to 1000 | mV | — | 284.9 to 960.3 at 1.98 V †, and over seeds 1 to 8 ◊ | — |
 | ready_steps_supply_high (own) | ≤ 1 |  | — | 0 to 1 at 1.98 V †, and over seeds 1 to 8 ◊ | — |
 | cancel_headroom (own) | ≥ 50 | mV | -70.9 † | -88.1 † | -16.5 † |
