@@ -16,25 +16,25 @@ iref vdd iref pwl(0 0 {ten} 0 {ten+2n} 1u)
 * Peak differential amplitude in volts. The run wakes up at 300 mV, the
 * strongest input, which overloads every stage through the acquire at code 6,
 * then falls to 0.5 mV and rises back. Every step falls on a zero crossing of
-* the IF. The wake-up gets 140 us and each fall 85 us: the last code change
-* after a fall came at most 31.5 us after it (CI run of 7f003a2), and a
-* plateau must then hold 40 us to count as settled. Each rise gets 80 us: a
+* the IF. The wake-up gets 140 us and each fall 100 us: a plateau that lands
+* next to the low trip steps up late, seen up to 55.5 us after the fall, and
+* must then hold 40 us to count as settled. Each rise gets 80 us: a
 * rise whose output lands within the noise of the high trip steps when a
 * noise crest first crosses it, seen up to 22.5 us after the rise, and the
 * rise must still hold 40 us after that.
 venv env 0 pwl(0 300m
 + 144u 300m 144.001u 94.87m
-+ 229u 94.87m 229.001u 30m
-+ 314u 30m 314.001u 9.487m
-+ 399u 9.487m 399.001u 3m
-+ 484u 3m 484.001u 0.9487m
-+ 569u 0.9487m 569.001u 0.5m
-+ 654u 0.5m 654.001u 1.581m
-+ 734u 1.581m 734.001u 5m
-+ 814u 5m 814.001u 15.81m
-+ 894u 15.81m 894.001u 50m
-+ 974u 50m 974.001u 158.1m
-+ 1054u 158.1m 1054.001u 300m)
++ 244u 94.87m 244.001u 30m
++ 344u 30m 344.001u 9.487m
++ 444u 9.487m 444.001u 3m
++ 544u 3m 544.001u 0.9487m
++ 644u 0.9487m 644.001u 0.5m
++ 744u 0.5m 744.001u 1.581m
++ 824u 1.581m 824.001u 5m
++ 904u 5m 904.001u 15.81m
++ 984u 15.81m 984.001u 50m
++ 1064u 50m 1064.001u 158.1m
++ 1144u 158.1m 1144.001u 300m)
 
 * IF SOURCE
 * As in the wake bench: 1 kOhm per side around vcm, with the seeded
@@ -70,7 +70,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0) i(vdd)
-tran 10n 1134u 0 40n
+tran 10n 1224u 0 40n
 let out = v(outp) - v(outn)
 let supply = -i(vdd)
 wrdata loop.dat out v(env) v(en) v(ready) v(gain_code2) v(gain_code1) v(gain_code0) supply

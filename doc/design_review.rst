@@ -958,6 +958,13 @@ Overload reading of the whole chain
      - Wider input resets settle R2 first; codes 5 to 2 still read near the
        trip at ss.
      - overload, ready, loop
+   * - O2
+     - The 16 uA input replica cost 2.7 dB of THD at code 0 after a wake-up,
+       and five steps after ready at ss.
+     - serious
+     - Replica back to 8 uA with the 4 um resets; code 0 at ff, 1.62 V, 0 C
+       still misses.
+     - thd_wake, loop, ready
 
 Review of the step-down hold
 ----------------------------

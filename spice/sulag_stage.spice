@@ -54,11 +54,11 @@ xr1n acn cfn vss sky130_fd_pr__res_high_po_0p35 l=49.29
 * current flows only during the reset. The upstream level still rises for
 * most of the bias phase, and any of its charging current left in R1 reaches
 * R2, where the CMFB can only sink, so the R2 common mode stays low until the
-* reset opens and the follower gates store its rise. The wide switches and
-* the strong replica keep R1's share of that current small.
-xppx spx ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA, over twice the charging current of both sides
+* reset opens and the follower gates store its rise. The wide switches keep
+* R1's share of that current small.
+xppx spx ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 uA, since 16 uA cost 2.7 dB of THD after a wake-up
 xspx vpx rstb spx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on during the reset only
-xpcx vss vss vpx vpx sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ own n-well, at the density of m1c, so the charging current moves it little
+xpcx vss vss vpx vpx sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ own n-well, at the density of m1c, so the charging current moves it little
 xsanp acp rstd vpx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the charging current drops little across it
 xsapp acp rstb vpx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsann acn rstd vpx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
