@@ -58,8 +58,7 @@ Pins
    * - ready
      - out
      - output inside the window; at strong inputs the code can still step
-       down once after ready rises, and at ss, 1.62 V up to five times with
-       the output up to 1.16 V (signoff/pending); high until en falls
+       down once after ready rises; high until en falls
    * - gain_code2 to gain_code0
      - out
      - gain code 0 (0 dB) to 6 (60 dB), usable as a coarse RSSI
@@ -109,33 +108,20 @@ capacitors) and ff (1.98 V, 70 C, low resistors and capacitors).
 Electrical characteristics
 --------------------------
 
-Every figure is from the CI run of 02b5d5e on a clean clone (this machine,
-empty HOME, `.ci/run`), except the rows marked ‡. Since that run the follower
-leakage devices of stages 2 and 3 moved to skp (design notes, device stress
-through an overload), every step down got the 4-cycle discharge hold, the
-comparators got capacitors on their hysteresis and tail nodes and stage 1's
-follower leakage devices moved to scp (design notes, second step after a rise
-from the top of the window; wake-up stress of the comparators, the class-AB
-gates and stage 1). The rows marked ‡ come from bench runs on 66384de, which
-has all of these, at the corners they name. Then the step between codes 4 and
-5 got its present order, and the loop and edge benches' rises 80 us (design
-notes, late step at the ss trip in the CI run of 61a3e9f); the rows marked §
-come from bench runs on cf774ca, which has all of these: loop, attack and wake
-at tt, ss and ff, ready at ss, with tt's ready figures from before. Min and max are
-taken over the three corners and, where a row has them, the mismatch seeds
-(3 for the loop, thd and common benches, 8 at tt and ss for the ready bench
-and at every corner for the overload bench, from make sweeps, 12 for the
-thresholds); typical is the range at tt. "Extracted" marks benches
-that simulate the drawn stage 1 from its extracted netlist (capacitance only)
-with the other blocks on their schematics; "schematic" marks the loop-probe
-benches, whose probes need the schematics. No figure comes from a model yet,
-since the loop model is not built. Two thd seeds, both at ss, print no THD:
-the chain's gain at code 0 moved with the drive level, so the bench's second
-drive missed 800 mV by more than 20 %. Then stages 2 and 3 got wider input
-resets and a stronger input replica (design notes, overloaded chain read
-under the high trip at ss); the rows marked † come from the CI run of
-3fbdaf1, and the rows marked ◊ from `make sweeps` on 3a018cf, over 8 seeds
-at the corners they name.
+Every figure is from the CI run of 8b78518 on a clean clone (this machine,
+empty HOME, `.ci/run`), except the rows marked ◊, whose ranges also take in
+every line of `make sweeps` on the same commit, each run as its own
+`signoff sim` command (8 seeds for the ready and overload benches,
+3 seeds at every corner for the attack and common benches, every corner for
+the edge bench). Min and max are taken over the three corners and, where a
+row has them, the mismatch seeds (3 for the loop, thd, ready, overload and
+common benches in CI, 12 for the thresholds); typical is the range at tt.
+"Extracted" marks benches that simulate the drawn stage 1 from its extracted
+netlist (capacitance only) with the other blocks on their schematics;
+"schematic" marks the loop-probe benches, whose probes need the schematics.
+No figure comes from a model yet, since the loop model is not built. One thd
+seed at ss prints no THD: the chain's gain at code 0 moved with the drive
+level, so the bench's second drive missed 800 mV by more than 20 %.
 
 .. list-table::
    :header-rows: 1
@@ -147,176 +133,194 @@ at the corners they name.
      - Max
      - Limit
      - Bench, source
-   * - Settled output, 0.5 to 300 mV input (mV peak) †
-     - 247.5
-     - 269.5 to 495.8
-     - 923.6
+   * - Settled output, 0.5 to 300 mV input (mV peak)
+     - 246.3
+     - 271.1 to 498.5
+     - 897.5
      - 150 to 1000
      - loop, extracted
-   * - Settled output at 0.5 mV input, IF common mode 10 mV above and below vcm (mV peak)
-     - 202.2
-     - 396.1 to 553.0
-     - 553.0
+   * - Settled output at 0.5 mV input, IF common mode 10 mV above and below
+       vcm (mV peak) ◊
+     - 350.7
+     - 379.3 to 562.6
+     - 584.4
      - 150 to 1000
      - common, extracted
    * - Output from ready on, wake-ups at 5 and 300 mV, tt and ss (mV peak);
-       ss, also at 1.98 V ◊
-     - 273.3
-     - 273.3 to 908.8
-     - 960.3
+       ss also at 1.98 V ◊
+     - 276.0
+     - 276.0 to 917.6
+     - 962.3
      - 150 to 1000
      - ready, extracted
+   * - Code changes from ready on, the same wake-ups ◊
+     - 0
+     - 0 to 1
+     - 1
+     - 1
+     - ready, extracted
    * - Gain error of a code from 0 to 60 dB in 10 dB steps, with the bias
-       settled before the floating-gate reset (thd bench); after a wake-up
-       through the controller the gains at ff are lower (dB)
+       settled before the floating-gate reset (dB)
      -
-     - 0.05
+     - 0.06
      - 0.61
      - 1
      - thd, extracted
-   * - THD at 800 mV output, worst code (dBc)
-     - -38.71
-     - -38.71 to -25.37
-     - -18.73
+   * - THD at 800 mV output, worst code, three seeds (dBc)
+     - -37.02
+     - -35.13 to -23.92
+     - -18.06
      - -40 (missed)
      - thd, extracted
-   * - THD of the settled loop output (dBc) †
-     - -31.10
-     - -31.10 to -25.04
-     - -20.70
+   * - THD at 800 mV output, worst code, nominal seed (dBc)
+     - -45.98
+     - -45.98
+     - -43.00
+     - -40
+     - thd, extracted
+   * - THD at codes 0 and 1 after a wake-up on the controller's timing,
+       nominal seed; ff at 1.62 V and 0 C (dBc)
+     - -40.61 (code 1)
+     - -41.89
+     - -38.12 (code 0)
+     - -40 (missed at ff code 0)
+     - thd_wake, extracted
+   * - THD of the settled loop output (dBc)
+     - -31.84
+     - -31.84 to -26.28
+     - -9.41
      - -40 (missed)
      - loop, extracted
-   * - Attack after a 10 dB rise (us) §
-     - 2
+   * - Attack after a 10 dB rise (us)
+     - 6
      - 6
      - 6
      - 20
      - loop, extracted
    * - Attack after a 10 dB rise from plateaus up to the high trip, three
-       seeds (us) §
-     - 2
+       seeds (us) ◊
+     - 6
      - 6
      - 8
      - 20
      - attack, extracted
-   * - Release after a 10 dB fall (us) §
-     - 26
+   * - Release after a 10 dB fall that leaves the window (us)
+     - 28
      - 30 to 32
-     - 42
+     - 32
      - 100 (stretch)
      - loop, extracted
-   * - Wake-up to ready at 5 mV input (us) †
+   * - Wake-up to ready at 5 mV input (us)
      - 44.06
      - 44.06 to 44.81
      - 45.31
      - 50
      - wake, extracted
-   * - Wake-up to ready at 300 mV input (us) †
-     - 36.33
-     - 68.31 to 70.31
+   * - Wake-up to ready at 300 mV input (us)
+     - 36.31
+     - 68.31 to 80.31
      - 82.31
      - 100
      - loop, extracted
-   * - Output from ready on, wake-up at 300 mV from power-down (mV peak);
-       missed at ss †
-     - 263.7
-     - 618.8 to 919.9
-     - 1157.1
+   * - Output from ready on, wake-up at 300 mV from power-down (mV peak)
+     - 262.6
+     - 298.4 to 921.6
+     - 921.6
      - 1000
      - loop, extracted
-   * - Code changes from ready on, same wake-up; missed at ss †
+   * - Code changes from ready on, same wake-up
      - 0
+     - 0 to 1
      - 1
-     - 5
      - 1
      - loop, extracted
-   * - Output after wake-up at 5 mV input (mV peak) §
-     - 419.9
-     - 466.5 to 467.8
-     - 493.1
+   * - Output after wake-up at 5 mV input (mV peak)
+     - 432.8
+     - 465.8 to 467.1
+     - 494.0
      - 150 to 1000
      - wake, extracted
    * - Supply current, loop settled at 5 and 300 mV, tt only (uA)
      -
-     - 95.3 to 108.0
+     - 95.4 to 108.1
      -
      - 110
      - supply, extracted
    * - Supply current in power-down, ff, 70 C (nA)
      -
      -
-     - 8.7
+     - 8.4
      - 100 (20 stretch)
      - supply, extracted
    * - Input noise, 100 kHz to 1 MHz, code 6, from .noise (uVrms)
-     - 48.95
-     - 48.95
-     - 49.33
+     - 48.93
+     - 48.93
+     - 49.30
      - 40 (missed)
      - noise, extracted
-   * - High trip, output (mV peak); ss ‡
+   * - High trip, output (mV peak)
      - 741.3
-     - 816.2 to 899.7
+     - 804.1 to 899.7
      - 974.3
      - 1000
      - thresholds, schematic
-   * - Low trip, output (mV peak); ss ‡
-     - 170.2
-     - 193.1 to 226.6
+   * - Low trip, output (mV peak)
+     - 167.5
+     - 190.0 to 233.9
      - 249.8
      - 150
      - thresholds, schematic
-   * - Ratio of the trips (dB); ss ‡
+   * - Ratio of the trips (dB)
      - 11.68
-     - 11.70 to 12.66
-     - 12.94
+     - 11.70 to 12.53
+     - 12.92
      - 11
      - thresholds, schematic
-   * - Clipped stage 3 over the high trip; ss ‡
-     - 1.25
-     - 1.70 to 1.90
-     - 2.38
+   * - Clipped stage 3 over the high trip
+     - 1.24
+     - 1.61 to 1.82
+     - 2.29
      - 1.05
      - thresholds, schematic
-   * - Detector reading of a clipped output over the high trip †
+   * - Detector reading of a clipped output over the high trip
      - 1.12
-     - 1.47 to 1.66
-     - 2.18
+     - 1.48 to 1.66
+     - 2.17
      - 1.05
      - thresholds, schematic
    * - Detector reading of the whole chain clipped at code 6 by 300 mV over
        the high trip; ss also at 1.98 V ◊
-     - 1.096
-     - 1.557 to 1.838
-     - 2.187
+     - 1.136
+     - 1.598 to 1.822
+     - 2.189
      - 1.05
      - overload, extracted
-   * - The same at codes 5 to 2; missed at ss ◊
-     - 0.983
-     - 1.442 to 1.602
-     - 2.126
+   * - The same at codes 5 to 2; missed at ss seeds 3 and 5 ◊
+     - 1.044
+     - 1.443 to 1.609
+     - 2.135
      - 1.05
      - overload, extracted
    * - Follower and common-mode loop phase margins (deg)
-     - 49.6
-     - 54.2 to 63.9
+     - 49.4
+     - 54.0 to 63.9
      - 67.3
      - 45
      - loops, schematic
    * - Current-follower margin at the 800 mV peak (deg)
      - -9.2
-     - -0.2
-     - 23.3
+     - -0.1
+     - 23.2
      - 45 (missed)
      - loops_peak, schematic
    * - Start-up from bias release (us)
-     - 8.1
+     - 8.0
+     - 8.5
      - 9.0
-     - 9.1
      - 10
      - startup, extracted
    * - Largest voltage across two terminals of a MOSFET, wake-up at 300 mV
-       and chain clipped at code 6 (V) ‡
+       and chain clipped at code 6 (V)
      - 2.11
      - 2.41
      - 2.52
@@ -336,11 +340,11 @@ at the corners they name.
      - flow, routed
    * - Controller setup and hold slack, slow and fast corners (ns)
      -
-     - 597.1 and 0.09
+     - 597.2 and 0.16
      -
      - 0
      - flow, routed
-   * - Stage 1 area (um2) ‡
+   * - Stage 1 area (um2)
      -
      - 64,559
      -

@@ -33,14 +33,14 @@ doc/datasheet.rst.
 
 ## Results
 
-The cells marked † come from the CI run of 3fbdaf1 on a clean clone (this
-machine, empty HOME, `.ci/run`, 8 runs side by side), which the CI run of
-3a018cf repeats. The cells marked ◊ are corners and seeds that CI no longer
-runs for the project's own rows, from `make sweeps` on 3a018cf;
-cells that name the CI run of 7f003a2 come from the decks before the solver
-changes (design notes, run time of the loop bench). The other cells come
-from the CI run of 02b5d5e. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C)
-and ff (1.98 V, 70 C); "at 1.98 V" marks ss devices at the top of the supply
+The cells marked † come from the CI run of 8b78518 on a clean clone (this
+machine, empty HOME, `.ci/run`, 8 runs side by side). The cells marked ◊
+are corners and seeds that CI does not run for the project's own rows, from
+every line of `make sweeps` on 8b78518, each run as its own `signoff sim`
+command. Since that CI run, attack_top and edge_settled_high run in CI at
+ss, where make sweeps found their extremes. Corners are tt (1.8 V, 27 C),
+ss (1.62 V, 0 C) and ff (1.98 V, 70 C); "at 1.98 V" marks ss devices at the
+top of the supply
 range. Stage 1 is extracted from its layout
 (capacitance only) in every bench but loops, loops_peak and the .ac part of
 fvb, which read the stages' schematics to place their probes. Where a row
@@ -51,66 +51,67 @@ so.
 
 At ss, 1.62 V the chain clipped at codes 5 to 2 reads near the high trip
 (lower_codes_overload_margin), so the loop's wake-up at 300 mV from
-power-down raises ready at code 5 at seeds 1 and 3 and then steps down five
-times with the output up to 1157 mV, and the ready bench's seed 3 steps
-twice after ready.
+power-down at seed 3 holds a clipped code 5 at 837 mV, inside the window
+but at -9.41 dBc (loop_thd).
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| settled_low | ≥ 150 | mV | 269.5 to 282.5 † | 271.2 to 307.8 † | 247.5 to 255.8 † |
-| settled_high | ≤ 1000 | mV | 482.2 to 495.8 † | 532.7 to 923.6 † | 442.1 to 769.0 † |
-| thd | ≤ -40 | dBc | -34.70 to -23.72 † | -23.09 to -18.76, one seed rejected † | -36.81 to -25.68 † |
+| settled_low | ≥ 150 | mV | 271.1 to 283.3 † | 259.9 to 353.1 † | 246.3 to 260.1 † |
+| settled_high | ≤ 1000 | mV | 483.0 to 498.5 † | 774.8 to 897.5 † | 443.4 to 463.1 † |
+| thd | ≤ -40 | dBc | -35.13 to -23.92 † | -23.33 and -18.06, seed 2 rejected † | -37.02 to -26.54 † |
 | attack | ≤ 20 | us | 6 † | 6 † | 6 † |
 | wake_up | ≤ 50 | us | 44.06 to 44.81 † | 44.06 to 45.31 † | 44.06 to 44.81 † |
-| release (stretch) | ≤ 100 | us | 30 to 32 † | 29 to 33 † | 29 † |
-| function_typical | ≥ 150 and ≤ 1000 | mV | 465.5 to 466.8 † | — | — |
-| function | ≥ 150 and ≤ 1000 | mV | 465.5 to 466.8 † | 464.6 to 493.9 † | 428.2 to 433.8 † |
-| active_current | ≤ 110 | uA | 95.3 (5 mV), 107.8 (300 mV) † | — | — |
-| pd_current | ≤ 100 | nA | — | — | 8.5 † |
-| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.5 † |
+| release (stretch) | ≤ 100 | us | 30 to 32 † | 30 and 32; no fall leaves the window at seed 1 † | 28 to 32 † |
+| function_typical | ≥ 150 and ≤ 1000 | mV | 465.8 to 467.1 † | — | — |
+| function | ≥ 150 and ≤ 1000 | mV | 465.8 to 467.1 † | 468.7 to 494.0 † | 432.8 to 434.4 † |
+| active_current | ≤ 110 | uA | 95.4 (5 mV), 108.1 (300 mV) † | — | — |
+| pd_current | ≤ 100 | nA | — | — | 8.4 † |
+| pd_current_stretch (stretch) | ≤ 20 | nA | — | — | 8.4 † |
 | noise | ≤ 40 | uVrms | 48.93 † | 49.30 † | 49.25 † |
 | vf_phase_margin | ≥ 45 | deg | 54.9 † | 56.7 † | 51.1 † |
 | cf_phase_margin | ≥ 45 | deg | 54.0 † | 49.4 † | 59.2 † |
 | cmfb_phase_margin | ≥ 45 | deg | 63.9 † | 67.3 † | 61.5 † |
-| startup | ≤ 10 | us | 8.1 † | 8.7 † | 8.3 † |
+| startup | ≤ 10 | us | 8.5 † | 9.0 † | 8.0 † |
 | threshold_high | ≤ 1000 | mV | 804.1 to 899.7 † | 878.1 to 974.3 † | 741.3 to 816.2 † |
 | threshold_low | ≥ 150 | mV | 190.0 to 233.9 † | 210.8 to 249.8 † | 167.5 to 202.4 † |
 | threshold_span | ≥ 11 | dB | 11.70 to 12.53 † | 11.68 to 12.39 † | 12.05 to 12.92 † |
-| gain_accuracy (own) | ≤ 1 | dB | 0.05 † | 0.60 † | 0.60 † |
-| wake_strong (own) | ≤ 100 | us | 68.31 to 70.31 † | 36.33 to 71.31 † | 68.31 to 82.31 † |
-| strong_ready_high (own) | ≤ 1000 | mV | 618.8 to 919.9 † | 916.0 to 1157.1 †, missed | 263.7 to 805.9 † |
-| strong_ready_steps (own) | ≤ 1 | | 1 † | 0 to 5 †, missed | 0 to 1 † |
-| attack_top (own) | ≤ 20 | us | 6 † (seeds 1 and 2); 6 at seed 3 ◊ | 6 ◊ | 6 ◊ |
-| attack_top_false_steps (own) | ≤ 0 |  | 0 † (seeds 1 and 2); 0 at seed 3 ◊; 1 at seed 2 in the CI run of 7f003a2 | 0 ◊ | 0 ◊ |
-| loop_thd (own) | ≤ -40 | dBc | -31.10 to -25.04 † | -25.74 to -20.70 † | -29.21 to -27.59 † |
-| gate_pumping (own) | ≤ 20 | mV | — | — | 3.7 † |
-| clip_margin (own) | ≥ 1.05 |  | 1.62 to 1.81 † | 1.25 to 1.43 † | 2.01 to 2.29 † |
-| overload_margin (own) | ≥ 1.05 |  | 1.47 to 1.66 † | 1.12 to 1.28 † | 1.93 to 2.18 † |
-| chain_overload_margin (own) | ≥ 1.05 |  | 1.557 to 1.604 †; 1.557 to 1.838 over seeds 1 to 8 ◊ | 1.096 to 1.163 †, 1.096 to 1.456 over seeds 1 to 8 ◊; 1.202 to 1.424 at 1.98 V †, 1.202 to 1.777 over seeds 1 to 8 ◊ | 1.908 to 2.105 †; 1.908 to 2.187 over seeds 1 to 8 ◊ |
-| lower_codes_overload_margin (own) | ≥ 1.05 |  | 1.442 to 1.464 †; 1.442 to 1.602 over seeds 1 to 8 ◊ | 0.983 to 1.081 †, missed at seeds 2 and 3; 0.983 to 1.228 over seeds 1 to 8 ◊, missed at seeds 2, 3 and 5; 1.072 to 1.408 at 1.98 V †, 1.072 to 1.501 over seeds 1 to 8 ◊ | 1.888 to 2.092 †; 1.888 to 2.126 over seeds 1 to 8 ◊ |
-| edge_settled_low (own) | ≥ 150 | mV | 223.2 ◊ | 235.4 † | 206.8 † |
-| edge_settled_high (own) | ≤ 1000 | mV | 745.7 ◊ | 737.2 †; 906.2 in the CI run of 7f003a2 | 518.1 † |
-| input_cm_low (own) | ≥ 150 | mV | 376.7 to 412.8 ◊ | 373.4 to 428.6 † | 335.5 to 379.8 † (seeds 1 and 2); 391.4 at seed 3 ◊ |
-| input_cm_high (own) | ≤ 1000 | mV | 518.3 to 562.3 ◊ | 526.9 to 578.5 † | 490.2 to 503.2 † (seeds 1 and 2); 518.7 at seed 3 ◊ |
-| ready_low (own) | ≥ 150 | mV | 273.3 to 501.0 †, and over seeds 1 to 8 ◊ | 309.7 to 526.2 †, and over seeds 1 to 8 ◊ | — |
-| ready_high (own) | ≤ 1000 | mV | 597.3 to 908.8 †; 492.9 to 908.8 over seeds 1 to 8 ◊ | 894.1 to 939.7 †; 526.6 to 939.7 over seeds 1 to 8 ◊ | — |
-| ready_steps (own) | ≤ 1 |  | 0 to 1 †, and over seeds 1 to 8 ◊ | 0 to 2 †, missed at seed 3, and over seeds 1 to 8 ◊ | — |
-| ready_low_supply_high, ready_high_supply_high (own) | 150 to 1000 | mV | — | 284.9 to 960.3 at 1.98 V †, and over seeds 1 to 8 ◊ | — |
-| ready_steps_supply_high (own) | ≤ 1 |  | — | 0 to 1 at 1.98 V †, and over seeds 1 to 8 ◊ | — |
+| gain_accuracy (own) | ≤ 1 | dB | 0.06 † | 0.61 † | 0.59 † |
+| wake_strong (own) | ≤ 100 | us | 68.31 to 80.31 † | 36.31 to 71.33 † | 68.31 to 82.31 † |
+| strong_ready_high (own) | ≤ 1000 | mV | 298.4 to 921.6 † | 737.9 to 898.1 † | 262.6 to 775.5 † |
+| strong_ready_steps (own) | ≤ 1 |  | 0 to 1 † | 0 † | 0 to 1 † |
+| attack_top (own) | ≤ 20 | us | 6 † (seeds 1 and 2); 6 at seed 3 ◊ | 6 at seeds 1 and 3, 8 at seed 2 ◊ | 6 ◊ |
+| attack_top_false_steps (own) | ≤ 0 |  | 0 † (seeds 1 and 2); 0 at seed 3 ◊ | 0 ◊ | 0 ◊ |
+| loop_thd (own) | ≤ -40 | dBc | -31.84 to -26.28 † | -25.77 to -9.41 †, a clipped code 5 at seed 3 | -31.25 to -26.63 † |
+| wake_thd (own) | ≤ -40 | dBc | -41.89 † (codes 0 and 1, nominal seed) | — | — |
+| wake_thd_code0_ff_low, wake_thd_code1_ff_low (own) | ≤ -40 | dBc | — | — | at 1.62 V, 0 C: code 0 -38.12 †, missed; code 1 -40.61 † |
+| gate_pumping (own) | ≤ 20 | mV | — | — | 6.2 † |
+| clip_margin (own) | ≥ 1.05 |  | 1.61 to 1.82 † | 1.24 to 1.43 † | 2.00 to 2.29 † |
+| overload_margin (own) | ≥ 1.05 |  | 1.48 to 1.66 † | 1.12 to 1.28 † | 1.92 to 2.17 † |
+| chain_overload_margin (own) | ≥ 1.05 |  | 1.598 to 1.612 †; 1.598 to 1.822 over seeds 1 to 8 ◊ | 1.154 to 1.214 †, 1.136 to 1.463 over seeds 1 to 8 ◊; 1.279 to 1.375 at 1.98 V †, 1.279 to 1.778 over seeds 1 to 8 ◊ | 1.931 to 2.073 †; 1.931 to 2.189 over seeds 1 to 8 ◊ |
+| lower_codes_overload_margin (own) | ≥ 1.05 |  | 1.443 to 1.481 †; 1.443 to 1.609 over seeds 1 to 8 ◊ | 1.049 to 1.098 †, missed at seed 3; 1.044 to 1.227 over seeds 1 to 8 ◊, missed at seeds 3 and 5; 1.116 to 1.328 at 1.98 V †, 1.116 to 1.491 over seeds 1 to 8 ◊ | 1.882 to 2.048 †; 1.882 to 2.135 over seeds 1 to 8 ◊ |
+| edge_settled_low (own) | ≥ 150 | mV | 223.5 ◊ | 287.7 ◊ | 206.9 † |
+| edge_settled_high (own) | ≤ 1000 | mV | 746.3 † | 915.9 ◊ | 518.4 ◊ |
+| input_cm_low (own) | ≥ 150 | mV | 379.3 to 414.3 ◊ | 356.7 to 426.2 ◊ | 350.7 to 373.3 † (seeds 1 and 2); 397.0 at seed 3 ◊ |
+| input_cm_high (own) | ≤ 1000 | mV | 523.6 to 562.6 ◊ | 529.0 to 584.4 † | 494.7 to 531.4 ◊ |
+| ready_low (own) | ≥ 150 | mV | 276.0 to 501.4 †, and over seeds 1 to 8 ◊ | 277.7 to 322.7 †; 277.7 to 424.6 over seeds 1 to 8 ◊ | — |
+| ready_high (own) | ≤ 1000 | mV | 487.0 to 917.6 †, and over seeds 1 to 8 ◊ | 897.7 to 942.0 †; 507.5 to 942.0 over seeds 1 to 8 ◊ | — |
+| ready_steps (own) | ≤ 1 |  | 0 to 1 †, and over seeds 1 to 8 ◊ | 1 †; 0 to 1 over seeds 1 to 8 ◊ | — |
+| ready_low_supply_high, ready_high_supply_high (own) | 150 to 1000 | mV | — | 284.9 to 962.3 at 1.98 V †, and over seeds 1 to 8 ◊ | — |
+| ready_steps_supply_high (own) | ≤ 1 |  | — | 1 at 1.98 V †; 0 to 1 over seeds 1 to 8 ◊ | — |
 | cancel_headroom (own) | ≥ 50 | mV | -70.9 † | -88.1 † | -16.5 † |
-| fvb_startup (own) | ≤ 10 | us | stage 3 2.33 % off at its release † | 2.51 % † | 1.42 % † |
-| fvb_settled (own) | ≤ 14 | us | 13.6 † | 12.8 † | 13.0 † |
+| fvb_startup (own) | ≤ 10 | us | stage 3 2.57 % off at its release † | 2.76 % † | 1.97 % † |
+| fvb_settled (own) | ≤ 14 | us | 13.3 † | 12.7 † | 12.8 † |
 | fvb_phase_margin (own) | ≥ 45 | deg | 100.2 † | 180 (no loop reaches unity) † | 97.8 † |
-| vf_peak_phase_margin (own) | ≥ 45 | deg | 58.3 | 57.9 | 56.0 |
-| cf_peak_phase_margin (own) | ≥ 45 | deg | -0.2 | -9.2 | 23.3 |
-| crest_ringing (own) | ≤ 1 | mV | 0.056 ◊ | 0.46 † | 0.008 ◊ |
-| device_stress (own) | ≤ 1.98 | V | 2.41 † | 2.12 † | 2.52 † |
+| vf_peak_phase_margin (own) | ≥ 45 | deg | 58.3 † | 57.9 † | 56.0 † |
+| cf_peak_phase_margin (own) | ≥ 45 | deg | -0.1 † | -9.2 † | 23.2 † |
+| crest_ringing (own) | ≤ 1 | mV | 0.058 ◊ | 0.46 † | 0.006 ◊ |
+| device_stress (own) | ≤ 1.98 | V | 2.41 † | 2.11 † | 2.52 † |
 | stage1_thd (drawn stage 1) | ≤ -50 | dBc | -48.4 † | -49.7 † | -45.9 † |
 | mute_attenuation (drawn stage 1) | ≥ 20 | dB | 33.5 † | 21.7 † | 41.3 † |
 | logic_reset | ≤ 0 | bits | 0 (RTL, no corners) | — | — |
 | flow_routed | ≤ 0 | | 0 (routed, slow and fast Liberty) | — | — |
-| flow_setup_slack | ≥ 0 | ns | 597.1 | — | — |
-| flow_hold_slack | ≥ 0 | ns | 0.09 | — | — |
+| flow_setup_slack | ≥ 0 | ns | 597.2 | — | — |
+| flow_hold_slack | ≥ 0 | ns | 0.16 | — | — |
 
 A rejected thd seed is one where the chain's gain at code 0 moves with the
 drive level, so that the bench's second drive misses 800 mV by more than
@@ -121,14 +122,14 @@ same stage1_thd. The drawn stage 1 passes DRC and LVS (169 devices) and
 covers 64,559 um2. Its planted layout fault (a
 unit left out of each R2 branch), the planted CMFB fault aimed at the
 startup row and the planted logic fault aimed at logic_reset are all caught
-in the CI run of 3fbdaf1.
+in the CI run of 8b78518.
 
 The mute's attenuation holds for the bench's IF source of 1 kOhm per side; a
 lower source impedance gives less, since the mute is a shunt across the input.
 
 The thd row holds at no seed: the chain's even-order cancellation rests on
 the matching of the class-AB pairs and replicas, and the nominal seed's
--42.6 to -45.2 dBc (CI run of 3fbdaf1) falls to -18.8 to -36.8 over the seeds. In the loop the
+-43.0 to -46.0 dBc (CI run of 8b78518) falls to -18.1 to -37.0 over the seeds. In the loop the
 300 mV plateaus at codes 0 and 1 carry the same distortion (loop_thd). The
 detector's droop of 21 us (design notes, a release that came late in its
 plateau at ss) lets every loop plateau settle, and its eight chargers per
@@ -136,7 +137,7 @@ side keep ready low until det is back at the crest (design notes, ready
 before the detector had recovered). With the 4-cycle discharge hold after
 every step down and after a stage-1 step (design notes, wake-up at 5 mV with
 a 4-cycle hold; second step after a rise from the top of the window) the
-wake-up at 5 mV takes 45.31 us at worst (ss, CI run of 3fbdaf1). Every open row is listed with its reason in signoff/pending,
+wake-up at 5 mV takes 45.31 us at worst (ss, CI run of 8b78518). Every open row is listed with its reason in signoff/pending,
 which CI prints.
 
 The peak rows are measured on the schematics. At the 800 mV peak stage 1's
@@ -151,19 +152,19 @@ measured, because the probes are placed by device name.
 
 ### Against the plan's budgets
 
-| budget | plan | CI run of e5451a2 (tt unless stated) |
+| budget | plan | CI run of 8b78518 (tt unless stated) |
 |---|---|---|
-| current at 5 mV input | 80 uA | 95.3 uA |
-| current at 300 mV input | 92 uA | 108.0 uA (limit 110) |
-| input noise at code 6 | 34 uVrms | 48.95 to 49.32 uVrms (49.32 at ss) |
+| current at 5 mV input | 80 uA | 95.4 uA |
+| current at 300 mV input | 92 uA | 108.1 uA (limit 110) |
+| input noise at code 6 | 34 uVrms | 48.93 to 49.30 uVrms (49.30 at ss) |
 | THD of one stage at 800 mV | -53 dBc | stage 1 drawn -45.9 to -49.7 dBc |
-| power-down at ff, 70 C | 20 nA | 8.5 nA (limit 100) |
-| whole run | 150 core-minutes | 485.1 core-minutes of bench runs, 72.3 minutes of wall time for .ci/run with 7 runs side by side |
+| power-down at ff, 70 C | 20 nA | 8.4 nA (limit 100) |
+| whole run | 150 core-minutes | 627 core-minutes of bench runs, 84.9 minutes of wall time for .ci/run with 8 runs side by side |
 
 ### Run time
 
 Each ngspice run uses one thread. The times are each bench's runs in the CI
-run of 3fbdaf1 on a clean clone (this machine, empty HOME, 8 runs side by
+run of 8b78518 on a clean clone (this machine, empty HOME, 8 runs side by
 side), from the first file that each run wrote (its deck) to the last. CI
 runs the project's own rows at the corner and seeds of each row's extreme
 and of every miss; `make sweeps` runs the whole sets (design notes, run time
@@ -171,36 +172,37 @@ of the loop bench).
 
 | bench | runs | minutes | slowest run | minutes in signoff/sulag.toml |
 |---|---|---|---|---|
-| loop | 9 | 129.7 | 15.7 | 56 |
-| thresholds | 36 | 57.4 | 2.1 | 6 |
-| ready | 9 | 51.8 | 6.2 | 20 |
-| thd | 12 | 47.0 | 4.9 | 11 |
-| overload | 12 | 32.4 | 2.9 | 11 |
-| loops | 3 | 30.2 | 14.0 | 28 |
-| edge | 2 | 26.6 | 13.3 | 30 |
-| loops_peak | 3 | 16.4 | 11.6 (timed out at ss, with KLU) | 26 |
-| wake | 3 | 14.3 | 4.9 | 14 |
-| common | 5 | 12.8 | 2.8 | 9 |
-| stress | 3 | 10.3 | 3.5 | 8 |
-| supply | 2 | 8.0 | 4.0 | 8 |
-| attack | 2 | 7.8 | 4.0 | 15 |
-| fvb | 3 | 4.0 | 1.7 | 4 |
-| startup | 3 | 3.1 | 1.1 | 3 |
-| step | 1 | 3.0 | 3.0 | 7 |
-| flow | 1 | 2.8 | 2.8 | 6 |
-| noise | 3 | 1.8 | 0.7 | 2 |
-| pumping | 1 | 0.1 | 0.1 | 1 |
+| loop | 9 | 163.7 | 20.7 | 56 |
+| thresholds | 36 | 98.0 | 3.4 | 7 |
+| ready | 9 | 65.5 | 7.6 | 20 |
+| thd | 12 | 61.7 | 6.6 | 14 |
+| loops | 3 | 53.8 | 25.7 | 52 |
+| overload | 12 | 42.0 | 3.9 | 11 |
+| edge | 2 | 32.9 | 16.8 | 34 |
+| wake | 3 | 18.3 | 6.2 | 14 |
+| loops_peak | 3 | 17.1 | 6.0 | 26 |
+| common | 5 | 15.6 | 3.4 | 9 |
+| stress | 3 | 12.1 | 4.1 | 9 |
+| supply | 2 | 10.1 | 5.1 | 11 |
+| attack | 2 | 9.6 | 5.0 | 15 |
+| fvb | 3 | 5.9 | 2.4 | 5 |
+| startup | 3 | 5.0 | 1.7 | 4 |
+| step | 1 | 4.8 | 4.8 | 10 |
+| flow | 1 | 4.4 | 4.4 | 9 |
+| thd_wake | 2 | 3.5 | 1.8 | 4 |
+| noise | 3 | 2.6 | 0.9 | 2 |
+| pumping | 1 | 0.3 | 0.3 | 1 |
 | logic | 1 | under 0.1 | under 0.1 | 2 |
-| all benches | 114 | 459.5 | | |
+| all benches | 116 | 626.9 | | |
 
 Each bench's minutes are at least twice its slowest run in this run, rounded
 up, and were kept where an earlier run was slower (loops_peak: 12.7 minutes
 at ss on Sparse 1.3 in the CI run of 7f003a2). The stage1 bench of
-signoff/sulag_stage1.toml took about 1 minute a run (2 in that file). The
-whole .ci/run took 62.0 minutes of wall time and 459.5 core-minutes of bench
-runs, against 150 (listed as ci_time in signoff/pending); it ended in SIGNOFF
-FAIL on the loops_peak time-out, since mended (design notes, run time of the
-loop bench).
+signoff/sulag_stage1.toml took up to 1.4 minutes a run (3 in that file). The
+whole .ci/run took 84.9 minutes of wall time and 626.9 core-minutes of bench
+runs, against 150 (listed as ci_time in signoff/pending). The same benches
+took 1.2 to 1.9 times as long as in the CI run of 3fbdaf1 on the same kind
+of machine (62.0 minutes, 459.5 core-minutes).
 
 .ci/run measures how many runs the machine can take side by side
 (scripts/cores.py: one short spin alone and as many as the machine reports at
@@ -292,7 +294,7 @@ wrapper rtl/sulag_ctrl_cosim.sv, and the decks load it through d_cosim.
 | fg_reset[2:0] | out | floating-gate resets closed, bit 0 for stage 1 |
 | s1_g0, s1_g20, s2_g0, s2_g10, s2_g20, s3_g0, s3_g10, s3_g20 | out | branch switches on |
 | discharge | out | detector hold capacitor emptied |
-| ready | out | output inside the window; at strong inputs the code can still step down once after ready rises, and at ss, 1.62 V up to five times with the output up to 1.16 V (signoff/pending). High until en falls |
+| ready | out | output inside the window; at strong inputs the code can still step down once after ready rises. High until en falls |
 | gain_code[2:0] | out | code held, 0 to 6, usable as a coarse RSSI |
 
 The wake-up runs off (2 cycles after en), bias (10), reset release of stages
@@ -371,9 +373,10 @@ printed beside it.
 | ready | sulag_top, wake-ups at 5 mV and then 300 mV from an IF source that senses vcm, input noise, 3 mismatch seeds at tt and ss and at ss with 1.98 V (8 in make sweeps), the output and code changes from ready on | ready_low, ready_high, ready_steps, ready_low_supply_high, ready_high_supply_high, ready_steps_supply_high |
 | overload | sulag_core woken from power-down at 300 mV with the gain, reset, mute and discharge lines on the controller's timing, code 6 and then steps down to code 2 with the long hold, det - base over th_high - base over the last 6 us of each code, 3 mismatch seeds at every corner and at ss with 1.98 V (8 in make sweeps) | chain_overload_margin, lower_codes_overload_margin and their supply_high rows |
 | stress | a command bench (benches/stress.py): every MOSFET of sulag_top through a wake-up at 300 mV, and of sulag_core with the gain lines held at code 6 and 5 mV in, the largest voltage across any two terminals | device_stress |
-| edge | sulag_top with 4.2 mV of DC added at the input (three sigma of stage 1's offset), a wake-up at 0.5 mV, 2 dB steps through the high trip at code 6 and the low trips at codes 4 and 0, input noise; CI runs ff and tt, make sweeps every corner | edge_settled_low, edge_settled_high |
-| attack | sulag_top, a wake-up at 0.75 mV (1.0 mV at ss), then 10 dB rises that alternate with 1.5 dB rises, so that a plateau sits within 1.5 dB under the high trip before a 10 dB rise, input noise; CI runs tt seeds 1 and 2, make sweeps 3 seeds at every corner | attack_top, attack_top_false_steps |
+| edge | sulag_top with 4.2 mV of DC added at the input (three sigma of stage 1's offset), a wake-up at 0.5 mV, 2 dB steps through the high trip at code 6 and the low trips at codes 4 and 0, input noise; CI runs ff and ss, make sweeps every corner | edge_settled_low, edge_settled_high |
+| attack | sulag_top, a wake-up at 0.75 mV (1.0 mV at ss), then 10 dB rises that alternate with 1.5 dB rises, so that a plateau sits within 1.5 dB under the high trip before a 10 dB rise, input noise; CI runs ss seeds 1 and 2, make sweeps 3 seeds at every corner | attack_top, attack_top_false_steps |
 | thd | sulag_core with the gain lines driven by the bench, every code at 800 mV output, each stage's THD, each code's gain, follower headroom, saturation margins of the cancellation sources and fvb sinks at code 0 | thd, cancel_headroom |
+| thd_wake | sulag_core woken from power-down on the controller's bias, reset and mute timing, code 0 and then code 1 for 30 us each at each code's nominal gain for 800 mV, the THD over ten IF periods from 10 us into each code, nominal seed | wake_thd, wake_thd_code0_ff_low, wake_thd_code1_ff_low |
 | supply | sulag_top settled at 5 mV, then 300 mV, then en low with the clock stopped, one supply source per block | active_current, pd_current, pd_current_stretch |
 | noise | sulag_core at code 6, .noise from 100 kHz to 1 MHz, the largest contributions | noise |
 | loops | a command bench (benches/loops.py): sulag_core at every code with each stage's loops opened in turn, .ac by double injection | vf_phase_margin, cf_phase_margin, cmfb_phase_margin |
