@@ -17,11 +17,11 @@ iref vdd iref pwl(0 0 {ten} 0 {ten+2n} 1u)
 * strongest input, which overloads every stage through the acquire at code 6,
 * then falls to 0.5 mV and rises back. Every step falls on a zero crossing of
 * the IF. The wake-up gets 140 us and each fall 100 us: a plateau that lands
-* next to the low trip steps up late, seen up to 55.5 us after the fall, and
-* must then hold 40 us to count as settled. Each rise gets 80 us: a
-* rise whose output lands within the noise of the high trip steps when a
-* noise crest first crosses it, seen up to 22.5 us after the rise, and the
-* rise must still hold 40 us after that.
+* next to the low trip steps up late, up to 54.5 us after the fall (ss seed
+* 1, CI run of 8b78518), and must then hold 40 us to count as settled. Each
+* rise gets 80 us: a rise whose output lands within the noise of the high
+* trip steps when a noise crest first crosses it, seen up to 22.5 us after
+* the rise, and the rise must still hold 40 us after that.
 venv env 0 pwl(0 300m
 + 144u 300m 144.001u 94.87m
 + 244u 94.87m 244.001u 30m
